@@ -1,0 +1,55 @@
+* bg_vref.sp    bandgap reference voltage at the corner supply
+.param vdd=2.0
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
+.include ../cells/tf_bandgap.spice
+
+* ---------------------------------------------------------------------------
+* supply
+* ---------------------------------------------------------------------------
+VSUP  SUP   0     {vdd}
+RSUP  SUP   VRECT 10
+
+* ---------------------------------------------------------------------------
+* device under test and receivers
+* ---------------------------------------------------------------------------
+XBG   VRECT VREF VPTAT IBEA IBPOR IBRB IBBUF 0 tf_bandgap
+CREF  VREF  0     500f
+VMEA  IBEA  REA   0
+VMBF  IBBUF RBF   0
+VMPR  IBPOR RPR   0
+VMRB  IBRB  RRB   0
+XREA  REA   REA   0 0 sg13_hv_nmos w=2u l=2u
+XRBF  RBF   RBF   0 0 sg13_hv_nmos w=2u l=2u
+XRPR  RPR   RPR   0 0 sg13_hv_nmos w=1u l=2u
+XRRB  RRB   RRB   0 0 sg13_hv_nmos w=1u l=2u
+
+.option method=gear reltol=1e-4
+.save v(vref) v(vptat) i(vsup) i(vmea) i(vmbf) i(vmpr) i(vmrb)
+
+.control
+tran 10n 40u
+meas tran vref_v  find v(vref)  at=40u
+meas tran vptat_v find v(vptat) at=40u
+meas tran isup    find i(vsup)  at=40u
+meas tran iea  find i(vmea) at=40u
+meas tran ibf  find i(vmbf) at=40u
+meas tran ipr  find i(vmpr) at=40u
+meas tran irb  find i(vmrb) at=40u
+let i_ua = -isup*1e6
+let ibea_ua = iea*1e6
+let ibbuf_ua = ibf*1e6
+let ibpor_ua = ipr*1e6
+let ibrb_ua = irb*1e6
+echo "vref_v = $&vref_v"
+echo "vptat_v = $&vptat_v"
+echo "i_ua = $&i_ua"
+echo "ibea_ua = $&ibea_ua"
+echo "ibbuf_ua = $&ibbuf_ua"
+echo "ibpor_ua = $&ibpor_ua"
+echo "ibrb_ua = $&ibrb_ua"
+.endc
+.end

@@ -1,0 +1,34 @@
+* ----------------------------------------------------------------------------
+* tf_rblock.spice    reverse-blocking switch from VBR to VRECT
+* ----------------------------------------------------------------------------
+.subckt tf_rblock VBR VRECT MODH IBRB VSS
+
+* switch
+* The n-well sits on VRECT, so its drain diode can still charge VRECT from
+* VBR before any bias exists.
+XSW VRECT GATE VBR VRECT sg13_hv_pmos w=300u l=0.5u ng=30  ; 40 ohm at 1.6 V, 9 mV at 220 uA
+
+* bias
+XNB IBRB IBRB VSS VSS sg13_hv_nmos w=2u l=8u         ; 0.5 uA in, long for mirror accuracy
+XNA SENSE  IBRB VSS VSS sg13_hv_nmos w=1u l=8u       ; 0.25 uA into the reference leg
+XNC CMPO   IBRB VSS VSS sg13_hv_nmos w=1u l=8u       ; 0.25 uA into the sense leg
+
+* common-gate comparator
+* XPB is three quarters of XPA, so VBR must lead VRECT by about 10 mV
+* before the switch closes. A reverse current of 250 uA through the switch
+* is then enough to open it.
+XPA SENSE SENSE VRECT VRECT sg13_hv_pmos w=8u l=4u ng=4  ; weak inversion, 4 fingers
+XPB CMPO  SENSE VBR   VBR   sg13_hv_pmos w=6u l=4u ng=3  ; 3 fingers of the same unit
+
+* gate logic
+* GATE is low only while VBR leads and MODH is low. With VRECT at zero
+* every gate is low, so the switch starts closed.
+XI1P REV  CMPO VRECT VRECT sg13_hv_pmos w=1u l=0.5u  ; reverse flag
+XI1N REV  CMPO VSS   VSS   sg13_hv_nmos w=1u l=0.6u
+XO1P OR1  REV  OR2   VRECT sg13_hv_pmos w=2u l=0.5u  ; NOR of REV and MODH
+XO2P OR2  MODH VRECT VRECT sg13_hv_pmos w=2u l=0.5u
+XO1N OR1  REV  VSS   VSS   sg13_hv_nmos w=1u l=0.6u
+XO2N OR1  MODH VSS   VSS   sg13_hv_nmos w=1u l=0.6u
+XDRP GATE OR1  VRECT VRECT sg13_hv_pmos w=8u l=0.5u  ; driver for the 150 fF switch gate
+XDRN GATE OR1  VSS   VSS   sg13_hv_nmos w=4u l=0.6u
+.ends tf_rblock
