@@ -33,6 +33,8 @@ XRRB  IBRB  IBRB  0 0 sg13_hv_nmos w=1u l=2u
 .control
 let worst_us = 0
 let peak_v = 0
+let bgok_worst = 0
+let vref_pk = 0
 
 * fast ramp
 tran 5n 40u uic
@@ -40,6 +42,8 @@ let vfinal = v(vref)[length(v(vref)) - 1]
 let band = abs(v(vref) - vfinal) - 0.01*vfinal
 meas tran t_settle when band=0 fall=last
 meas tran vmax max v(vrect)
+meas tran vref_max max v(vref)
+let vref_pk = vref_max
 let t_supply = 1u*min(1.6/vdd_cs, 1)
 let t_fast = (t_settle - t_supply)*1e6
 echo "t_fast_us = $&t_fast"
@@ -50,7 +54,9 @@ meas tran flag_1us find v(bgokh) at=1u
 let bgok_fast = (t_flag - t_supply)*1e6
 echo "bgok_fast_us = $&bgok_fast"
 echo "bgok_at_1us_v = $&flag_1us"
-let bgok_worst = bgok_fast
+if bgok_fast > bgok_worst
+  let bgok_worst = bgok_fast
+end
 let peak_v = vmax
 
 * slow ramp
@@ -61,6 +67,10 @@ let vfinal = v(vref)[length(v(vref)) - 1]
 let band = abs(v(vref) - vfinal) - 0.01*vfinal
 meas tran t_settle when band=0 fall=last
 meas tran vmax max v(vrect)
+meas tran vref_max max v(vref)
+if vref_max > vref_pk
+  let vref_pk = vref_max
+end
 let t_supply = 1m*min(1.6/vdd_cs, 1)
 let t_slow = (t_settle - t_supply)*1e6
 echo "t_slow_us = $&t_slow"
@@ -81,5 +91,6 @@ end
 echo "t_us = $&worst_us"
 echo "stress_v = $&peak_v"
 echo "bgok_us = $&bgok_worst"
+echo "vref_peak_v = $&vref_pk"
 .endc
 .end

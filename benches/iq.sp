@@ -15,11 +15,11 @@ XDUT   la lb mod tck tdi vbyp vdd atb 0 tagfront
 
 .control
 save v(vdd) v(vbyp) i(vpad)
-tran 10n 70u 0 10n
-meas tran ipad avg i(vpad) from=60u to=70u
+tran 10n 45u 0 10n
+meas tran ipad avg i(vpad) from=35u to=45u
 let i_ua = -ipad * 1e6
 echo "i_ua = $&i_ua"
-meas tran rail_v avg v(vdd) from=60u to=70u
+meas tran rail_v avg v(vdd) from=35u to=45u
 meas tran stress_v max v(vbyp)
 .endc
 .end

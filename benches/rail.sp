@@ -13,24 +13,24 @@ rail: regulated rail from the bypass pad
 * drives the rail below ground.
 VPAD   pad 0 pwl(0 0 5u {vdd})
 RPAD   pad vbyp 10
-ILOAD  vdd 0 pwl(0 0 60u 0 61u 200u)
+ILOAD  vdd 0 pwl(0 0 40u 0 41u 200u)
 XDUT   la lb mod tck tdi vbyp vdd atb 0 tagfront
 CATB   atb 0 50p
 
 .control
 save v(vdd) v(vbyp) v(pad) i(vpad)
-tran 10n 90u 0 10n
-meas tran rail_0 avg v(vdd) from=55u to=60u
-meas tran rail_200 avg v(vdd) from=85u to=90u
+tran 10n 55u 0 10n
+meas tran rail_0 avg v(vdd) from=35u to=40u
+meas tran rail_200 avg v(vdd) from=50u to=55u
 let err0 = abs(rail_0 - 1.2)
 let err200 = abs(rail_200 - 1.2)
 let err_mv = max(err0, err200) * 1000
 echo "err_mv = $&err_mv"
-meas tran ipad avg i(vpad) from=55u to=60u
+meas tran ipad avg i(vpad) from=35u to=40u
 let ibyp_ua = -ipad * 1e6
 echo "ibyp_ua = $&ibyp_ua"
-meas tran pad_v avg v(pad) from=55u to=60u
-meas tran vrect_v avg v(vbyp) from=55u to=60u
+meas tran pad_v avg v(pad) from=35u to=40u
+meas tran vrect_v avg v(vbyp) from=35u to=40u
 let pad_drop_mv = (pad_v - vrect_v) * 1000
 echo "pad_drop_mv = $&pad_drop_mv"
 meas tran stress_v max v(vbyp)

@@ -12,8 +12,8 @@ XLOOP VRECT VREF VPTAT IBEA IBPOR IBRB IBBUF AMP AMP VSS tf_bandgap_loop
 * ============================================================================
 * output branch and bias mirrors
 * ============================================================================
-* Every PMOS of the gate line is one W=1/L=1 unit at 0.25 uA, which keeps the
-* gate-line pole near 5 MHz and leaves 0.4 V across the driver at 1.6 V cold.
+* Every PMOS on the gate line is one W=1/L=1 unit at 0.25 uA. Small units keep
+* the gate-line pole well above the loop crossover.
 XMD1  VREF  GATE VRECT VRECT sg13_hv_pmos w=1u l=1u ng=1   ; 9 units carry the 2.3 uA core
 XMD2  VREF  GATE VRECT VRECT sg13_hv_pmos w=1u l=1u ng=1
 XMD3  VREF  GATE VRECT VRECT sg13_hv_pmos w=1u l=1u ng=1
@@ -374,19 +374,37 @@ XMLX  AMP   DA   VSS   VSS   sg13_hv_nmos w=6u l=20u ng=1
 
 * second stage into the gate-line diode
 XMS   GATE  DRIVE VSS   VSS   sg13_hv_nmos w=6u l=20u ng=1     ; copy of the load, no systematic offset
-XCC   AMP   VSS  cap_cmim w=58u l=58u   ; 2.5 pF dominant pole
+* XCFF feeds the slope of VREF into the load diode, so a fast rise of VREF
+* pulls AMP down through the mirror. It damps the start-up and adds a lead
+* near crossover.
+XCFF  VREF  DA    cap_cmim w=24u l=24u   ; 0.9 pF
+XCC   AMP   VSS  cap_cmim w=58u l=58u   ; 5 pF dominant pole
 
 * ============================================================================
 * start-up
 * ============================================================================
-* KICK pulls the amplifier output up until VREF has passed an NMOS threshold,
-* which is about where the diodes start to conduct. The pull-up is gated by
-* VREF as well, so it weakens as the core starts and the trip is clean.
-XMPU  KICK  VREF VRECT VRECT sg13_hv_pmos w=0.5u l=50u ng=1   ; 30 to 150 nA over supply
+* KICK drives the amplifier output up until either a copy of the core current
+* or VREF pulls it down. Below about 0.3 V on TOP the diodes carry no current
+* and the amplifier sees no input, so the loop cannot start by itself.
+* KICK is clamped by copies of the follower and the second stage, so AMP is
+* precharged to just below its final level instead of to VRECT. The clamp
+* current comes from VCL, which holds near three NMOS thresholds, so the
+* precharge does not grow with VRECT.
+
+* kick supply
+XMF   VCL   VREF VRECT VRECT sg13_hv_pmos w=0.5u l=50u ng=1   ; weak feed, gated off by VREF
+XMV1   VCL    VCL    vcl_1  VSS sg13_hv_nmos w=1u l=1u ng=1   ; clamp near 1.5 V
+XMV2   vcl_1  vcl_1  vcl_2  VSS sg13_hv_nmos w=1u l=1u ng=1
+XMV3   vcl_2  vcl_2  VSS    VSS sg13_hv_nmos w=1u l=1u ng=1
+
+* kick
+XMPU  KICK  VREF VCL   VRECT sg13_hv_pmos w=1u l=20u ng=1   ; about 0.1 uA into the clamp
 XMPD  KICK  VREF VSS   VSS   sg13_hv_nmos w=2u l=2u ng=1
 XMK   SENSE GATE VRECT VRECT sg13_hv_pmos w=1u l=1u ng=1      ; one unit
 XMKD  SENSE SENSE VSS  VSS   sg13_hv_nmos w=1u l=4u ng=1
-XMKP  KICK  SENSE VSS  VSS   sg13_hv_nmos w=0.5u l=4u ng=1
+XMKP  KICK  SENSE VSS  VSS   sg13_hv_nmos w=0.5u l=4u ng=1      ; trips near half the nominal current
 XMSA  VRECT KICK AMP   VSS   sg13_hv_nmos w=2u l=1u ng=1      ; precharges the 5 pF compensation
+XMC2  KICK  KICK  CLAMP VSS  sg13_hv_nmos w=2u l=1u ng=1      ; copy of XMSA
+XMC1  CLAMP CLAMP VSS   VSS  sg13_hv_nmos w=16u l=20u ng=1     ; XMS copy at 2.7x width, AMP lands below its final level
 
 .ends tf_bandgap_loop

@@ -23,5 +23,10 @@ XMG PULL  VLIM  VSS   VSS sg13_hv_nmos w=2u l=1u     ; drain sees VBR, so L abov
 XRP VBR   PULL  VSS       rppd w=0.5u l=2000u        ; 1.04 Mohm, the stage gain and its only current
 
 * shunt
-XSH VSS   PULL  VBR   VBR sg13_hv_pmos w=400u l=0.5u ng=40  ; 10 mA at ss_cold with 2.9 V on VBR
+XSH SHD   PULL  VBR   VBR sg13_hv_pmos w=400u l=0.5u ng=40  ; 10 mA at ss_cold with 2.9 V on VBR
+
+* strap
+* The silicided strap to ground is drawn as a resistor, so that benches can
+* read the shunt current from its drop.
+XST SHD   VSS   VSS       rsil w=10u l=2u            ; 2.3 ohm, 23 mV at 10 mA
 .ends tf_limiter

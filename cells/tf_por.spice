@@ -14,11 +14,11 @@ XMB2  TAIL  IBPOR VSS   VSS   sg13_hv_nmos w=1u l=4u ng=1    ; 0.25 uA comparato
 * bandgap ready
 * ============================================================================
 * BGOKB is held high by a weak pull-up and only falls when the bias current
-* flows and VREF is above about one threshold. CBG slows the fall so that
-* the start-up overshoot of VREF has settled before BGOKH rises.
-XMPU1 BGOKB VSS   VRECT VRECT sg13_hv_pmos w=0.5u l=150u ng=1  ; 30 to 250 nA over supply
+* flows and VREF is above about one NMOS threshold. XCBG slows the fall so
+* that the start-up overshoot of VREF has settled before BGOKH rises.
+XMPU1 BGOKB VSS   VRECT VRECT sg13_hv_pmos w=0.5u l=150u ng=1  ; weak pull-up, below the 0.5 uA sink
 XMV   BGOKB VREF  SINK  VSS   sg13_hv_nmos w=1u l=1u ng=1
-XCBG  BGOKB VSS   cap_cmim w=26u l=26u                        ; 1 pF, a few microseconds
+XCBG  BGOKB VRECT cap_cmim w=26u l=26u                        ; 1 pF to VRECT, so BGOKB follows a fast ramp
 XMI1P BGOKH BGOKB VRECT VRECT sg13_hv_pmos w=1u l=0.5u ng=1
 XMI1N BGOKH BGOKB VSS   VSS   sg13_hv_nmos w=1u l=0.6u ng=1
 
@@ -50,6 +50,7 @@ XMR2N RSTN  RSTB   VSS  VSS   sg13_lv_nmos w=0.5u l=0.13u ng=1
 * ready flag back in the VRECT domain
 * ============================================================================
 XMPU2 RDYB  VSS   VRECT VRECT sg13_hv_pmos w=0.5u l=150u ng=1
+XCRDY RDYB  VRECT cap_cmim w=12u l=12u                         ; 0.2 pF to VRECT, so RDYB follows a fast ramp
 XMRS  RDYB  RSTN  VSS   VSS   sg13_hv_nmos w=2u l=0.6u ng=1
 XMI3P RDYH  RDYB  VRECT VRECT sg13_hv_pmos w=1u l=0.5u ng=1
 XMI3N RDYH  RDYB  VSS   VSS   sg13_hv_nmos w=1u l=0.6u ng=1

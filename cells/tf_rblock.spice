@@ -6,7 +6,12 @@
 * switch
 * The n-well sits on VRECT, so its drain diode can still charge VRECT from
 * VBR before any bias exists.
-XSW VRECT GATE VBR VRECT sg13_hv_pmos w=300u l=0.5u ng=30  ; 40 ohm at 1.6 V, 9 mV at 220 uA
+XSW SWD   GATE VBR VRECT sg13_hv_pmos w=300u l=0.5u ng=30  ; 40 ohm at 1.6 V, 9 mV at 220 uA
+
+* strap
+* The silicided strap to VRECT is drawn as a resistor, so that benches can
+* read the direction of the switch current from its drop.
+XST SWD   VRECT VSS rsil w=10u l=2u                  ; 2.3 ohm, 0.5 mV at 220 uA
 
 * bias
 XNB IBRB IBRB VSS VSS sg13_hv_nmos w=2u l=8u         ; 0.5 uA in, long for mirror accuracy

@@ -1,0 +1,129 @@
+Design failures
+===============
+
+Each entry gives what failed, the cause and the fix. Entries are grouped by
+block and kept in the order in which they were met.
+
+1 Limiter
+---------
+
+1.1 Corner window of a direct-drive shunt
+   A sense chain of diode-connected NMOS and rppd driving the shunt gate
+   directly needed 1.5 to 1.9 V between the 1 uA onset at ff_hot and the
+   10 mA clamp at ss_cold. The chain, the resistor and the shunt each take a
+   share of every extra volt, so the shunt gate rose slowly. One inverting
+   gain stage with a PMOS shunt now takes the shunt from off to 10 mA within
+   0.2 V, and the window is 2.08 V to 2.92 V.
+
+1.2 Overshoot on a current step
+   A step from 1 mA to 10 mA onto the bridge node alone overshot by 0.6 V at
+   tt, because the 1 Mohm nodes of the chain and the gain stage slew slowly.
+   A 3 pF capacitor from VBR to the gain-stage input brings it to 0.2 V.
+
+2 Rectifier and tank
+--------------------
+
+2.1 Larger bridge, lower output
+   Doubling the bridge switches lowered the rectified voltage, since their
+   capacitance detuned the tank more than their lower resistance helped. The
+   first-cut size was kept and the MIM side was set by a transient sweep at a
+   fixed EMF (116 um squares, 40.4 pF).
+
+3 Regulator and test buffer
+---------------------------
+
+3.1 Compensation node tied to VRECT
+   With CMP in a PMOS cascode under the load, the VRECT sawtooth drove
+   current through the Miller capacitor into GATE and the rail swung by
+   0.4 V. NMOS cascodes now reference CMP to VSS.
+
+3.2 Inner-loop ringing
+   The loop through the Miller capacitor, the cascode and the pass device
+   rang near 2.5 MHz at 200 uA, although the phase margin at the first
+   crossing was 82 degrees. The 1/gm of the cascode at 1 uA in series with
+   the Miller capacitor left it underdamped. An rppd in series with the
+   tracking capacitor and a dummy capacitor on the other cascode damp it, and
+   ``ldo_loop`` prints ``hf_peak_db``.
+
+3.3 Rail overshoot after a gap that ends in dropout
+   The rail peaked at 1.46 V. GATE sat at its floor in dropout, the cascode
+   bias shared the tail, and the collapsed cascode recharged the Miller
+   capacitor on recovery. A clamp from VDD to GATE, a replica follower from
+   VREF for the cascode bias, a larger tracking resistor and a matched
+   capacitor on the other cascode bring it to 1.244 V at tt and 1.259 V at
+   ss_cold.
+
+3.4 Test buffer overshoot
+   A rising step was 9 mV off after 40 us, because the first stage slewed
+   faster than the class-A pull-up. The Miller capacitor went from 12 to
+   14 pF and the output current from 3 to 3.25 uA.
+
+4 Bandgap and power-on reset
+----------------------------
+
+4.1 Zero-TC point below 1.2 V
+   VBE + K dVBE set to 1.20 V drifted by about +0.4 mV/K, because the HBT's
+   zero-TC point is near 1.05 V. A 5:33 divider gives VBE a gain of 1.15.
+
+4.2 Unstable loop
+   The node above the 192 diodes of group B and a long-L load mirror made
+   poles at 200 to 450 kHz, and the phase margin was -12 degrees. A
+   capacitor across R2, a shorter load and 5 pF of Miller capacitance give 54
+   to 60 degrees.
+
+4.3 Slow settling tail
+   1.26 pF across R2 over-compensated the divider and left a 2.5 us tail. It
+   is now 0.73 pF.
+
+4.4 Slow start-up
+   The amplifier tail is copied from the core, so it has no bias during
+   start-up and its output charged at 4 mV/us. An NMOS follower precharges
+   the amplifier output while the start-up kick is active.
+
+4.5 Low-current state on a slow ramp
+   On a 1 ms ramp the kick ended too early and the core stayed in a
+   low-current state until VRECT reached 1.66 V. The kick now ends on a copy
+   of the core current near half its nominal value.
+
+4.6 Flags on a fast ramp
+   BGOKH and RDYH rose briefly on a 1 us ramp, because their weak pull-ups
+   lagged VRECT. Capacitors from those nodes to VRECT hold them low.
+
+5 Controller and co-simulation
+------------------------------
+
+5.1 Reset low from time zero
+   Icarus takes the input values at time zero before its processes run, so a
+   reset that is low from the start is never seen as an edge, and the key was
+   ignored. The co-simulation wrapper holds its reset input high for the first
+   nanosecond, which turns such a reset into a real falling edge.
+
+5.2 ``$isunknown`` on a concatenation
+   Icarus returned 1 for a concatenation of known bits. The benches test for
+   unknowns with an XOR reduction.
+
+6 Benches
+---------
+
+6.1 Field bench run time
+   The first field deck, with a 90 us ramp and a 75 us main run, ran at about
+   13 s of CPU time per microsecond of carrier. The 216 npn13G2 instances of
+   the bandgap and the co-simulated controller each cost about as much as the
+   rest of the circuit. The ramp was cut to 45 us, starting at a quarter of
+   the full EMF, and the main run to 58 us.
+
+6.2 Measurements caught by their own tests
+   The known-answer tests in ``tests/measures.py`` found four faults in the
+   field deck: ``max()`` of two scalars is not a maximum in ngspice, vectors
+   of the first run are gone after the second ``tran``, MOD was modulating
+   during the sensitivity ramp, and the switch current read with ``@`` was a
+   scalar, because OSDI devices do not save their currents. The stress figure
+   now compares values one by one and carries the first run's value in a
+   variable. MOD starts only in the second run. The switch current is read
+   from the drop across a silicided strap in ``tf_rblock``.
+
+6.3 Simulator traps
+   A step on BGOKH from a behavioural source stopped with "timestep too
+   small", so block benches ramp it. A current-sink load drove the rail below
+   ground before start-up, so the loads switch on after start-up. The
+   bandgap start-up transient needs ``reltol`` of 1e-3.

@@ -1,0 +1,7 @@
+* ----------------------------------------------------------------------------
+* limiter_standin_dead.spice    limiter that never conducts
+* ----------------------------------------------------------------------------
+.subckt tf_limiter VBR VLIM VSS
+RLIM VBR VSS 1g
+RTAP VLIM VSS 1meg
+.ends tf_limiter

@@ -1,0 +1,7 @@
+* ----------------------------------------------------------------------------
+* rail_standin.spice    rail with set errors before and after the load step
+* ----------------------------------------------------------------------------
+.subckt tagfront LA LB MOD TCK TDI VBYP VDD ATB VSS
+BRAIL VDD VSS v = time < 40.5u ? 1.2 + {first} : 1.2 + {second}
+RPAD  VBYP VSS 100k
+.ends tagfront
