@@ -11,9 +11,11 @@ field: whole front end in the reader field
 
 * ---- reader field ----------------------------------------------------------
 * The EMF is the envelope times the carrier, in series with the coil. Run 1
-* ramps the envelope slowly to find the sensitivity EMF. Run 2 switches the
-* field on with 1 us edges, modulates, and ends in a 10 us gap.
-VSLOW  envslow 0 pwl(0 0.25 40u 1 45u 1)
+* holds a third of the full EMF for 20 us, so that the circuit has started in
+* dropout, then ramps slowly through the sensitivity EMF. Starting the ramp
+* from zero would add the start-up time to the sensitivity. Run 2 switches
+* the field on with 1 us edges, modulates, and ends in a 10 us gap.
+VSLOW  envslow 0 pwl(0 0 1u 0.33 20u 0.33 60u 1 65u 1)
 VFAST  envfast 0 pwl(0 0 1u 0 2u 1 55u 1 56u 0 65u 0 66u 1)
 BEMF   emf lb v = {emf} * ({ramp} * v(envslow) + (1 - {ramp}) * v(envfast)) * sin(2 * pi * 13.56e6 * time)
 LCOIL  emf coil 3.2u
@@ -31,10 +33,10 @@ CATB   atb 0 50p
 save v(vdd) v(la) v(lb) v(emf) v(vbyp) v(xdut.vbr) v(mod) v(xdut.xrb.swd)
 
 * ---- run 1: slow ramp ------------------------------------------------------
-tran 4n 45u 0 4n
+tran 4n 65u 0 4n
 let vant = abs(v(la) - v(lb))
 let vemf = abs(v(emf) - v(lb))
-meas tran rail_strong avg v(vdd) from=42u to=45u
+meas tran rail_strong avg v(vdd) from=62u to=65u
 let rail_band = 0.98 * rail_strong
 let t_sens = -1
 meas tran t_sens when v(vdd)=rail_band rise=last

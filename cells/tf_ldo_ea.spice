@@ -32,7 +32,7 @@ XMCB   GATE VCN  CMP   VSS   sg13_hv_nmos w=10u l=1u  ng=1 $ matched to XMCA, ta
 * returns, recharging the Miller cap through XMCB would pull GATE down and
 * turn the pass device on hard. The same charge drawn on the CMPA side raises
 * the mirror current, so the two cancel at GATE.
-XCD    CMPA VSS  cap_cmim w=115u l=115u                    $ matches the 20 pF Miller cap on CMP
+XCD    CMPA VSS  cap_cmim w=82u l=82u                      $ matches the 10 pF Miller cap on CMP
 
 * load
 XMPA   DA   DA   VRECT VRECT sg13_hv_pmos w=8u  l=8u  ng=2 $ strong inversion keeps its share of offset low

@@ -7,7 +7,7 @@
 XMP    VDD  GATE  VRECT VRECT sg13_hv_pmos w=120u l=0.5u ng=12 $ 220 uA at 0.35 V dropout, ss, -20 C
 
 * compensation
-XCC    VDD  CZ    cap_cmim w=115u l=115u                       $ 20 pF, unity gain near 120 kHz
+XCC    VDD  CZ    cap_cmim w=82u l=82u                         $ 10 pF, 0.2 V/us start-up slew from the 2 uA tail
 XRZ    CZ   CMP   VSS rppd w=0.5u l=40u b=0                    $ about 20 kohm zero
 
 * gate tracking

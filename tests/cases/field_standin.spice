@@ -12,7 +12,7 @@ RLB   LB VSS 10meg
 RMODF MOD MODF 1k
 CMODF MODF VSS 20p
 BMOD  LA LB i = v(LA, LB) / 200 * max(0, min(1, (v(MODF) - 0.3) / 0.6))
-BRAIL VDD VSS v = {ramp} * 1.2 * min(1, (0.25 + 0.75 * min(time, 40u) / 40u) / 0.5)
+BRAIL VDD VSS v = {ramp} * 1.2 * min(1, (time < 20u ? 0.33 : 0.33 + 0.67 * min(time - 20u, 40u) / 40u) / 0.5)
 + + (1 - {ramp}) * ((time > 1u ? 1.2 * (1 - exp(-(time - 1u) / 2u)) : 0)
 + + 1m * sin(2 * pi * 13.56e6 * time) - 30m * (v(MOD) > 0.6 ? 1 : 0))
 VVBR  VBR VSS 3.0
