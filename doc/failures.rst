@@ -53,7 +53,15 @@ block and kept in the order in which they were met.
    capacitor on the other cascode bring it to 1.244 V at tt and 1.259 V at
    ss_cold.
 
-3.4 Test buffer overshoot
+3.4 Start-up slew
+   With a 2 uA tail into a 20 pF Miller capacitor the rail rose at 0.1 V/us
+   once GATE was released, so the rail needed 12 us after the bandgap, and
+   the whole start-up came close to 20 us. A 4 uA or 3 uA tail brought the
+   rail peak after a dropout gap to 1.30 V and 1.27 V. Halving the Miller
+   capacitor and its dummy to 10 pF doubles the slew and keeps the gap peak
+   at 1.244 V (tt), with 78 to 101 degrees of phase margin.
+
+3.5 Test buffer overshoot
    A rising step was 9 mV off after 40 us, because the first stage slewed
    faster than the class-A pull-up. The Miller capacitor went from 12 to
    14 pF and the output current from 3 to 3.25 uA.
@@ -89,6 +97,22 @@ block and kept in the order in which they were met.
    BGOKH and RDYH rose briefly on a 1 us ramp, because their weak pull-ups
    lagged VRECT. Capacitors from those nodes to VRECT hold them low.
 
+4.7 Reference overshoot at start-up
+   VREF reached 1.96 V at tt and 3.4 V at ff_hot, and the regulator would
+   have taken the rail with it. The follower kick charged the amplifier
+   output to KICK minus one threshold with KICK at VRECT, 0.3 to 0.4 V above
+   its final level. KICK is now clamped by copies of the follower and the
+   second-stage device, and its pull-up is fed from a node held near 1.5 V,
+   so the kick no longer grows with VRECT.
+
+4.8 Loop overshoot after the kick
+   With the clamp alone VREF still reached 1.85 V at tt. The amplifier drove
+   its output past the final level while the core lagged by about 2 us. A
+   0.9 pF capacitor from VREF to the load-diode node damps the rise and raised
+   the phase margin from 54 to 72 degrees. VREF now peaks at 1.209 V at most.
+   The price is a slower start at ss_cold (18.7 us against 10 us), which is
+   still open.
+
 5 Controller and co-simulation
 ------------------------------
 
@@ -112,7 +136,14 @@ block and kept in the order in which they were met.
    rest of the circuit. The ramp was cut to 45 us, starting at a quarter of
    the full EMF, and the main run to 58 us.
 
-6.2 Measurements caught by their own tests
+6.2 Sensitivity read during start-up
+   A ramp of the EMF from zero gave a sensitivity of 2.57 V at tt, because
+   the rail could only enter regulation once the bandgap and the regulator
+   had started, by which time the EMF had risen further. The ramp now holds a
+   third of the full EMF for 20 us, so that the circuit starts in dropout,
+   and then ramps through the sensitivity point.
+
+6.3 Measurements caught by their own tests
    The known-answer tests in ``tests/measures.py`` found four faults in the
    field deck: ``max()`` of two scalars is not a maximum in ngspice, vectors
    of the first run are gone after the second ``tran``, MOD was modulating
@@ -122,7 +153,7 @@ block and kept in the order in which they were met.
    variable. MOD starts only in the second run. The switch current is read
    from the drop across a silicided strap in ``tf_rblock``.
 
-6.3 Simulator traps
+6.4 Simulator traps
    A step on BGOKH from a behavioural source stopped with "timestep too
    small", so block benches ramp it. A current-sink load drove the rail below
    ground before start-up, so the loads switch on after start-up. The
