@@ -113,6 +113,17 @@ block and kept in the order in which they were met.
    The price is a slower start at ss_cold (18.7 us against 10 us), which is
    still open.
 
+4.9 Late ready flag at ss_cold and 3.5 V (open)
+   From the bypass pad at 3.5 V and ss_cold, BGOKH rose only about 40 us
+   after the pad, so the rail was still at zero when the rail bench measured
+   it, and the test bus was off by 1.18 V. The 1 pF capacitor from BGOKB to
+   VRECT must be discharged by the difference between the 0.42 uA sink and
+   a pull-up current that grows with VRECT. With 0.2 pF the flag rises
+   near 10 us, but VREF then still overshoots to 1.41 V at this supply and
+   the rail follows it to 1.33 V. The ready detector needs a window on VREF
+   and the start-up kick a check at 3.5 V cold before either change goes in,
+   so both rows stay open.
+
 5 Controller and co-simulation
 ------------------------------
 

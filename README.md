@@ -34,7 +34,40 @@ LA, LB, MOD, TCK, TDI, VBYP, VDD, ATB and VSS.
 
 ## 2 Results
 
-RESULTS_TABLE
+The table gives each row of the specification at the typical corner. Every
+figure comes from the schematic (no layout is extracted yet), from one
+`signoff run signoff/tagfront.toml` of this revision. The field rows were
+voided by sign-off, because the second run of the field deck restarts the
+co-simulated controller, so their values are read from the voided log and are
+not signed. `signoff/pending` holds every row that is not met, with its best
+figure at the other corners.
+
+| Row                  | Figure                  | Limit        | tt value | From       | State   |
+|----------------------|-------------------------|--------------|----------|------------|---------|
+| rail_accuracy        | rail.err_mv             | <= 60 mV     | 2.1      | schematic  | pending (ss_cold, 3.5 V) |
+| rail_mismatch        | rail.err_mv, 30 samples | <= 60 mV     | 14.6     | schematic  | pending (ss_cold, 3.5 V) |
+| sensitivity          | field.vant_sens_v       | <= 2.4 V     | 1.94     | voided log | pending |
+| startup              | field.t_settle_us       | <= 20 us     | 20.07    | voided log | pending |
+| modulation_depth     | field.dip_pct           | >= 30 %      | 24.2     | voided log | pending |
+| modulation_rail      | field.mod_rail_err_mv   | <= 60 mV     | 45.7     | voided log | pending |
+| ripple (stretch)     | field.ripple_mv         | <= 10 mV     | none     | voided log | printed |
+| limiter_clamp        | limiter.vrect_10ma_v    | <= 3.5 V     | 2.64     | schematic  | met (2.92 at ss_cold) |
+| limiter_leak         | limiter.i_2v0_ua        | <= 5 uA      | 0.34     | schematic  | met (0.59 at ff_hot) |
+| test_reference       | testmode.vref_err_mv    | <= 2 mV      | 0.05     | schematic  | pending (ss_cold) |
+| test_mismatch        | testmode.vref_err_mv    | <= 2 mV      | 1.88     | schematic  | met |
+| quiescent            | iq.i_ua                 | < 30 uA      | 17.8     | schematic  | met |
+| function_tt          | field.rail_err_mv       | <= 60 mV     | none     | voided log | pending |
+| ldo_stability        | ldo_loop.pm_deg         | >= 45 deg    | 81.0     | schematic  | met |
+| bandgap_stability    | bg_loop.pm_deg          | >= 45 deg    | 70.3     | schematic  | met |
+| testbuf_stability    | testbuf_loop.pm_deg     | >= 45 deg    | 73.6     | schematic  | met |
+| bandgap_startup      | bg_start.t_us           | <= 10 us     | 7.97     | schematic  | pending (18.7 at ss_cold) |
+| logic_bench          | logic.failures          | 0            | 0        | Icarus     | met |
+| logic_reset          | logic.unknowns          | 0            | 0        | Icarus     | met |
+| model_startup        | model.t_err_pct         | <= 15 %      | none     | model      | pending, no model yet |
+| flow rows            | flow.*                  | see limits   | none     | flow       | pending, no flow yet |
+
+One field run at tt took about 28 minutes of wall time on one core, and the
+whole sign-off run about 85 minutes on 8 cores.
 
 ## 3 Use
 
