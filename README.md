@@ -45,7 +45,7 @@ figure at the other corners.
 | Row                  | Figure                  | Limit        | tt value | From       | State   |
 |----------------------|-------------------------|--------------|----------|------------|---------|
 | rail_accuracy        | rail.err_mv             | <= 60 mV     | 2.1      | schematic  | pending (ss_cold, 3.5 V) |
-| rail_mismatch        | rail.err_mv, 30 samples | <= 60 mV     | 14.6     | schematic  | pending (ss_cold, 3.5 V) |
+| rail_mismatch        | rail.err_mv, 30 samples | <= 60 mV     | 13.7     | schematic  | pending (ss_cold, 3.5 V) |
 | sensitivity          | field.vant_sens_v       | <= 2.4 V     | 1.94     | voided log | pending |
 | startup              | field.t_settle_us       | <= 20 us     | 20.07    | voided log | pending |
 | modulation_depth     | field.dip_pct           | >= 30 %      | 24.2     | voided log | pending |
@@ -54,7 +54,7 @@ figure at the other corners.
 | limiter_clamp        | limiter.vrect_10ma_v    | <= 3.5 V     | 2.64     | schematic  | met (2.92 at ss_cold) |
 | limiter_leak         | limiter.i_2v0_ua        | <= 5 uA      | 0.34     | schematic  | met (0.59 at ff_hot) |
 | test_reference       | testmode.vref_err_mv    | <= 2 mV      | 0.05     | schematic  | pending (ss_cold) |
-| test_mismatch        | testmode.vref_err_mv    | <= 2 mV      | 1.88     | schematic  | met |
+| test_mismatch        | testmode.vref_err_mv    | <= 2 mV      | 1.89     | schematic  | met |
 | quiescent            | iq.i_ua                 | < 30 uA      | 17.8     | schematic  | met |
 | function_tt          | field.rail_err_mv       | <= 60 mV     | none     | voided log | pending |
 | ldo_stability        | ldo_loop.pm_deg         | >= 45 deg    | 81.0     | schematic  | met |
@@ -66,8 +66,12 @@ figure at the other corners.
 | model_startup        | model.t_err_pct         | <= 15 %      | none     | model      | pending, no model yet |
 | flow rows            | flow.*                  | see limits   | none     | flow       | pending, no flow yet |
 
-One field run at tt took about 28 minutes of wall time on one core, and the
-whole sign-off run about 85 minutes on 8 cores.
+One field run at tt took 47 minutes of wall time on one core of a fully
+loaded 8-core machine, and the whole sign-off run 85 minutes. The ff_hot field
+run stopped advancing after 19 minutes and was ended by the bench's 60-minute
+limit. The field bench is therefore far over its planned 4 minutes, and the
+bench plan must be revised: the 216 bandgap transistors and the co-simulation
+each cost about as much as the rest of the circuit.
 
 ## 3 Use
 
