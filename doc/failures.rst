@@ -164,7 +164,16 @@ block and kept in the order in which they were met.
    variable. MOD starts only in the second run. The switch current is read
    from the drop across a silicided strap in ``tf_rblock``.
 
-6.4 Simulator traps
+6.4 Second field run voided (open)
+   The field deck runs two transients, the sensitivity ramp and the main run
+   at twice the sensitivity EMF. Any second analysis in one ngspice session,
+   with or without ``reset``, restarts the Icarus co-simulation with no
+   ports, and ngspice warns of a port mismatch. Sign-off voids such a run, so
+   every field row is open. The fix is to run the two parts as two decks, for
+   example as a command bench that runs the ramp deck and then the main deck
+   at the EMF that the first one found.
+
+6.5 Simulator traps
    A step on BGOKH from a behavioural source stopped with "timestep too
    small", so block benches ramp it. A current-sink load drove the rail below
    ground before start-up, so the loads switch on after start-up. The
