@@ -103,5 +103,5 @@ The whole sign-off, as CI runs it, is `bash .ci/run`.
 | benches/    | ngspice decks, one per bench                                  |
 | signoff/    | sign-off configuration, locked limits and the pending list    |
 | tests/      | tests, stand-ins with known answers, planted faults           |
-| tools/      | gm/ID sweep generator (`make gmid`)                           |
+| tools/      | gm/ID sweeps (`make gmid`) and the bandgap netlist generator  |
 | doc/        | design review, design failures, gm/ID curves                  |
