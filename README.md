@@ -36,7 +36,9 @@ LA, LB, MOD, TCK, TDI, VBYP, VDD, ATB and VSS.
 
 The table gives each row of the specification at the typical corner. Every
 figure comes from the schematic (no layout is extracted yet), from one
-`signoff run signoff/tagfront.toml` of this revision. The field rows were
+`signoff run signoff/tagfront.toml` in the work tree at commit 9d1da77. Later
+commits change only documents, the pending list, the reasons of five own rows
+and a comment line of the bandgap netlist. The field rows were
 voided by sign-off, because the second run of the field deck restarts the
 co-simulated controller, so their values are read from the voided log and are
 not signed. `signoff/pending` holds every row that is not met, with its best
@@ -50,13 +52,13 @@ figure at the other corners.
 | startup              | field.t_settle_us       | <= 20 us     | 20.07    | voided log | pending |
 | modulation_depth     | field.dip_pct           | >= 30 %      | 24.2     | voided log | pending |
 | modulation_rail      | field.mod_rail_err_mv   | <= 60 mV     | 45.7     | voided log | pending |
-| ripple (stretch)     | field.ripple_mv         | <= 10 mV     | none     | voided log | printed |
+| ripple (stretch)     | field.ripple_mv         | <= 10 mV     | 3.25     | voided log | printed |
 | limiter_clamp        | limiter.vrect_10ma_v    | <= 3.5 V     | 2.64     | schematic  | met (2.92 at ss_cold) |
 | limiter_leak         | limiter.i_2v0_ua        | <= 5 uA      | 0.34     | schematic  | met (0.59 at ff_hot) |
 | test_reference       | testmode.vref_err_mv    | <= 2 mV      | 0.05     | schematic  | pending (ss_cold) |
 | test_mismatch        | testmode.vref_err_mv    | <= 2 mV      | 1.89     | schematic  | met |
 | quiescent            | iq.i_ua                 | < 30 uA      | 17.8     | schematic  | met |
-| function_tt          | field.rail_err_mv       | <= 60 mV     | none     | voided log | pending |
+| function_tt          | field.rail_err_mv       | <= 60 mV     | 45.7     | voided log | pending |
 | ldo_stability        | ldo_loop.pm_deg         | >= 45 deg    | 81.0     | schematic  | met |
 | bandgap_stability    | bg_loop.pm_deg          | >= 45 deg    | 70.3     | schematic  | met |
 | testbuf_stability    | testbuf_loop.pm_deg     | >= 45 deg    | 73.6     | schematic  | met |
