@@ -7,6 +7,8 @@
 The decks are used as they are, so the measurement lines under test are the
 ones that sign-off runs. Only the include of the circuit is swapped.
 """
+import importlib.util
+import math
 import os
 import re
 import shutil
@@ -22,6 +24,10 @@ HEADER = f".lib {KIT}/models/cornerMOShv.lib mos_tt\n"
 
 passed = 0
 failed = 0
+
+spec = importlib.util.spec_from_file_location("field", ROOT / "benches/field.py")
+field = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(field)
 
 
 def report(ok, text):
@@ -56,19 +62,53 @@ def near(figures, name, expected, tolerance, label):
     report(ok, f"{label}: {name} = {value} (expected {expected} +/- {tolerance})")
 
 
+def raised(action, label):
+    try:
+        action()
+    except field.BenchError:
+        report(True, label)
+        return
+    report(False, label + " (nothing raised)")
+
+
 def absent(figures, name, label):
     report(name not in figures, f"{label}: {name} is not printed ({figures.get(name)})")
 
 
-# ---- field -----------------------------------------------------------------
-# Sensitivity EMF 0.6 * 0.49 = 0.294 V, antenna 0.9992 of it. Settling to 2 %
-# of 1.2 V takes 2 us * ln 50 = 7.82 us. Ripple 2 mV peak to peak. The
-# 200 ohm modulator gives 196.1 / |200.1 + j272.6| against 0.9992, so 42.0 %.
-# The rail drops 30 mV while MOD is high, plus 1 mV of ripple.
-field = run("field.sp", ".include tagfront.inc", "field_standin.spice")
+# ---- field: ramp deck ------------------------------------------------------
+# The rail leaves its band at 40.24 us, 14.24 us into a ramp that starts at
+# 0.3 V at 26 us and decays with 300 us, so the EMF is 0.3 exp(-14.24 / 300)
+# = 0.28609 V and the antenna 0.99923 of it across 10 kohm. The deck stops
+# once the rail is below 1.1 V.
+RAMP = ".param e_hi=0.6 e_top=0.3 t_hold=14u t_drop=2u t_flat=10u tau_ramp=300u t_end=60u"
+ramp = run("field_ramp.sp", ".include tagfront.inc", "field_ramp_standin.spice", RAMP + "\n",
+           drop=".param e_hi=")
 for name, expected, tolerance in [
-    ("emf_sens_v", 0.294, 0.006),
-    ("vant_sens_v", 0.2938, 0.006),
+    ("rail_strong", 1.2, 0.001),
+    ("t_sens_us", 40.24, 0.02),
+    ("t_ramp_us", 26.0, 0.001),
+    ("emf_sens_v", 0.28609, 0.0005),
+    ("vant_sens_v", 0.28587, 0.003),
+    ("stress_v", 2.5, 0.01),
+]:
+    near(ramp, name, expected, tolerance, "field ramp")
+coarse = run("field_ramp.sp", ".include tagfront.inc", "field_ramp_standin.spice",
+             RAMP.replace("t_flat=10u", "t_flat=0") + "\n", drop=".param e_hi=")
+near(coarse, "t_ramp_us", 16.0, 0.001, "field ramp with no flat top")
+
+dead = run("field_ramp.sp", ".include tagfront.inc", "field_ramp_standin_dead.spice", RAMP + "\n",
+           drop=".param e_hi=")
+absent(dead, "t_sens_us", "field ramp, rail never up")
+absent(dead, "emf_sens_v", "field ramp, rail never up")
+
+# ---- field: burst deck -----------------------------------------------------
+# Settling to 2 % of 1.2 V takes 2 us * ln 50 = 7.82 us. Ripple 2 mV peak to
+# peak. The 200 ohm modulator gives 196.1 / |200.1 + j272.6| against 0.9992,
+# so 42.0 %. The rail drops 30 mV while MOD is high, plus 1 mV of ripple.
+# After the gap it peaks 50 mV high and is back within 24 mV after
+# 2 us * ln(50 / 24) = 1.47 us, 2.47 us after the field's edge at 65 us.
+burst = run("field_burst.sp", ".include tagfront.inc", "field_burst_standin.spice")
+for name, expected, tolerance in [
     ("t_settle_us", 7.82, 0.15),
     ("ripple_mv", 2.0, 0.15),
     ("dip_pct", 42.0, 1.0),
@@ -76,13 +116,35 @@ for name, expected, tolerance in [
     ("rail_err_mv", 31.0, 0.5),
     ("bridge_ua", 50.0, 0.5),
     ("gap_ring_pct", 0.0, 0.5),
+    ("return_peak_v", 1.251, 0.002),
+    ("return_us", 2.47, 0.1),
     ("stress_v", 3.0, 0.01),
 ]:
-    near(field, name, expected, tolerance, "field")
+    near(burst, name, expected, tolerance, "field burst")
 
-dead = run("field.sp", ".include tagfront.inc", "field_standin_dead.spice")
-absent(dead, "t_settle_us", "field, rail never up")
-absent(dead, "dip_pct", "field, rail never up")
+dead = run("field_burst.sp", ".include tagfront.inc", "field_burst_standin_dead.spice")
+absent(dead, "t_settle_us", "field burst, rail never up")
+absent(dead, "rail_err_mv", "field burst, rail never up")
+absent(dead, "return_us", "field burst, rail never up")
+
+# ---- field: sequence arithmetic --------------------------------------------
+# A lag of 1.5 us makes a ramp that decays with 25 us read 0.3 V as
+# 0.3 (1 - 1.5 / 25) = 0.282 V, and one that decays with 120 us as 0.29625 V.
+# On a ramp that decays with 120 us, 1.5 us is 1.25 % of the EMF.
+lag = field.ramp_lag(0.282, 25e-6, 0.29625, 120e-6)
+report(abs(lag - 1.5e-6) < 1e-12, f"ramp_lag from 0.282 V and 0.29625 V = {lag} (expected 1.5e-06)")
+report(abs(field.lag_bound_pct(1.5e-6, 120e-6) - 1.25) < 1e-9, "lag bound of 1.5 us on 120 us is 1.25 %")
+report(abs(field.fine_top(0.2) - 0.23) < 1e-9, "fine ramp starts 1.15 times above the coarse point")
+report(field.fine_top(0.58) == field.E_HIGH, "fine ramp starts no higher than E_HIGH")
+raised(lambda: field.ramp_lag(0.29625, 25e-6, 0.282, 120e-6), "ramp_lag rejects the points swapped")
+raised(lambda: field.ramp_lag(0.282, 120e-6, 0.29625, 25e-6), "ramp_lag rejects the ramps swapped")
+raised(lambda: field.ramp_lag(0.0, 25e-6, 0.29625, 120e-6), "ramp_lag rejects a missing point")
+raised(lambda: field.lag_bound_pct(-1e-6, 300e-6), "lag bound rejects a negative lag")
+raised(lambda: field.fine_top(0.0), "fine ramp rejects a zero coarse point")
+raised(lambda: field.figures("stress_v = 1.5\nError: unknown subckt: xdut\n"), "ngspice error is a failure")
+raised(lambda: field.figures("doAnalyses: TRAN:  Timestep too small\n"), "time step failure is a failure")
+parsed = field.figures("t_sens_us = 40.24\nvant_sens_v = 2.1e+00\nnoise line\nx = y\n")
+report(parsed == {"t_sens_us": 40.24, "vant_sens_v": 2.1}, f"figures reads only name = number lines ({parsed})")
 
 # ---- limiter ---------------------------------------------------------------
 limiter = run("limiter.sp", ".include ../cells/tf_limiter.spice", "limiter_standin.spice")

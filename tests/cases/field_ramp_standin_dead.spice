@@ -1,17 +1,12 @@
 * ----------------------------------------------------------------------------
-* field_standin_dead.spice    stand-in whose rail never comes up
+* field_ramp_standin_dead.spice    ramp stand-in whose rail never comes up
 * ----------------------------------------------------------------------------
 .subckt tagfront LA LB MOD TCK TDI VBYP VDD ATB VSS
 RANT  LA LB 10k
 RLA   LA VSS 10meg
 RLB   LB VSS 10meg
 RRAIL VDD VSS 1k
-VVBR  VBR VSS 3.0
-VPAD  VBYP VSS 2.5
+VPAD  VBYP VSS 1.0
+VVBR  VBR VSS 1.0
 RATB  ATB VSS 1meg
-XRB   VBYP tf_rblock_probe
 .ends tagfront
-
-.subckt tf_rblock_probe VBYP
-VSTRAP SWD VBYP 115u
-.ends tf_rblock_probe

@@ -1,0 +1,194 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# field.py    whole front end in the reader field
+# ----------------------------------------------------------------------------
+"""Sensitivity ramps and the field burst, each in a deck of its own.
+
+Every deck runs one transient, because a second analysis in one ngspice
+session restarts the co-simulated controller. Run by sign-off as a command
+bench, with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set.
+"""
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+
+# ---- ramp plan -------------------------------------------------------------
+E_HIGH      = 0.6      # V, EMF at which every corner regulates
+COARSE_TAU  = 25e-6    # s, decay time of the coarse ramp
+FINE_TAU    = 120e-6   # s, decay time of the fine ramp
+FINE_TOP    = 1.15     # fine ramp starts this far above the coarse point
+RAISE       = 1.15     # top raised by this when the rail drops out early
+ATTEMPTS    = 3
+HOLD        = 26e-6    # s, hold at E_HIGH while the rail starts
+DROP        = 2e-6     # s, fall from E_HIGH to the top of the fine ramp
+FLAT        = 4e-6     # s, hold at the top before the fine ramp
+LOWEST      = 0.5      # each ramp ends at this share of its start at most
+
+FIGURE = re.compile(r"^(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
+FAILURE = re.compile(r"^\s*(Error|ERROR)\b|[Tt]imestep too small|simulation\(s\) aborted|"
+                     r"[Cc]ould not find|unknown (subckt|model)")
+
+
+class BenchError(Exception):
+    pass
+
+
+# ---- measurements ----------------------------------------------------------
+def figures(text):
+    """Figures printed as 'name = number'; an ngspice failure raises."""
+    values = {}
+    for line in text.splitlines():
+        if FAILURE.search(line):
+            raise BenchError(f"ngspice reported: {line.strip()}")
+        match = FIGURE.match(line.strip())
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def ramp_lag(coarse_emf, coarse_tau, fine_emf, fine_tau):
+    """Lag of the rail behind the field, from the points found on two ramps.
+
+    On a ramp E0 exp(-t / tau) a lag L makes the point read low by L / tau to
+    first order, so E = E_s (1 - L / tau) on each ramp, and two ramps give L.
+    """
+    if min(coarse_emf, coarse_tau, fine_emf, fine_tau) <= 0 or fine_tau <= coarse_tau:
+        raise BenchError(f"ramps {coarse_emf} V over {coarse_tau} s and {fine_emf} V over {fine_tau} s")
+    if fine_emf <= coarse_emf:
+        raise BenchError(f"the slower ramp found {fine_emf} V, not above the faster ramp's {coarse_emf} V")
+    return (fine_emf - coarse_emf) / (fine_emf / coarse_tau - coarse_emf / fine_tau)
+
+
+def lag_bound_pct(lag, tau_ramp):
+    """Error of the sensitivity EMF from the lag, on a ramp of constant relative rate."""
+    if lag <= 0 or tau_ramp <= 0:
+        raise BenchError(f"lag {lag} or ramp time constant {tau_ramp} not positive")
+    return lag / tau_ramp * 100
+
+
+def fine_top(coarse_emf, high=E_HIGH):
+    """First EMF of the fine ramp, above the coarse point and at most HIGH."""
+    if coarse_emf <= 0:
+        raise BenchError(f"coarse sensitivity EMF {coarse_emf} not positive")
+    return min(high, FINE_TOP * coarse_emf)
+
+
+def need(values, name, deck):
+    if name not in values:
+        raise BenchError(f"{deck} printed no {name}")
+    return values[name]
+
+
+# ---- decks -----------------------------------------------------------------
+def circuit(folder):
+    """Include lines of the corner, the leaf cells, the kit cells and the top."""
+    cosim = (ROOT / "rtl/tf_ctrl_cosim.spice").read_text().replace("$ROOT", str(ROOT))
+    top = (ROOT / "cells/tagfront.spice").read_text()
+    if ".include ../rtl/tf_ctrl_cosim.spice" not in top:
+        raise BenchError("cells/tagfront.spice no longer includes the controller wrapper")
+    top = top.replace(".include ../rtl/tf_ctrl_cosim.spice", cosim)
+    (folder / "tagfront_top.spice").write_text(top)
+    return "\n".join([
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        f".include {KIT / 'libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice'}",
+        f".include {folder / 'tagfront_top.spice'}",
+    ])
+
+
+def deck(name, params, folder):
+    text = (ROOT / "benches" / name).read_text()
+    if ".include tagfront.inc" not in text:
+        raise BenchError(f"{name} has no line '.include tagfront.inc'")
+    text = text.replace(".include tagfront.inc", circuit(folder), 1)
+    for key, value in params.items():
+        pattern = rf"(?m)^(\.param\b.*\b{key}=)\S+"
+        if not re.search(pattern, text):
+            raise BenchError(f"{name} has no parameter {key}")
+        text = re.sub(pattern, rf"\g<1>{value:.6g}", text)
+    return text
+
+
+def simulate(name, params, label):
+    folder = Path(os.environ["SIGNOFF_DIR"]) / label
+    folder.mkdir(parents=True, exist_ok=True)
+    osdi = KIT / "libs.tech/ngspice/osdi"
+    (folder / ".spiceinit").write_text(
+        "".join(f"osdi {osdi / model}\n" for model in
+                ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"])
+        + "set num_threads=1\n")
+    (folder / "deck.sp").write_text(deck(name, params, folder))
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
+                            capture_output=True, text=True)
+    (folder / "deck.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"{label}: ngspice exited with {result.returncode}")
+    values = figures(result.stdout)
+    print(f"{label}: " + ", ".join(f"{key} {value:.4g}" for key, value in values.items()),
+          file=sys.stderr)
+    return values
+
+
+# ---- sequence --------------------------------------------------------------
+def sensitivity():
+    """Sensitivity EMF and antenna peak from a coarse and a fine falling ramp."""
+    coarse = simulate("field_ramp.sp", {
+        "e_hi": E_HIGH, "e_top": E_HIGH, "t_hold": HOLD, "t_drop": 1e-9, "t_flat": 0,
+        "tau_ramp": COARSE_TAU, "t_end": HOLD + COARSE_TAU * math.log(1 / (LOWEST * LOWEST)),
+    }, "ramp_coarse")
+    coarse_emf = need(coarse, "emf_sens_v", "coarse ramp")
+    top = fine_top(coarse_emf)
+    stress = need(coarse, "stress_v", "coarse ramp")
+
+    for attempt in range(1, ATTEMPTS + 1):
+        start = HOLD + DROP + FLAT
+        fine = simulate("field_ramp.sp", {
+            "e_hi": E_HIGH, "e_top": top, "t_hold": HOLD, "t_drop": DROP, "t_flat": FLAT,
+            "tau_ramp": FINE_TAU, "t_end": start + FINE_TAU * math.log(1 / LOWEST),
+        }, f"ramp_fine_{attempt}")
+        stress = max(stress, need(fine, "stress_v", "fine ramp"))
+        if need(fine, "t_sens_us", "fine ramp") > need(fine, "t_ramp_us", "fine ramp"):
+            break
+        if top >= E_HIGH:
+            raise BenchError(f"rail leaves regulation at the top of the fine ramp, {top:.4g} V")
+        top = min(E_HIGH, top * RAISE)
+    else:
+        raise BenchError(f"fine ramp started below the sensitivity point {ATTEMPTS} times")
+
+    fine_emf = need(fine, "emf_sens_v", "fine ramp")
+    lag = ramp_lag(coarse_emf, COARSE_TAU, fine_emf, FINE_TAU)
+    return {
+        "emf_sens_v": fine_emf,
+        "vant_sens_v": need(fine, "vant_sens_v", "fine ramp"),
+        "sens_lag_us": lag * 1e6,
+        "sens_lag_pct": lag_bound_pct(lag, FINE_TAU),
+        "stress_v": stress,
+    }
+
+
+def main():
+    results = sensitivity()
+    burst = simulate("field_burst.sp", {"emf": 2 * results["emf_sens_v"],
+                                        "vio": float(os.environ.get("SIGNOFF_VIO", "1.2"))}, "burst")
+    # A figure that the burst could not measure stays missing, so its row fails.
+    for name in ["t_settle_us", "rail_err_mv", "mod_rail_err_mv", "ripple_mv", "dip_pct",
+                 "bridge_ua", "gap_ring_pct", "return_peak_v", "return_us"]:
+        if name in burst:
+            results[name] = burst[name]
+    results["stress_v"] = max(results["stress_v"], need(burst, "stress_v", "burst"))
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, KeyError, OSError) as error:
+        print(f"field: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,113 @@
+field_burst: field burst at twice the sensitivity EMF
+* ----------------------------------------------------------------------------
+* field_burst.sp    field burst at twice the sensitivity EMF
+* ----------------------------------------------------------------------------
+.include tagfront.inc
+
+.param vdd=2.0 vio=1.2
+.param emf=0.5
+.option method=trap reltol=1e-3 abstol=1e-10
+
+* ---- reader field ----------------------------------------------------------
+* The field comes on at 1 us with a 1 us edge, goes off at 55 us for a 10 us
+* gap, and returns at 65 us.
+VENV   env 0 pwl(0 0 1u 0 2u 1 55u 1 56u 0 65u 0 66u 1)
+BEMF   emf lb v = {emf} * v(env) * sin(2 * pi * 13.56e6 * time)
+LCOIL  emf coil 3.2u
+RCOIL  coil la 4.01
+
+* ---- pins ------------------------------------------------------------------
+* MOD comes from the tag core at 423.75 kHz through 1 kohm, ten subcarrier
+* periods from 30 us.
+VMODSRC modsrc 0 pulse(0 {vio} 30u 5n 5n 1.175u 2.36u 10)
+RMOD    modsrc mod 1k
+XDUT   la lb mod tck tdi vbyp vdd atb 0 tagfront
+RLOAD  vdd 0 6k
+CATB   atb 0 50p
+
+.control
+save v(vdd) v(la) v(lb) v(vbyp) v(xdut.vbr) v(xdut.xrb.swd)
+
+* ngspice lowers trtol to 1 for the XSPICE instances of the co-simulated
+* controller, which takes 2.5 times as many time points. The controller's
+* events are breakpoints of their own, so the usual value is kept.
+set xtrtol=7
+tran 2n 80u 0 2n
+let vant = abs(v(la) - v(lb))
+
+* start-up
+meas tran rail_final avg v(vdd) from=27u to=30u
+let dev = abs(v(vdd) - rail_final)
+let band = 0.02 * rail_final
+let t_in = -1
+meas tran t_in when dev=band fall=last from=1u to=30u
+if t_in > 0
+  let t_settle_us = (t_in - 1u) * 1e6
+  echo "t_settle_us = $&t_settle_us"
+end
+
+* ripple, unmodulated
+meas tran ripple_max max v(vdd) from=27u to=30u
+meas tran ripple_min min v(vdd) from=27u to=30u
+let ripple_mv = (ripple_max - ripple_min) * 1000
+echo "ripple_mv = $&ripple_mv"
+
+* modulation depth, late in the burst
+meas tran amp_high max vant from=49.6u to=50.0u
+meas tran amp_low  max vant from=50.8u to=51.2u
+let dip_pct = (1 - amp_high / amp_low) * 100
+echo "dip_pct = $&dip_pct"
+
+* rail while modulating, and from the end of start-up
+let rail_error = abs(v(vdd) - 1.2)
+meas tran mod_err max rail_error from=30u to=55u
+let mod_rail_err_mv = mod_err * 1000
+echo "mod_rail_err_mv = $&mod_rail_err_mv"
+if t_in > 0
+  meas tran run_err max rail_error from=t_in to=55u
+  let rail_err_mv = run_err * 1000
+  echo "rail_err_mv = $&rail_err_mv"
+end
+
+* bridge current into VRECT while MOD is high
+* The switch strap in tf_rblock is 2.3 ohm at the typical corner. The sign
+* is exact at every corner, the size within the strap's spread.
+let bridge = (v(xdut.xrb.swd) - v(vbyp)) / 2.3
+meas tran bridge_high avg bridge from=49.0u to=50.0u
+let bridge_ua = bridge_high * 1e6
+echo "bridge_ua = $&bridge_ua"
+
+* field gap
+meas tran amp_before max vant from=54u to=55u
+meas tran amp_gap max vant from=57u to=57.2u
+let gap_ring_pct = amp_gap / amp_before * 100
+echo "gap_ring_pct = $&gap_ring_pct"
+
+* return of the field
+* The time back is counted from the start of the returning edge.
+meas tran return_peak_v max v(vdd) from=65u to=80u
+echo "return_peak_v = $&return_peak_v"
+let t_back = -1
+meas tran t_back when dev=band fall=last from=65u to=80u
+meas tran dev_end max dev from=79u to=80u
+if t_back > 0
+  if dev_end < band
+    let return_us = (t_back - 65u) * 1e6
+    echo "return_us = $&return_us"
+  end
+end
+
+* device stress
+meas tran stress_vbr max v(xdut.vbr)
+meas tran stress_ant max vant
+meas tran stress_pad max v(vbyp)
+let stress_v = stress_vbr
+if stress_ant > stress_v
+  let stress_v = stress_ant
+end
+if stress_pad > stress_v
+  let stress_v = stress_pad
+end
+echo "stress_v = $&stress_v"
+.endc
+.end

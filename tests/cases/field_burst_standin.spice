@@ -1,0 +1,28 @@
+* ----------------------------------------------------------------------------
+* field_burst_standin.spice    known-answer stand-in for the burst deck
+* ----------------------------------------------------------------------------
+* A 10 kohm antenna load, a rail that rises with 2 us from 1 us, 1 mV of
+* carrier ripple, 30 mV less while MOD is high, 0.2 V less in the field gap
+* and 50 mV more when the field returns, decaying with 2 us. A 200 ohm
+* modulator and 115 uV across the switch strap for 50 uA. The modulator is
+* eased in over about 20 ns so that the coil gives no kick. Every figure of
+* the bench can then be worked out by hand.
+.subckt tagfront LA LB MOD TCK TDI VBYP VDD ATB VSS
+RANT  LA LB 10k
+RLA   LA VSS 10meg
+RLB   LB VSS 10meg
+RMODF MOD MODF 1k
+CMODF MODF VSS 20p
+BMOD  LA LB i = v(LA, LB) / 200 * max(0, min(1, (v(MODF) - 0.3) / 0.6))
+BRAIL VDD VSS v = (time > 1u ? 1.2 * (1 - exp(-(time - 1u) / 2u)) : 0)
++ + 1m * sin(2 * pi * 13.56e6 * time) - 30m * (v(MOD) > 0.6 ? 1 : 0)
++ - (time > 55u && time < 66u ? 0.2 : 0) + (time > 66u ? 50m * exp(-(time - 66u) / 2u) : 0)
+VVBR  VBR VSS 3.0
+VPAD  VBYP VSS 2.5
+RATB  ATB VSS 1meg
+XRB   VBYP tf_rblock_probe
+.ends tagfront
+
+.subckt tf_rblock_probe VBYP
+VSTRAP SWD VBYP 115u
+.ends tf_rblock_probe

@@ -1,0 +1,17 @@
+* ----------------------------------------------------------------------------
+* field_burst_standin_dead.spice    burst stand-in whose rail never comes up
+* ----------------------------------------------------------------------------
+.subckt tagfront LA LB MOD TCK TDI VBYP VDD ATB VSS
+RANT  LA LB 10k
+RLA   LA VSS 10meg
+RLB   LB VSS 10meg
+RRAIL VDD VSS 1k
+VVBR  VBR VSS 3.0
+VPAD  VBYP VSS 2.5
+RATB  ATB VSS 1meg
+XRB   VBYP tf_rblock_probe
+.ends tagfront
+
+.subckt tf_rblock_probe VBYP
+VSTRAP SWD VBYP 115u
+.ends tf_rblock_probe
