@@ -27,7 +27,7 @@ RCOIL  coil la 4.01
 XTANK  la lb 0 tf_tank
 XRECT  la lb vbr 0 tf_rect
 XMOD   la lb 0 0 tf_modulator
-XLIM   vbr vlim 0 tf_limiter
+XLIM   vbr vlim 0 0 tf_limiter
 XRB    vbr vrect 0 ibrb 0 tf_rblock
 IBRB   vrect ibrb 0.5u
 XSTORE vrect vdd 0 tf_storage

@@ -12,14 +12,14 @@ limiter: leak at 2.0 V and clamp at 10 mA
 * ---- leak ------------------------------------------------------------------
 VHOLD  hold 0 2.0
 RHOLD  hold vleak 10
-XLEAK  vleak vlim1 0 tf_limiter
+XLEAK  vleak vlim1 0 0 tf_limiter
 
 * ---- clamp -----------------------------------------------------------------
 * The feed steps from 1 mA to 10 mA with a 100 ns edge into the bridge node
 * capacitor, which shows the loop's overshoot as well as the clamp.
 IFEED  0 vbr pwl(0 0 2u 1m 10u 1m 10.1u 10m 30u 10m)
 XCVBR  vbr 0 cap_cmim w=82u l=82u
-XCLAMP vbr vlim2 0 tf_limiter
+XCLAMP vbr vlim2 0 0 tf_limiter
 
 * ---- clamp with the blocking switch closed ---------------------------------
 * The same step, with C_store hanging on the bridge node through about
@@ -28,7 +28,7 @@ IFEED2 0 vbr2 pwl(0 0 2u 1m 10u 1m 10.1u 10m 30u 10m)
 XCVBR2 vbr2 0 cap_cmim w=82u l=82u
 XRSW   vbr2 vst 0 rppd w=6u l=0.9u
 XCST   vst 0 cap_cmim w=730u l=730u
-XCLMP2 vbr2 vlim3 0 tf_limiter
+XCLMP2 vbr2 vlim3 0 0 tf_limiter
 
 .control
 save v(vbr) v(vbr2) i(vhold)

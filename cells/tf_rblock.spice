@@ -19,11 +19,12 @@ XNA SENSE  IBRB VSS VSS sg13_hv_nmos w=1u l=8u       ; 0.25 uA into the referenc
 XNC CMPO   IBRB VSS VSS sg13_hv_nmos w=1u l=8u       ; 0.25 uA into the sense leg
 
 * common-gate comparator
-* XPB is three quarters of XPA, so VBR must lead VRECT by about 10 mV
-* before the switch closes. A reverse current of 250 uA through the switch
-* is then enough to open it.
-XPA SENSE SENSE VRECT VRECT sg13_hv_pmos w=8u l=4u ng=4  ; weak inversion, 4 fingers
-XPB CMPO  SENSE VBR   VBR   sg13_hv_pmos w=6u l=4u ng=3  ; 3 fingers of the same unit
+* XPB is nine eighths of XPA, so the switch stays closed until VRECT leads
+* VBR by about 4 mV, a reverse current near 100 uA. A forward threshold
+* would open the switch in every carrier cycle, since the forward drop at
+* 220 uA is only 9 mV, and VBR would then spike above VRECT.
+XPA SENSE SENSE VRECT VRECT sg13_hv_pmos w=16u l=4u ng=8 ; weak inversion, 8 fingers
+XPB CMPO  SENSE VBR   VBR   sg13_hv_pmos w=18u l=4u ng=9 ; 9 fingers of the same unit
 
 * gate logic
 * GATE is low only while VBR leads and MODH is low. With VRECT at zero

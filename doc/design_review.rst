@@ -104,8 +104,10 @@ change that answers it and the bench or row that covers it in this project.
    * - 13
      - The field bench run time is the least certain figure of CI.
      - minor
-     - The run is timed and the bench kept short.
-     - Run time recorded in the README.
+     - The field bench runs each transient as a deck of its own, with the
+       trapezoidal method and the usual trtol beside the co-simulation.
+     - Wall time of one field run and of the whole sign-off, recorded in
+       the README.
    * - 14
      - With 10 mA in the limiter the bridge carries it, body diodes conduct
        and the bridge gates see about 5 V, which no bench reaches.
@@ -130,8 +132,10 @@ change that answers it and the bench or row that covers it in this project.
      - serious
      - A clamp from VDD to GATE limits how far GATE can fall, and a matched
        capacitor on the other cascode cancels the recharge kick.
-     - ``ldo_gap`` (own row, 1.26 V) at 0 and 200 uA. A gap in the whole
-       circuit ends the ``field`` run, without a bound on the rail.
+     - ``ldo_gap`` (own row, 1.26 V) at 0 and 200 uA. The ``field`` burst
+       lets the field return after its gap and prints the rail's peak
+       (``return_peak_v``) and the time back within 2 % (``return_us``),
+       without a row yet.
    * - 17
      - A gain stage in the limiter makes it a feedback loop whose stability is
        never checked.

@@ -20,6 +20,19 @@ block and kept in the order in which they were met.
    tt, because the 1 Mohm nodes of the chain and the gain stage slew slowly.
    A 3 pF capacitor from VBR to the gain-stage input brings it to 0.2 V.
 
+1.3 Shunt held on while modulating
+   In the first field burst run with the falling-ramp sensitivity (tt, EMF
+   0.577 V), VRECT fell from 2.1 V to 1.35 V during the first MOD periods
+   and the rail dropped to 1.131 V, a rail error of 68.5 mV. With the
+   blocking switch open, VBR carried the bare rectified wave, and each
+   rising edge reached the gain stage through the 3 pF feed-forward
+   capacitor. The shunt turned on, and PULL needed about 1 us to recover
+   through its 1 Mohm load, so VBR was held near 0.8 V, never led VRECT
+   again, and the switch stayed open after MOD fell. A foot switch now cuts
+   the gain stage from ground while MODH is high and for about 0.4 us after
+   it falls. The same burst up to 42 us then holds the rail within 13.4 mV
+   while modulating.
+
 2 Rectifier and tank
 --------------------
 
@@ -28,6 +41,15 @@ block and kept in the order in which they were met.
    capacitance detuned the tank more than their lower resistance helped. The
    first-cut size was kept and the MIM side was set by a transient sweep at a
    fixed EMF (116 um squares, 40.4 pF).
+
+2.2 Blocking switch open in every carrier cycle
+   The comparator of ``tf_rblock`` closed the switch only while VBR led
+   VRECT by 10 mV, but the forward drop at 220 uA is 9 mV, so the switch
+   opened between the current pulses of every carrier cycle. VBR then
+   spiked to 2.72 V while VRECT sat at 2.10 V (tt, EMF 0.577 V), and the
+   limiter answered the spikes. The input device on VBR is now nine eighths
+   of the one on VRECT, so the switch stays closed until a reverse current
+   of about 100 uA flows, and VBR peaks at 2.20 V in the same run.
 
 3 Regulator and test buffer
 ---------------------------
@@ -164,17 +186,53 @@ block and kept in the order in which they were met.
    variable. MOD starts only in the second run. The switch current is read
    from the drop across a silicided strap in ``tf_rblock``.
 
-6.4 Second field run voided (open)
-   The field deck runs two transients, the sensitivity ramp and the main run
+6.4 Second field run voided
+   The field deck ran two transients, the sensitivity ramp and the main run
    at twice the sensitivity EMF. Any second analysis in one ngspice session,
    with or without ``reset``, restarts the Icarus co-simulation with no
-   ports, and ngspice warns of a port mismatch. Sign-off voids such a run, so
-   every field row is open. The fix is to run the two parts as two decks, for
-   example as a command bench that runs the ramp deck and then the main deck
-   at the EMF that the first one found.
+   ports, and sign-off voided every such run. The field bench is now the
+   command ``benches/field.py``, which runs each transient as a deck of its
+   own through the corner header and netlist that sign-off supplies.
 
 6.5 Simulator traps
    A step on BGOKH from a behavioural source stopped with "timestep too
    small", so block benches ramp it. A current-sink load drove the rail below
    ground before start-up, so the loads switch on after start-up. The
    bandgap start-up transient needs ``reltol`` of 1e-3.
+
+6.6 Time points doubled by the co-simulation
+   ngspice lowers trtol from 7 to 1 as soon as a deck holds any XSPICE
+   instance, and says so in its log ("Reducing trtol to 1 for xspice 'A'
+   devices"). On the first 4 us of a field-on run at tt on an idle core,
+   with the trapezoidal method, the options tried gave the following
+   times. The co-simulated controller stays, and every field deck sets
+   ``xtrtol`` to 7, because the controller's events are breakpoints of
+   their own.
+
+   ======================================================  =======  ========  ========
+   Controller                                              Time     Points    Rejected
+   ======================================================  =======  ========  ========
+   co-simulated, gear, trtol 1                             46.1 s   not read  not read
+   co-simulated, trap, trtol 1                             26.4 s   3545      992
+   synthesised netlist on kit cells (680 transistors)      32.8 s   1474      268
+   outputs tied low, no XSPICE (reference only)            9.7 s    1386      218
+   co-simulated, trap, ``set xtrtol=7``                    13.9 s   1447      244
+   ======================================================  =======  ========  ========
+
+   The synthesised netlist keeps the time points but costs 6.8 ms for each
+   Newton iteration against 2.1 ms without it. ``.option trtol=7`` has no
+   effect, since ngspice overrides it.
+
+6.7 Sensitivity on a rising ramp
+   A rising ramp reads the EMF at which the rail enters regulation, which
+   includes the start-up of the bandgap and the regulator and lags the
+   field. The bench now finds the point on two falling ramps, started
+   after the rail has settled at 0.6 V of EMF. Each ramp decays
+   exponentially, so that its relative rate is the same at every corner. The
+   coarse ramp (25 us) places the fine one (120 us), which starts 15 %
+   above the coarse point. A first attempt measured the lag from VRECT
+   relaxing at the top of the fine ramp, but VRECT had settled within 4 us
+   at ss_cold and ff_hot, and the three samples gave no exponential. The
+   lag is now taken from the points of the two ramps, which read low by
+   the lag over the ramp's time constant, and the bench prints that bound.
+
