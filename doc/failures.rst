@@ -146,6 +146,14 @@ block and kept in the order in which they were met.
    and the start-up kick a check at 3.5 V cold before either change goes in,
    so both rows stay open.
 
+4.10 Late ready flag in a mismatch sample at tt (open)
+   In sample 12 of the test-mode mismatch run at tt with the pad at 3.5 V,
+   BGOKH passed half of VRECT at 22.1 us instead of near 10 us, the rail
+   was within 2 % at 29.8 us and RSTN was released at 38.0 us. The key on
+   TDI, shifted from 35 us, came while the controller was still in reset,
+   so test mode was never entered and the bus was 1.18 V off. The cause is that of 4.9, the comparison of a fixed sink with a
+   pull-up that grows with VRECT, and the row stays open with it.
+
 5 Controller and co-simulation
 ------------------------------
 

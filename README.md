@@ -34,46 +34,45 @@ LA, LB, MOD, TCK, TDI, VBYP, VDD, ATB and VSS.
 
 ## 2 Results
 
-The table gives each row of the specification at the typical corner. Every
+The table gives each row of the specification at the typical corner, with
+the worst value at ss_cold and ff_hot where the row is unmet there. Every
 figure comes from the schematic (no layout is extracted yet), from one
-`signoff run signoff/tagfront.toml` in the work tree at commit 9d1da77. Later
-commits change only documents, the pending list, the reasons of five own rows
-and a comment line of the bandgap netlist. The field rows were
-voided by sign-off, because the second run of the field deck restarts the
-co-simulated controller, so their values are read from the voided log and are
-not signed. `signoff/pending` holds every row that is not met, with its best
-figure at the other corners.
+`bash .ci/run` in a clean clone of commit d4baa7b, whose `signoff run
+signoff/tagfront.toml` ended SIGNOFF FAIL only because the test-mode
+mismatch row, which the new mismatch draws miss, was not yet in
+`signoff/pending`. Later commits change only that list and documents.
+`signoff/pending` holds every row that is not met, with its best figures.
 
 | Row                  | Figure                  | Limit        | tt value | From       | State   |
 |----------------------|-------------------------|--------------|----------|------------|---------|
-| rail_accuracy        | rail.err_mv             | <= 60 mV     | 2.1      | schematic  | pending (ss_cold, 3.5 V) |
-| rail_mismatch        | rail.err_mv, 30 samples | <= 60 mV     | 13.7     | schematic  | pending (ss_cold, 3.5 V) |
-| sensitivity          | field.vant_sens_v       | <= 2.4 V     | 1.94     | voided log | pending |
-| startup              | field.t_settle_us       | <= 20 us     | 20.07    | voided log | pending |
-| modulation_depth     | field.dip_pct           | >= 30 %      | 24.2     | voided log | pending |
-| modulation_rail      | field.mod_rail_err_mv   | <= 60 mV     | 45.7     | voided log | pending |
-| ripple (stretch)     | field.ripple_mv         | <= 10 mV     | 3.25     | voided log | printed |
+| rail_accuracy        | rail.err_mv             | <= 60 mV     | 2.1      | schematic  | pending (1192 at ss_cold, 3.5 V) |
+| rail_mismatch        | rail.err_mv, 30 samples | <= 60 mV     | 12.2     | schematic  | pending (2369 at ss_cold, 3.5 V) |
+| sensitivity          | field.vant_sens_v       | <= 2.4 V     | 1.81     | schematic  | met (1.89 at ff_hot) |
+| startup              | field.t_settle_us       | <= 20 us     | 19.2     | schematic  | pending (22.6 ss_cold, 24.8 ff_hot) |
+| modulation_depth     | field.dip_pct           | >= 30 %      | 23.2     | schematic  | pending (10.5 at ff_hot) |
+| modulation_rail      | field.mod_rail_err_mv   | <= 60 mV     | 45.4     | schematic  | pending (174 at ff_hot) |
+| ripple (stretch)     | field.ripple_mv         | <= 10 mV     | 1.0      | schematic  | printed (11.8 at ff_hot) |
 | limiter_clamp        | limiter.vrect_10ma_v    | <= 3.5 V     | 2.64     | schematic  | met (2.92 at ss_cold) |
 | limiter_leak         | limiter.i_2v0_ua        | <= 5 uA      | 0.34     | schematic  | met (0.59 at ff_hot) |
-| test_reference       | testmode.vref_err_mv    | <= 2 mV      | 0.05     | schematic  | pending (ss_cold) |
-| test_mismatch        | testmode.vref_err_mv    | <= 2 mV      | 1.89     | schematic  | met |
+| test_reference       | testmode.vref_err_mv    | <= 2 mV      | 0.05     | schematic  | pending (1184 at ss_cold, 3.5 V) |
+| test_mismatch        | testmode.vref_err_mv    | <= 2 mV      | 1177     | schematic  | pending (two of 20 samples) |
 | quiescent            | iq.i_ua                 | < 30 uA      | 17.8     | schematic  | met |
-| function_tt          | field.rail_err_mv       | <= 60 mV     | 45.7     | voided log | pending |
-| ldo_stability        | ldo_loop.pm_deg         | >= 45 deg    | 81.0     | schematic  | met |
-| bandgap_stability    | bg_loop.pm_deg          | >= 45 deg    | 70.3     | schematic  | met |
-| testbuf_stability    | testbuf_loop.pm_deg     | >= 45 deg    | 73.6     | schematic  | met |
+| function_tt          | field.rail_err_mv       | <= 60 mV     | 45.4     | schematic  | met |
+| function             | field.rail_err_mv       | <= 60 mV     | 45.4     | schematic  | pending (174 at ff_hot) |
+| ldo_stability        | ldo_loop.pm_deg         | >= 45 deg    | 81.1     | schematic  | met (77.7 at ff_hot) |
+| bandgap_stability    | bg_loop.pm_deg          | >= 45 deg    | 70.3     | schematic  | met (69.8 at ss_cold) |
+| testbuf_stability    | testbuf_loop.pm_deg     | >= 45 deg    | 73.6     | schematic  | met (70.8 at ff_hot) |
 | bandgap_startup      | bg_start.t_us           | <= 10 us     | 7.97     | schematic  | pending (18.7 at ss_cold) |
 | logic_bench          | logic.failures          | 0            | 0        | Icarus     | met |
 | logic_reset          | logic.unknowns          | 0            | 0        | Icarus     | met |
 | model_startup        | model.t_err_pct         | <= 15 %      | none     | model      | pending, no model yet |
 | flow rows            | flow.*                  | see limits   | none     | flow       | pending, no flow yet |
 
-One field run at tt took 47 minutes of wall time on one core of a fully
-loaded 8-core machine, and the whole sign-off run 85 minutes. The ff_hot field
-run stopped advancing after 19 minutes and was ended by the bench's 60-minute
-limit. The field bench is therefore far over its planned 4 minutes, and the
-bench plan must be revised: the 216 bandgap transistors and the co-simulation
-each cost about as much as the rest of the circuit.
+The field figures at tt come from a sensitivity EMF of 0.284 V, found on the
+fine ramp with a lag bound of 1.3 % (`field.sens_lag_pct`), and a burst at
+0.568 V. In the same run the field bench took 15.4 minutes at tt, 21.3 at
+ss_cold and 14.2 at ff_hot, each on one core beside the rest of the
+sign-off, and the whole `.ci/run` took 44 minutes (`signoff run` 43 of them).
 
 ## 3 Use
 
@@ -88,6 +87,13 @@ yet.
 The whole-circuit field bench at the typical corner:
 
     make field
+
+It is the command `benches/field.py`, which runs three decks at the corner
+that sign-off gives: a coarse and a fine falling ramp of the field, which find
+the sensitivity EMF and the antenna peak there, and a burst at twice that EMF
+with start-up, modulation, a 10 us gap and the field's return. Each deck runs
+one transient, because a second analysis in one ngspice session restarts the
+co-simulated controller.
 
 The tests (logic bench, co-simulation check and the known-answer tests of the
 bench measurements):
