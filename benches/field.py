@@ -28,7 +28,8 @@ ATTEMPTS    = 3
 HOLD        = 26e-6    # s, hold at E_HIGH while the rail starts
 DROP        = 2e-6     # s, fall from E_HIGH to the top of the fine ramp
 FLAT        = 4e-6     # s, hold at the top before the fine ramp
-LOWEST      = 0.5      # each ramp ends at this share of its start at most
+COARSE_END  = 0.25     # coarse ramp runs down to this share of E_HIGH at most
+FINE_END    = 0.5      # fine ramp runs down to this share of its top at most
 
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 FAILURE = re.compile(r"^\s*(Error|ERROR)\b|[Tt]imestep too small|simulation\(s\) aborted|"
@@ -140,7 +141,7 @@ def sensitivity():
     """Sensitivity EMF and antenna peak from a coarse and a fine falling ramp."""
     coarse = simulate("field_ramp.sp", {
         "e_hi": E_HIGH, "e_top": E_HIGH, "t_hold": HOLD, "t_drop": 1e-9, "t_flat": 0,
-        "tau_ramp": COARSE_TAU, "t_end": HOLD + COARSE_TAU * math.log(1 / (LOWEST * LOWEST)),
+        "tau_ramp": COARSE_TAU, "t_end": HOLD + COARSE_TAU * math.log(1 / COARSE_END),
     }, "ramp_coarse")
     coarse_emf = need(coarse, "emf_sens_v", "coarse ramp")
     top = fine_top(coarse_emf)
@@ -150,7 +151,7 @@ def sensitivity():
         start = HOLD + DROP + FLAT
         fine = simulate("field_ramp.sp", {
             "e_hi": E_HIGH, "e_top": top, "t_hold": HOLD, "t_drop": DROP, "t_flat": FLAT,
-            "tau_ramp": FINE_TAU, "t_end": start + FINE_TAU * math.log(1 / LOWEST),
+            "tau_ramp": FINE_TAU, "t_end": start + FINE_TAU * math.log(1 / FINE_END),
         }, f"ramp_fine_{attempt}")
         stress = max(stress, need(fine, "stress_v", "fine ramp"))
         if need(fine, "t_sens_us", "fine ramp") > need(fine, "t_ramp_us", "fine ramp"):

@@ -30,8 +30,8 @@ block and kept in the order in which they were met.
    through its 1 Mohm load, so VBR was held near 0.8 V, never led VRECT
    again, and the switch stayed open after MOD fell. A foot switch now cuts
    the gain stage from ground while MODH is high and for about 0.4 us after
-   it falls. The same burst up to 42 us then holds the rail within 13.4 mV
-   while modulating.
+   it falls. A hand run of the same burst deck up to 42 us, on the
+   schematic at tt, then holds the rail within 13.4 mV while modulating.
 
 2 Rectifier and tank
 --------------------
@@ -49,7 +49,8 @@ block and kept in the order in which they were met.
    spiked to 2.72 V while VRECT sat at 2.10 V (tt, EMF 0.577 V), and the
    limiter answered the spikes. The input device on VBR is now nine eighths
    of the one on VRECT, so the switch stays closed until a reverse current
-   of about 100 uA flows, and VBR peaks at 2.20 V in the same run.
+   of about 100 uA flows, and VBR peaks at 2.20 V in a hand run of the same
+   burst deck.
 
 3 Regulator and test buffer
 ---------------------------
@@ -211,9 +212,11 @@ block and kept in the order in which they were met.
 6.6 Time points doubled by the co-simulation
    ngspice lowers trtol from 7 to 1 as soon as a deck holds any XSPICE
    instance, and says so in its log ("Reducing trtol to 1 for xspice 'A'
-   devices"). On the first 4 us of a field-on run at tt on an idle core,
+   devices"). On the first 4 us of a field-on run at tt,
    with the trapezoidal method, the options tried gave the following
-   times. The co-simulated controller stays, and every field deck sets
+   times. They ran two to six at a time on the 8-core machine, so the
+   times are rough, while the counts of time points do not depend on the
+   load. The co-simulated controller stays, and every field deck sets
    ``xtrtol`` to 7, because the controller's events are breakpoints of
    their own.
 
@@ -240,7 +243,8 @@ block and kept in the order in which they were met.
    coarse ramp (25 us) places the fine one (120 us), which starts 15 %
    above the coarse point. A first attempt measured the lag from VRECT
    relaxing at the top of the fine ramp, but VRECT had settled within 4 us
-   at ss_cold and ff_hot, and the three samples gave no exponential. The
+   at ss_cold and ff_hot, and the three samples gave no exponential. An
+   earlier hold of 14 us at 0.6 V ended before the rail had started. The
    lag is now taken from the points of the two ramps, which read low by
    the lag over the ramp's time constant, and the bench prints that bound.
 

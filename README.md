@@ -15,7 +15,7 @@ analog benches through ngspice's co-simulation with Icarus.
    coil 3.2 uH (bench)
      LA ─────┬──────────┬────────────┬──────── LB
           tf_tank   tf_modulator  tf_rect
-                        ▲ MODH       │ VBR ── tf_limiter
+                        ▲ MODH       │ VBR ── tf_limiter (held by MODH)
                         │            │
                         │        tf_rblock (open while MODH, or VBR behind VRECT)
                         │            │
