@@ -37,7 +37,7 @@ LA, LB, MOD, TCK, TDI, VBYP, VDD, ATB and VSS.
 The table gives each row of the specification at the typical corner, with
 the worst value at ss_cold and ff_hot where the row is unmet there. Every
 figure comes from the schematic (no layout is extracted yet), from one
-`bash .ci/run` in a clean clone of commit 5bc0784, whose `signoff run
+`bash .ci/run` in a clean clone of commit 8e16d3c, whose `signoff run
 signoff/tagfront.toml` ended SIGNOFF OPEN. Later commits change only this
 file. `signoff/pending` holds every row that is not met, with its best
 figures.
@@ -69,9 +69,9 @@ figures.
 
 The field figures at tt come from a sensitivity EMF of 0.284 V, found on the
 fine ramp with a lag bound of 1.3 % (`field.sens_lag_pct`), and a burst at
-0.568 V. In the same run the field bench took 15.3 minutes at tt, 22.0 at
-ss_cold and 13.9 at ff_hot, each on one core beside the rest of the
-sign-off, and the whole `.ci/run` took 43 minutes (`signoff run` 42 of them).
+0.568 V. In the same run the field bench took 15.3 minutes at tt, 21.2 at
+ss_cold and 14.2 at ff_hot, each on one core beside the rest of the
+sign-off, and the whole `.ci/run` took 45 minutes (`signoff run` 44 of them).
 
 ## 3 Use
 
