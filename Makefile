@@ -6,7 +6,7 @@ CORNER ?= tt
 
 include rtl/rtl.mk
 
-.PHONY: all gmid test field signoff clean
+.PHONY: all gmid test field signoff bench-time crossings clean
 
 all: rtl gmid
 
@@ -26,6 +26,15 @@ field: rtl
 
 signoff: all
 	signoff run signoff/tagfront.toml
+
+# ---- records outside CI ----------------------------------------------------
+# bench-time runs the whole of CI once and writes doc/bench_time.rst.
+bench-time:
+	$(PYTHON) tools/bench_time.py
+
+# crossings runs the short benches at the corner crossings and writes doc/crossings.rst.
+crossings: rtl
+	$(PYTHON) tools/crossings.py
 
 clean:
 	rm -rf build

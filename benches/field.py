@@ -13,6 +13,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -125,8 +126,10 @@ def simulate(name, params, label):
                 ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"])
         + "set num_threads=1\n")
     (folder / "deck.sp").write_text(deck(name, params, folder))
+    start = time.monotonic()
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
                             capture_output=True, text=True)
+    print(f"{label}: wall time {time.monotonic() - start:.0f} s", file=sys.stderr)
     (folder / "deck.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"{label}: ngspice exited with {result.returncode}")
@@ -174,17 +177,20 @@ def sensitivity():
 
 
 def main():
+    start = time.monotonic()
     results = sensitivity()
     burst = simulate("field_burst.sp", {"emf": 2 * results["emf_sens_v"],
                                         "vio": float(os.environ.get("SIGNOFF_VIO", "1.2"))}, "burst")
     # A figure that the burst could not measure stays missing, so its row fails.
-    for name in ["t_settle_us", "rail_err_mv", "mod_rail_err_mv", "ripple_mv", "dip_pct",
+    for name in ["t_settle_us", "store_us", "bandgap_us", "flag_us", "regulator_us",
+                 "rail_err_mv", "mod_rail_err_mv", "ripple_mv", "dip_pct", "vbr_over_v",
                  "bridge_ua", "gap_ring_pct", "return_peak_v", "return_us"]:
         if name in burst:
             results[name] = burst[name]
     results["stress_v"] = max(results["stress_v"], need(burst, "stress_v", "burst"))
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
+    print(f"field: wall time {time.monotonic() - start:.0f} s", file=sys.stderr)
 
 
 if __name__ == "__main__":

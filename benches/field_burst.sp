@@ -26,7 +26,7 @@ RLOAD  vdd 0 6k
 CATB   atb 0 50p
 
 .control
-save v(vdd) v(la) v(lb) v(vbyp) v(xdut.vbr) v(xdut.xrb.swd)
+save v(vdd) v(la) v(lb) v(vbyp) v(xdut.vbr) v(xdut.xrb.swd) v(xdut.vref) v(xdut.bgokh)
 
 * ngspice lowers trtol to 1 for the XSPICE instances of the co-simulated
 * controller, which takes 2.5 times as many time points. The controller's
@@ -44,6 +44,37 @@ meas tran t_in when dev=band fall=last from=1u to=30u
 if t_in > 0
   let t_settle_us = (t_in - 1u) * 1e6
   echo "t_settle_us = $&t_settle_us"
+end
+
+* start-up stages
+* Each stage is timed from the end of the one before it, and the first from
+* the field's edge at 1 us: VRECT past 1.6 V, VREF within 1 % of its value
+* before MOD starts, BGOKH past half of VRECT, and the rail within 2 %.
+let t_vrect = -1
+let t_vref = -1
+let t_flag = -1
+meas tran t_vrect when v(vbyp)=1.6 rise=1
+meas tran vref_final avg v(xdut.vref) from=27u to=30u
+let vref_dev = abs(v(xdut.vref) - vref_final)
+let vref_band = 0.01 * vref_final
+meas tran t_vref when vref_dev=vref_band fall=last from=1u to=30u
+let flag = v(xdut.bgokh) - v(vbyp) / 2
+if t_vrect > 0
+  let store_us = (t_vrect - 1u) * 1e6
+  echo "store_us = $&store_us"
+  meas tran t_flag when flag=0 rise=1 from=t_vrect
+  if t_vref > 0
+    let bandgap_us = (t_vref - t_vrect) * 1e6
+    echo "bandgap_us = $&bandgap_us"
+    if t_flag > 0
+      let flag_us = (t_flag - t_vref) * 1e6
+      echo "flag_us = $&flag_us"
+      if t_in > 0
+        let regulator_us = (t_in - t_flag) * 1e6
+        echo "regulator_us = $&regulator_us"
+      end
+    end
+  end
 end
 
 * ripple, unmodulated
@@ -76,6 +107,14 @@ let bridge = (v(xdut.xrb.swd) - v(vbyp)) / 2.3
 meas tran bridge_high avg bridge from=49.0u to=50.0u
 let bridge_ua = bridge_high * 1e6
 echo "bridge_ua = $&bridge_ua"
+
+* bridge node over VRECT in steady conduction, before MOD starts
+if t_in > 0
+  let over = v(xdut.vbr) - v(vbyp)
+  meas tran over_max max over from=t_in to=30u
+  let vbr_over_v = over_max
+  echo "vbr_over_v = $&vbr_over_v"
+end
 
 * field gap
 meas tran amp_before max vant from=54u to=55u

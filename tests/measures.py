@@ -102,14 +102,22 @@ absent(dead, "t_sens_us", "field ramp, rail never up")
 absent(dead, "emf_sens_v", "field ramp, rail never up")
 
 # ---- field: burst deck -----------------------------------------------------
-# Settling to 2 % of 1.2 V takes 2 us * ln 50 = 7.82 us. Ripple 2 mV peak to
-# peak. The 200 ohm modulator gives 196.1 / |200.1 + j272.6| against 0.9992,
-# so 42.0 %. The rail drops 30 mV while MOD is high, plus 1 mV of ripple.
-# After the gap it peaks 50 mV high and is back within 24 mV after
-# 2 us * ln(50 / 24) = 1.47 us, 2.47 us after the field's edge at 65 us.
+# VRECT passes 1.6 V at 1 + 2 ln(2.5 / 0.9) = 3.043 us, VREF is within 1 %
+# at 3 + ln 100 = 7.605 us, BGOKH rises at 9 us, and the rail is within 2 %
+# of 1.2 V after 2 us * ln 50 = 7.82 us more. Ripple 2 mV peak to peak. The
+# 200 ohm modulator gives 196.1 / |200.1 + j272.6| against 0.9992, so 42.0 %.
+# The rail drops 30 mV while MOD is high, plus 1 mV of ripple. After the gap
+# it peaks 50 mV high and is back within 24 mV after 2 us * ln(50 / 24) =
+# 1.47 us, 2.47 us after the field's edge at 65 us. VBR is 0.1 V over VRECT
+# before MOD, and 3.4 V at most while MOD is high.
 burst = run("field_burst.sp", ".include tagfront.inc", "field_burst_standin.spice")
 for name, expected, tolerance in [
-    ("t_settle_us", 7.82, 0.15),
+    ("t_settle_us", 15.82, 0.15),
+    ("store_us", 2.043, 0.01),
+    ("bandgap_us", 4.562, 0.02),
+    ("flag_us", 1.395, 0.02),
+    ("regulator_us", 7.82, 0.15),
+    ("vbr_over_v", 0.1, 0.002),
     ("ripple_mv", 2.0, 0.15),
     ("dip_pct", 42.0, 1.0),
     ("mod_rail_err_mv", 31.0, 0.5),
@@ -118,7 +126,7 @@ for name, expected, tolerance in [
     ("gap_ring_pct", 0.0, 0.5),
     ("return_peak_v", 1.251, 0.002),
     ("return_us", 2.47, 0.1),
-    ("stress_v", 3.0, 0.01),
+    ("stress_v", 3.4, 0.01),
 ]:
     near(burst, name, expected, tolerance, "field burst")
 
@@ -126,6 +134,9 @@ dead = run("field_burst.sp", ".include tagfront.inc", "field_burst_standin_dead.
 absent(dead, "t_settle_us", "field burst, rail never up")
 absent(dead, "rail_err_mv", "field burst, rail never up")
 absent(dead, "return_us", "field burst, rail never up")
+absent(dead, "regulator_us", "field burst, rail never up")
+absent(dead, "vbr_over_v", "field burst, rail never up")
+absent(dead, "store_us", "field burst, VRECT held at 2.5 V from the start")
 
 # ---- field: sequence arithmetic --------------------------------------------
 # A lag of 1.5 us makes a ramp that decays with 25 us read 0.3 V as

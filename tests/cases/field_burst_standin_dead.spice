@@ -8,6 +8,8 @@ RLB   LB VSS 10meg
 RRAIL VDD VSS 1k
 VVBR  VBR VSS 3.0
 VPAD  VBYP VSS 2.5
+VREF  VREF VSS 1.2
+RBGOK BGOKH VSS 1meg
 RATB  ATB VSS 1meg
 XRB   VBYP tf_rblock_probe
 .ends tagfront
