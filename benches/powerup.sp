@@ -17,13 +17,37 @@ XDUT   la lb mod tck tdi vbyp vdd atb 0 tagfront
 RLOAD  vdd 0 6k
 .ic v(xdut.xlsmod.lowside)=1.0 v(xdut.xlsmod.highside)=0 v(xdut.xlstst.lowside)=1.0 v(xdut.xlstst.highside)=0 v(xdut.xlsel0.lowside)=1.0 v(xdut.xlsel0.highside)=0 v(xdut.xlsel1.lowside)=1.0 v(xdut.xlsel1.highside)=0 v(xdut.xlsel2.lowside)=1.0 v(xdut.xlsel2.highside)=0 v(xdut.xlsel3.lowside)=1.0 v(xdut.xlsel3.highside)=0
 
+* ---- gates counted as closed -------------------------------------------------
+* A gate counts as closed once either device has a threshold of gate drive:
+* SELH above the lower of its input and TBIN, or SELB below the higher. The
+* count threshold sits just under the fast hot threshold of the sg13_hv
+* devices (0.51 V NMOS, 0.52 V PMOS at 100 nA per square), so it errs
+* towards closed.
 .control
-save v(vdd) v(vbyp) v(xdut.modh) v(xdut.selh0) v(xdut.selh1) v(xdut.selh2) v(xdut.selh3)
+save v(vdd) v(vbyp) v(xdut.modh) v(xdut.tbin)
+save v(xdut.vref) v(xdut.vptat) v(xdut.vlim)
+save v(xdut.selh0) v(xdut.selh1) v(xdut.selh2) v(xdut.selh3)
+save v(xdut.selb0) v(xdut.selb1) v(xdut.selb2) v(xdut.selb3)
 tran 10n 45u 0 10n
 meas tran modgate_v max v(xdut.modh) from=50n to=45u
-let half = v(vbyp) / 2
-let closed = (v(xdut.selh0) gt half) + (v(xdut.selh1) gt half) + (v(xdut.selh2) gt half) + (v(xdut.selh3) gt half)
+
+let threshold = 0.5
+let out = v(xdut.tbin)
+let low0 = (v(xdut.vref) + out - abs(v(xdut.vref) - out)) / 2
+let high0 = (v(xdut.vref) + out + abs(v(xdut.vref) - out)) / 2
+let low1 = (v(vdd) + out - abs(v(vdd) - out)) / 2
+let high1 = (v(vdd) + out + abs(v(vdd) - out)) / 2
+let low2 = (v(xdut.vptat) + out - abs(v(xdut.vptat) - out)) / 2
+let high2 = (v(xdut.vptat) + out + abs(v(xdut.vptat) - out)) / 2
+let low3 = (v(xdut.vlim) + out - abs(v(xdut.vlim) - out)) / 2
+let high3 = (v(xdut.vlim) + out + abs(v(xdut.vlim) - out)) / 2
+let on0 = ((v(xdut.selh0) - low0 gt threshold) + (high0 - v(xdut.selb0) gt threshold)) gt 0
+let on1 = ((v(xdut.selh1) - low1 gt threshold) + (high1 - v(xdut.selb1) gt threshold)) gt 0
+let on2 = ((v(xdut.selh2) - low2 gt threshold) + (high2 - v(xdut.selb2) gt threshold)) gt 0
+let on3 = ((v(xdut.selh3) - low3 gt threshold) + (high3 - v(xdut.selb3) gt threshold)) gt 0
+let closed = on0 + on1 + on2 + on3
 meas tran gates_on max closed from=50n to=45u
+
 meas tran rail_end avg v(vdd) from=40u to=45u
 let rail_err_mv = abs(rail_end - 1.2) * 1000
 echo "rail_err_mv = $&rail_err_mv"

@@ -7,7 +7,7 @@
 XMP    VDD  GATE  VRECT VRECT sg13_hv_pmos w=120u l=0.5u ng=12 $ 220 uA at 0.35 V dropout, ss, -20 C
 
 * compensation
-XCC    VDD  CZ    cap_cmim w=82u l=82u                         $ 10 pF, 0.2 V/us start-up slew from the 2 uA tail
+XCC    VDD  CZ    cap_cmim w=58u l=58u                         $ 5 pF, 0.4 V/us start-up slew from the 2 uA tail
 XRZ    CZ   CMP   VSS rppd w=0.5u l=40u b=0                    $ about 20 kohm zero
 
 * gate tracking
@@ -23,7 +23,7 @@ XRB    VDD  VSS   VSS rppd w=0.5u l=290u b=0                   $ 8 uA at 1.2 V k
 * Holds GATE within one threshold of the rail while VRECT sags below regulation
 * and the amplifier pulls GATE down. The pass device is then only just on when
 * VRECT returns, and the rail does not overshoot before the loop takes over.
-XMK    GATE GATE  VDD   VRECT sg13_hv_pmos w=80u l=0.5u ng=8     $ off by 0.3 V or more in regulation
+XMK    GATE GATE  VDD   VRECT sg13_hv_pmos w=160u l=0.5u ng=16   $ off by 0.3 V or more in regulation, wide to hold GATE up in a gap
 
 * hold off until the bandgap is ready
 XMH    GATE BGOKH VRECT VRECT sg13_hv_pmos w=2u l=0.5u ng=1    $ overpowers the 2 uA pull-down of the amplifier

@@ -175,10 +175,19 @@ for offset in ["1.5m", "-1.5m"]:
 near(testmode, "ibyp_ua", 20.0, 0.2, "testmode, 2.5 V into 125 kohm")
 
 # ---- power-up --------------------------------------------------------------
+# Gates 0 and 2 overlap from 15 us to 20 us, one by its NMOS and one by its
+# PMOS. SELH1 is 0.4 V above the lower end of gate 1, under the 0.5 V count
+# threshold, and 0.6 V above it in the second run, which closes a third gate.
 powerup = run("powerup.sp", ".include tagfront.inc", "powerup_standin.spice", drop=".ic")
 near(powerup, "modgate_v", 0.2, 0.001, "powerup")
 near(powerup, "gates_on", 2, 0, "powerup, two gates overlap")
 near(powerup, "rail_err_mv", 20.0, 0.01, "powerup")
+powerup = run("powerup.sp", ".include tagfront.inc", "powerup_standin.spice", ".param drive1=1.5\n",
+              drop=".ic")
+near(powerup, "gates_on", 3, 0, "powerup, gate 1 driven 0.6 V")
+
+dead = run("powerup.sp", ".include tagfront.inc", "powerup_standin_open.spice", drop=".ic")
+absent(dead, "gates_on", "powerup, PMOS drives missing")
 
 print(f"{passed} passed, {failed} failed")
 sys.exit(1 if failed else 0)
