@@ -17,17 +17,18 @@ ldo_line: rail through modulation bursts on VRECT
 * supply bursts
 * ----------------------------------------------------------------------------
 * VRECT sits flat at its unmodulated level, then runs ten subcarrier periods
-* of a sawtooth (fall over the MOD-high half, rise over the MOD-low half) and
-* is flat again. A burst of 0.32 V is followed by one of 0.65 V. The flat
-* level is vdd plus the depth, lowered where needed to keep the peak within
-* 3.5 V, so the trough never falls below vdd.
+* and is flat again. In each period it falls over the MOD-high half, returns
+* within 0.3 us as the bridge recharges C_store, and holds for the rest of
+* the MOD-low half. Field runs showed the recharge near 1 V/us, which the
+* 0.32 V burst matches and the 0.65 V burst doubles. The flat level is vdd
+* plus the depth, lowered where needed to keep the peak within 3.5 V, so the
+* trough never falls below vdd.
 .param period = 2.36u
 .param fall   = 1.18u
 .param rise   = 0.3u
 .param count  = 10
 .param first  = 10u
 .param second = 50u
-.param tstop  = 90u
 .param depth1 = 0.32
 .param depth2 = 0.65
 .param top1   = 'min(vdd + depth1, 3.5)'
@@ -56,8 +57,8 @@ ILOAD  VDD   0      {iload}
 * ----------------------------------------------------------------------------
 * errors in each burst and in the flat tail after it
 * ----------------------------------------------------------------------------
-* The tails run 16.4 us past the last tooth, which covers the recovery of the
-* loop after the last rise.
+* Each tail runs at least 11 us past the last tooth, which covers the
+* recovery of the loop after the last rise.
 .control
 tran 5n 90u
 let error = abs(v(vdd) - 1.2)

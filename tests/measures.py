@@ -38,10 +38,10 @@ def report(ok, text):
 
 
 def run(deck, swap, standin, params="", drop=None):
-    """Figures printed by DECK with the line SWAP replaced by STANDIN, less the line starting DROP."""
+    """Figures printed by DECK with the line SWAP replaced by STANDIN, less the lines starting DROP."""
     text = (ROOT / "benches" / deck).read_text()
-    if drop:
-        text = re.sub(rf"(?m)^{re.escape(drop)}.*$", "", text)
+    for line in [drop] if isinstance(drop, str) else drop or []:
+        text = re.sub(rf"(?m)^{re.escape(line)}.*$", "", text)
     if swap not in text:
         raise SystemExit(f"measures: {deck} has no line {swap!r}")
     body = HEADER + f".include {ROOT / 'tests/cases' / standin}\n" + params
@@ -173,6 +173,22 @@ for offset in ["1.5m", "-1.5m"]:
     testmode = run("testmode.sp", ".include tagfront.inc", "testmode_standin.spice", f".param offset={offset}\n")
     near(testmode, "vref_err_mv", 1.5, 0.01, f"testmode, bus offset {offset}")
 near(testmode, "ibyp_ua", 20.0, 0.2, "testmode, 2.5 V into 125 kohm")
+
+# ---- regulator bursts: the worst of each window, in both orders ------------
+LDO = (".include ../cells/tf_ldo_ea.spice", [".include ../cells/tf_ldo_pass.spice", ".include ../cells/tf_storage.spice"])
+for values, burst_mv, tail_mv in [
+    ("burst1=10m tail1=-15m burst2=25m tail2=-30m", 25.0, 30.0),
+    ("burst1=-30m tail1=12m burst2=20m tail2=-5m", 30.0, 12.0),
+]:
+    line = run("ldo_line.sp", LDO[0], "ldo_line_standin.spice", f".param {values}\n", drop=LDO[1])
+    near(line, "burst_err_mv", burst_mv, 0.1, f"ldo_line, {values}")
+    near(line, "tail_err_mv", tail_mv, 0.1, f"ldo_line, {values}")
+    near(line, "err_mv", max(burst_mv, tail_mv), 0.1, f"ldo_line, {values}")
+near(line, "vr_max", 2.65, 0.01, "ldo_line, 0.65 V burst above 2.0 V")
+near(line, "vr_min", 2.0, 0.01, "ldo_line, troughs at vdd")
+
+dead = run("ldo_line.sp", LDO[0], "ldo_line_standin_open.spice", drop=LDO[1])
+absent(dead, "err_mv", "ldo_line, no pass device")
 
 # ---- power-up --------------------------------------------------------------
 # Gates 0 and 2 overlap from 15 us to 20 us, one by its NMOS and one by its
