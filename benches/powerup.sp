@@ -20,18 +20,25 @@ RLOAD  vdd 0 6k
 * ---- gates counted as closed -------------------------------------------------
 * A gate counts as closed once either device has a threshold of gate drive:
 * SELH above the lower of its input and TBIN, or SELB below the higher. The
-* count threshold sits just under the fast hot threshold of the sg13_hv
-* devices (0.51 V NMOS, 0.52 V PMOS at 100 nA per square), so it errs
-* towards closed.
+* thresholds come from diode-connected copies of the mux devices at 100 nA per
+* square, so they follow the corner. Body effect is left out, which makes the
+* count err towards closed.
+VREPS  reps 0 3.3
+IREPN  reps vtn 166n
+XREPN  vtn vtn 0 0 sg13_hv_nmos w=1u l=0.6u
+XREPP  vtp vtp reps reps sg13_hv_pmos w=2u l=0.5u
+IREPP  vtp 0 400n
+
 .control
-save v(vdd) v(vbyp) v(xdut.modh) v(xdut.tbin)
+save v(vdd) v(vbyp) v(xdut.modh) v(xdut.tbin) v(vtn) v(vtp) v(reps)
 save v(xdut.vref) v(xdut.vptat) v(xdut.vlim)
 save v(xdut.selh0) v(xdut.selh1) v(xdut.selh2) v(xdut.selh3)
 save v(xdut.selb0) v(xdut.selb1) v(xdut.selb2) v(xdut.selb3)
 tran 10n 45u 0 10n
 meas tran modgate_v max v(xdut.modh) from=50n to=45u
 
-let threshold = 0.5
+let vth_n = v(vtn)
+let vth_p = v(reps) - v(vtp)
 let out = v(xdut.tbin)
 let low0 = (v(xdut.vref) + out - abs(v(xdut.vref) - out)) / 2
 let high0 = (v(xdut.vref) + out + abs(v(xdut.vref) - out)) / 2
@@ -41,12 +48,14 @@ let low2 = (v(xdut.vptat) + out - abs(v(xdut.vptat) - out)) / 2
 let high2 = (v(xdut.vptat) + out + abs(v(xdut.vptat) - out)) / 2
 let low3 = (v(xdut.vlim) + out - abs(v(xdut.vlim) - out)) / 2
 let high3 = (v(xdut.vlim) + out + abs(v(xdut.vlim) - out)) / 2
-let on0 = ((v(xdut.selh0) - low0 gt threshold) + (high0 - v(xdut.selb0) gt threshold)) gt 0
-let on1 = ((v(xdut.selh1) - low1 gt threshold) + (high1 - v(xdut.selb1) gt threshold)) gt 0
-let on2 = ((v(xdut.selh2) - low2 gt threshold) + (high2 - v(xdut.selb2) gt threshold)) gt 0
-let on3 = ((v(xdut.selh3) - low3 gt threshold) + (high3 - v(xdut.selb3) gt threshold)) gt 0
+let on0 = ((v(xdut.selh0) - low0 gt vth_n) + (high0 - v(xdut.selb0) gt vth_p)) gt 0
+let on1 = ((v(xdut.selh1) - low1 gt vth_n) + (high1 - v(xdut.selb1) gt vth_p)) gt 0
+let on2 = ((v(xdut.selh2) - low2 gt vth_n) + (high2 - v(xdut.selb2) gt vth_p)) gt 0
+let on3 = ((v(xdut.selh3) - low3 gt vth_n) + (high3 - v(xdut.selb3) gt vth_p)) gt 0
 let closed = on0 + on1 + on2 + on3
 meas tran gates_on max closed from=50n to=45u
+meas tran vth_n_v avg vth_n from=50n to=45u
+meas tran vth_p_v avg vth_p from=50n to=45u
 
 meas tran rail_end avg v(vdd) from=40u to=45u
 let rail_err_mv = abs(rail_end - 1.2) * 1000

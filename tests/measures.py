@@ -190,17 +190,30 @@ near(line, "vr_min", 2.0, 0.01, "ldo_line, troughs at vdd")
 dead = run("ldo_line.sp", LDO[0], "ldo_line_standin_open.spice", drop=LDO[1])
 absent(dead, "err_mv", "ldo_line, no pass device")
 
+# ---- regulator start-up ----------------------------------------------------
+# A rail that settles towards 1.26 V ends outside the band and prints no time.
+start = run("ldo_start.sp", LDO[0], "ldo_start_standin.spice", drop=LDO[1])
+near(start, "t_us", 3.912, 0.02, "ldo_start, 1 us settling")
+near(start, "peak_v", 1.2, 0.001, "ldo_start")
+dead = run("ldo_start.sp", LDO[0], "ldo_start_standin.spice", ".param final=1.26\n", drop=LDO[1])
+absent(dead, "t_us", "ldo_start, rail settles 60 mV high")
+dead = run("ldo_start.sp", LDO[0], "ldo_line_standin_open.spice", drop=LDO[1])
+absent(dead, "t_us", "ldo_start, no pass device")
+
 # ---- power-up --------------------------------------------------------------
 # Gates 0 and 2 overlap from 15 us to 20 us, one by its NMOS and one by its
-# PMOS. SELH1 is 0.4 V above the lower end of gate 1, under the 0.5 V count
-# threshold, and 0.6 V above it in the second run, which closes a third gate.
+# PMOS. The replicas give 0.605 V (NMOS) and 0.641 V (PMOS) at tt. SELH1 is
+# 0.4 V above the lower end of gate 1, and 0.75 V in the second run, which
+# closes a third gate.
 powerup = run("powerup.sp", ".include tagfront.inc", "powerup_standin.spice", drop=".ic")
 near(powerup, "modgate_v", 0.2, 0.001, "powerup")
 near(powerup, "gates_on", 2, 0, "powerup, two gates overlap")
 near(powerup, "rail_err_mv", 20.0, 0.01, "powerup")
-powerup = run("powerup.sp", ".include tagfront.inc", "powerup_standin.spice", ".param drive1=1.5\n",
+near(powerup, "vth_n_v", 0.605, 0.005, "powerup, NMOS replica")
+near(powerup, "vth_p_v", 0.641, 0.005, "powerup, PMOS replica")
+powerup = run("powerup.sp", ".include tagfront.inc", "powerup_standin.spice", ".param drive1=1.65\n",
               drop=".ic")
-near(powerup, "gates_on", 3, 0, "powerup, gate 1 driven 0.6 V")
+near(powerup, "gates_on", 3, 0, "powerup, gate 1 driven 0.75 V")
 
 dead = run("powerup.sp", ".include tagfront.inc", "powerup_standin_open.spice", drop=".ic")
 absent(dead, "gates_on", "powerup, PMOS drives missing")
