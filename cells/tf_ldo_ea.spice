@@ -46,8 +46,8 @@ XCD    CMPA VSS  cap_cmim w=58u l=58u                      $ matches the 5 pF Mi
 * to VCN less a threshold, charging XCD. Discharging it after FB crosses VREF
 * held the mirror off for about 2.5 us and the rail overshot to 1.34 V. Equal
 * sinks on both sides keep the cascodes conducting and cost no offset.
-XMLA   CMPA IBEA VSS   VSS   sg13_hv_nmos w=1u  l=10u ng=1 $ 0.1 uA, long for match
-XMLB   CMP  IBEA VSS   VSS   sg13_hv_nmos w=1u  l=10u ng=1 $ matched to XMLA
+XMLA   CMPA IBEA VSS   VSS   sg13_hv_nmos w=2u  l=20u ng=1 $ 0.1 uA, long for match
+XMLB   CMP  IBEA VSS   VSS   sg13_hv_nmos w=2u  l=20u ng=1 $ matched to XMLA
 
 * load
 XMPA   DA   DA   VRECT VRECT sg13_hv_pmos w=8u  l=8u  ng=2 $ strong inversion keeps its share of offset low
