@@ -38,10 +38,10 @@ def report(ok, text):
 
 
 def run(deck, swap, standin, params="", drop=None):
-    """Figures printed by DECK with the line SWAP replaced by STANDIN, less the line starting DROP."""
+    """Figures printed by DECK with the line SWAP replaced by STANDIN, less the lines starting DROP."""
     text = (ROOT / "benches" / deck).read_text()
-    if drop:
-        text = re.sub(rf"(?m)^{re.escape(drop)}.*$", "", text)
+    for line in [drop] if isinstance(drop, str) else drop or []:
+        text = re.sub(rf"(?m)^{re.escape(line)}.*$", "", text)
     if swap not in text:
         raise SystemExit(f"measures: {deck} has no line {swap!r}")
     body = HEADER + f".include {ROOT / 'tests/cases' / standin}\n" + params
@@ -185,11 +185,49 @@ for offset in ["1.5m", "-1.5m"]:
     near(testmode, "vref_err_mv", 1.5, 0.01, f"testmode, bus offset {offset}")
 near(testmode, "ibyp_ua", 20.0, 0.2, "testmode, 2.5 V into 125 kohm")
 
+# ---- regulator bursts: the worst of each window, in both orders ------------
+LDO = (".include ../cells/tf_ldo_ea.spice", [".include ../cells/tf_ldo_pass.spice", ".include ../cells/tf_storage.spice"])
+for values, burst_mv, tail_mv in [
+    ("burst1=10m tail1=-15m burst2=25m tail2=-30m", 25.0, 30.0),
+    ("burst1=-30m tail1=12m burst2=20m tail2=-5m", 30.0, 12.0),
+]:
+    line = run("ldo_line.sp", LDO[0], "ldo_line_standin.spice", f".param {values}\n", drop=LDO[1])
+    near(line, "burst_err_mv", burst_mv, 0.1, f"ldo_line, {values}")
+    near(line, "tail_err_mv", tail_mv, 0.1, f"ldo_line, {values}")
+    near(line, "err_mv", max(burst_mv, tail_mv), 0.1, f"ldo_line, {values}")
+near(line, "vr_max", 2.65, 0.01, "ldo_line, 0.65 V burst above 2.0 V")
+near(line, "vr_min", 2.0, 0.01, "ldo_line, troughs at vdd")
+
+dead = run("ldo_line.sp", LDO[0], "ldo_line_standin_open.spice", drop=LDO[1])
+absent(dead, "err_mv", "ldo_line, no pass device")
+
+# ---- regulator start-up ----------------------------------------------------
+# A rail that settles towards 1.26 V ends outside the band and prints no time.
+start = run("ldo_start.sp", LDO[0], "ldo_start_standin.spice", drop=LDO[1])
+near(start, "t_us", 3.912, 0.02, "ldo_start, 1 us settling")
+near(start, "peak_v", 1.2, 0.001, "ldo_start")
+dead = run("ldo_start.sp", LDO[0], "ldo_start_standin.spice", ".param final=1.26\n", drop=LDO[1])
+absent(dead, "t_us", "ldo_start, rail settles 60 mV high")
+dead = run("ldo_start.sp", LDO[0], "ldo_line_standin_open.spice", drop=LDO[1])
+absent(dead, "t_us", "ldo_start, no pass device")
+
 # ---- power-up --------------------------------------------------------------
+# Gates 0 and 2 overlap from 15 us to 20 us, one by its NMOS and one by its
+# PMOS. The replicas give 0.605 V (NMOS) and 0.641 V (PMOS) at tt. SELH1 is
+# 0.4 V above the lower end of gate 1, and 0.75 V in the second run, which
+# closes a third gate.
 powerup = run("powerup.sp", ".include tagfront.inc", "powerup_standin.spice", drop=".ic")
 near(powerup, "modgate_v", 0.2, 0.001, "powerup")
 near(powerup, "gates_on", 2, 0, "powerup, two gates overlap")
 near(powerup, "rail_err_mv", 20.0, 0.01, "powerup")
+near(powerup, "vth_n_v", 0.605, 0.005, "powerup, NMOS replica")
+near(powerup, "vth_p_v", 0.641, 0.005, "powerup, PMOS replica")
+powerup = run("powerup.sp", ".include tagfront.inc", "powerup_standin.spice", ".param drive1=1.65\n",
+              drop=".ic")
+near(powerup, "gates_on", 3, 0, "powerup, gate 1 driven 0.75 V")
+
+dead = run("powerup.sp", ".include tagfront.inc", "powerup_standin_open.spice", drop=".ic")
+absent(dead, "gates_on", "powerup, PMOS drives missing")
 
 print(f"{passed} passed, {failed} failed")
 sys.exit(1 if failed else 0)
