@@ -1,4 +1,7 @@
-* bg_start.sp    bandgap start-up on fast and slow supply ramps
+bg_start: bandgap and ready flag on supply ramps
+* ----------------------------------------------------------------------------
+* bg_start.sp    bandgap and ready flag on 1 us and 1 ms supply ramps
+* ----------------------------------------------------------------------------
 .param vdd=2.0
 .param tramp=1u
 .csparam vdd_cs={vdd}
@@ -10,15 +13,11 @@
 .include ../cells/tf_bandgap.spice
 .include ../cells/tf_por.spice
 
-* ---------------------------------------------------------------------------
-* supply ramp
-* ---------------------------------------------------------------------------
+* ---- supply ramp -----------------------------------------------------------
 VSUP  SUP   0     pwl(0 0 {tramp} {vdd})
 RSUP  SUP   VRECT 10
 
-* ---------------------------------------------------------------------------
-* device under test, flag detector and loads
-* ---------------------------------------------------------------------------
+* ---- device under test, ready flag and loads -------------------------------
 XBG   VRECT VREF VPTAT IBEA IBPOR IBRB IBBUF 0 tf_bandgap
 CREF  VREF  0     500f
 XREA  IBEA  IBEA  0 0 sg13_hv_nmos w=2u l=2u
@@ -31,66 +30,104 @@ XRRB  IBRB  IBRB  0 0 sg13_hv_nmos w=1u l=2u
 .save v(vrect) v(vref) v(bgokh)
 
 .control
-let worst_us = 0
-let peak_v = 0
-let bgok_worst = 0
-let vref_pk = 0
+* Every measure starts from -1, so one that fails leaves a mark. The
+* figures are printed only when all of them ran and VREF ended above 0.6 V.
+let missing = 0
+let t_worst = -1e9
+let delay_worst = -1e9
+let bgok_worst = -1e9
+let vref_peak = 0
+let stress = 0
 
-* fast ramp
+* ---- fast ramp -------------------------------------------------------------
 tran 5n 40u uic
+let t_supply = 1u*min(1.6/vdd_cs, 1)
+let t_settle = -1
+let t_flag = -1
+let vref_max = -1
+let vmax = -1
 let vfinal = v(vref)[length(v(vref)) - 1]
 let band = abs(v(vref) - vfinal) - 0.01*vfinal
 meas tran t_settle when band=0 fall=last
-meas tran vmax max v(vrect)
-meas tran vref_max max v(vref)
-let vref_pk = vref_max
-let t_supply = 1u*min(1.6/vdd_cs, 1)
-let t_fast = (t_settle - t_supply)*1e6
-echo "t_fast_us = $&t_fast"
-let worst_us = t_fast
 let flag = v(bgokh) - 0.5*v(vrect)
 meas tran t_flag when flag=0 rise=1
-meas tran flag_1us find v(bgokh) at=1u
+meas tran vref_max max v(vref)
+meas tran vmax max v(vrect)
+if t_settle < 0 | t_flag < 0 | vref_max < 0 | vmax < 0 | vfinal < 0.6
+  let missing = missing + 1
+end
+let t_fast = (t_settle - t_supply)*1e6
+let delay_fast = (t_flag - t_settle)*1e6
 let bgok_fast = (t_flag - t_supply)*1e6
-echo "bgok_fast_us = $&bgok_fast"
-echo "bgok_at_1us_v = $&flag_1us"
+echo "t_fast_us = $&t_fast"
+echo "delay_fast_us = $&delay_fast"
+echo "vref_fast_v = $&vref_max"
+if t_fast > t_worst
+  let t_worst = t_fast
+end
+if delay_fast > delay_worst
+  let delay_worst = delay_fast
+end
 if bgok_fast > bgok_worst
   let bgok_worst = bgok_fast
 end
-let peak_v = vmax
+if vref_max > vref_peak
+  let vref_peak = vref_max
+end
+if vmax > stress
+  let stress = vmax
+end
 
-* slow ramp
+* ---- slow ramp -------------------------------------------------------------
 alterparam tramp=1m
 reset
 tran 50n 1.04m uic
+let t_supply = 1m*min(1.6/vdd_cs, 1)
+let t_settle = -1
+let t_flag = -1
+let vref_max = -1
+let vmax = -1
 let vfinal = v(vref)[length(v(vref)) - 1]
 let band = abs(v(vref) - vfinal) - 0.01*vfinal
 meas tran t_settle when band=0 fall=last
-meas tran vmax max v(vrect)
-meas tran vref_max max v(vref)
-if vref_max > vref_pk
-  let vref_pk = vref_max
-end
-let t_supply = 1m*min(1.6/vdd_cs, 1)
-let t_slow = (t_settle - t_supply)*1e6
-echo "t_slow_us = $&t_slow"
 let flag = v(bgokh) - 0.5*v(vrect)
 meas tran t_flag when flag=0 rise=1
+meas tran vref_max max v(vref)
+meas tran vmax max v(vrect)
+if t_settle < 0 | t_flag < 0 | vref_max < 0 | vmax < 0 | vfinal < 0.6
+  let missing = missing + 1
+end
+let t_slow = (t_settle - t_supply)*1e6
+let delay_slow = (t_flag - t_settle)*1e6
 let bgok_slow = (t_flag - t_supply)*1e6
-echo "bgok_slow_us = $&bgok_slow"
+echo "t_slow_us = $&t_slow"
+echo "delay_slow_us = $&delay_slow"
+echo "vref_slow_v = $&vref_max"
+if t_slow > t_worst
+  let t_worst = t_slow
+end
+if delay_slow > delay_worst
+  let delay_worst = delay_slow
+end
 if bgok_slow > bgok_worst
   let bgok_worst = bgok_slow
 end
-if t_slow > worst_us
-  let worst_us = t_slow
+if vref_max > vref_peak
+  let vref_peak = vref_max
 end
-if vmax > peak_v
-  let peak_v = vmax
+if vmax > stress
+  let stress = vmax
 end
 
-echo "t_us = $&worst_us"
-echo "stress_v = $&peak_v"
-echo "bgok_us = $&bgok_worst"
-echo "vref_peak_v = $&vref_pk"
+* ---- figures ---------------------------------------------------------------
+if missing > 0
+  echo "measures_missing = $&missing"
+else
+  echo "t_us = $&t_worst"
+  echo "flag_delay_us = $&delay_worst"
+  echo "bgok_us = $&bgok_worst"
+  echo "vref_peak_v = $&vref_peak"
+  echo "stress_v = $&stress"
+end
 .endc
 .end

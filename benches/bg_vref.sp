@@ -1,4 +1,7 @@
-* bg_vref.sp    bandgap reference voltage at the corner supply
+bg_vref: bandgap reference voltage at the corner supply
+* ----------------------------------------------------------------------------
+* bg_vref.sp    VREF, bias currents and the error from 1.2 V
+* ----------------------------------------------------------------------------
 .param vdd=2.0
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
@@ -10,7 +13,8 @@
 * ---------------------------------------------------------------------------
 * supply
 * ---------------------------------------------------------------------------
-VSUP  SUP   0     {vdd}
+* The supply ramps from zero, so the start-up latch is set as in the field.
+VSUP  SUP   0     pwl(0 0 5u {vdd})
 RSUP  SUP   VRECT 10
 
 * ---------------------------------------------------------------------------
@@ -31,7 +35,8 @@ XRRB  RRB   RRB   0 0 sg13_hv_nmos w=1u l=2u
 .save v(vref) v(vptat) i(vsup) i(vmea) i(vmbf) i(vmpr) i(vmrb)
 
 .control
-tran 10n 40u
+tran 10n 40u uic
+let vref_v = -1
 meas tran vref_v  find v(vref)  at=40u
 meas tran vptat_v find v(vptat) at=40u
 meas tran isup    find i(vsup)  at=40u
@@ -39,17 +44,26 @@ meas tran iea  find i(vmea) at=40u
 meas tran ibf  find i(vmbf) at=40u
 meas tran ipr  find i(vmpr) at=40u
 meas tran irb  find i(vmrb) at=40u
+* A reference that never started prints no figure.
+if vref_v < 0.6
+  echo "reference_dead = 1"
+else
+let vref_mv = vref_v*1000
+let err_mv = abs(vref_v - 1.2)*1000
 let i_ua = -isup*1e6
 let ibea_ua = iea*1e6
 let ibbuf_ua = ibf*1e6
 let ibpor_ua = ipr*1e6
 let ibrb_ua = irb*1e6
 echo "vref_v = $&vref_v"
+echo "vref_mv = $&vref_mv"
+echo "err_mv = $&err_mv"
 echo "vptat_v = $&vptat_v"
 echo "i_ua = $&i_ua"
 echo "ibea_ua = $&ibea_ua"
 echo "ibbuf_ua = $&ibbuf_ua"
 echo "ibpor_ua = $&ibpor_ua"
 echo "ibrb_ua = $&ibrb_ua"
+end
 .endc
 .end

@@ -7,20 +7,24 @@
 * bias
 * ============================================================================
 XMB0  IBPOR IBPOR VSS   VSS   sg13_hv_nmos w=1u l=2u ng=1    ; receiver, 0.5 uA
-XMB1  SINK  IBPOR VSS   VSS   sg13_hv_nmos w=1u l=2u ng=1    ; 0.5 uA for the ready detector
+XMB1  SINK  IBPOR VSS   VSS   sg13_hv_nmos w=1u l=4u ng=1    ; 0.25 uA for the ready decision
 XMB2  TAIL  IBPOR VSS   VSS   sg13_hv_nmos w=1u l=4u ng=1    ; 0.25 uA comparator tail
+XMB3  PBIAS IBPOR VSS   VSS   sg13_hv_nmos w=1u l=8u ng=1    ; 0.125 uA into the PMOS mirror
+XMP0  PBIAS PBIAS VRECT VRECT sg13_hv_pmos w=1u l=4u ng=1
+XMP1  BGOKB PBIAS VRECT VRECT sg13_hv_pmos w=1u l=4u ng=1    ; 0.125 uA pull-up
 
 * ============================================================================
 * bandgap ready
 * ============================================================================
-* BGOKB is held high by a weak pull-up and only falls when the bias current
-* flows and VREF is above about one NMOS threshold. XCBG slows the fall so
-* that the start-up overshoot of VREF has settled before BGOKH rises.
-XMPU1 BGOKB VSS   VRECT VRECT sg13_hv_pmos w=0.5u l=150u ng=1  ; weak pull-up, below the 0.5 uA sink
-XMV   BGOKB VREF  SINK  VSS   sg13_hv_nmos w=1u l=1u ng=1
-XCBG  BGOKB VRECT cap_cmim w=26u l=26u                        ; 1 pF to VRECT, so BGOKB follows a fast ramp
-XMI1P BGOKH BGOKB VRECT VRECT sg13_hv_pmos w=1u l=0.5u ng=1
-XMI1N BGOKH BGOKB VSS   VSS   sg13_hv_nmos w=1u l=0.6u ng=1
+* BGOKB is pulled up by a copy of the bandgap bias and pulled down by twice
+* that current once VREF turns XMV on, so the decision is a ratio of two
+* bandgap currents at every VRECT. XCBG holds BGOKB high while VRECT rises
+* and no bias flows yet. XMH keeps the flag once it is set.
+XCBG  BGOKB VRECT cap_cmim w=8u l=8u                          ; 0.1 pF
+XMV   BGOKB VREF  SINK  VSS   sg13_hv_nmos w=1u l=8u ng=1     ; trips near 0.9 V on VREF
+XMH   BGOKB BGOKH SINK  VSS   sg13_hv_nmos w=1u l=1u ng=1
+XMI1P BGOKH BGOKB VRECT VRECT sg13_hv_pmos w=2u l=0.5u ng=1   ; strong, trips just below VRECT
+XMI1N BGOKH BGOKB VSS   VSS   sg13_hv_nmos w=0.5u l=4u ng=1
 
 * ============================================================================
 * rail comparator

@@ -180,5 +180,44 @@ near(powerup, "modgate_v", 0.2, 0.001, "powerup")
 near(powerup, "gates_on", 2, 0, "powerup, two gates overlap")
 near(powerup, "rail_err_mv", 20.0, 0.01, "powerup")
 
+# ---- bandgap start: the fast ramp ------------------------------------------
+# The fast ramp to 2.0 V passes 1.6 V at 0.8 us. VREF settles 4 us later after
+# a 1.25 V peak, and the flag follows 0.5 us after that. The slow ramp of the
+# stand-in settles 3 us after 0.8 ms, so the fast ramp is the worse one.
+times = ".param fast_settle=4e-6 slow_settle=3e-6 fast_flag=0.5u slow_flag=0.2u fast_peak=1.25 slow_peak=1.23\n"
+start = run("bg_start.sp", ".include ../cells/tf_bandgap.spice", "bg_start_standin.spice",
+            times, drop=".include ../cells/tf_por.spice")
+near(start, "t_us", 4.0, 0.1, "bg_start, fast ramp worse")
+near(start, "delay_fast_us", 0.5, 0.05, "bg_start, fast ramp")
+near(start, "vref_fast_v", 1.25, 0.02, "bg_start, fast ramp")
+dead = run("bg_start.sp", ".include ../cells/tf_bandgap.spice", "bg_start_standin_dead.spice",
+           drop=".include ../cells/tf_por.spice")
+absent(dead, "t_us", "bg_start, reference never up")
+absent(dead, "flag_delay_us", "bg_start, reference never up")
+absent(dead, "vref_peak_v", "bg_start, reference never up")
+near(dead, "measures_missing", 2, 0, "bg_start, reference never up")
+
+# ---- bandgap line: the excursion in both signs -----------------------------
+# VREF moves by 1 % of VRECT, so the 0.65 V sawtooth gives 6.5 mV.
+for gain in (0.01, -0.01):
+    line = run("bg_line.sp", ".include ../cells/tf_bandgap.spice", "bg_line_standin.spice",
+               f".param gain={gain} level=1.2\n")
+    near(line, "excursion_mv", 6.5, 0.1, f"bg_line, supply gain {gain}")
+    near(line, "low_pp_mv", 3.2, 0.1, f"bg_line, supply gain {gain}")
+dead = run("bg_line.sp", ".include ../cells/tf_bandgap.spice", "bg_line_standin.spice",
+           ".param gain=0 level=0\n")
+absent(dead, "excursion_mv", "bg_line, reference never up")
+
+# ---- bandgap reference: the error in both signs ----------------------------
+for level in (1.205, 1.195):
+    vref = run("bg_vref.sp", ".include ../cells/tf_bandgap.spice", "bg_vref_standin.spice",
+               f".param level={level}\n")
+    near(vref, "err_mv", 5.0, 0.01, f"bg_vref, VREF {level}")
+    near(vref, "vref_mv", level * 1000, 0.01, f"bg_vref, VREF {level}")
+dead = run("bg_vref.sp", ".include ../cells/tf_bandgap.spice", "bg_vref_standin.spice", ".param level=0\n")
+absent(dead, "vref_mv", "bg_vref, reference never up")
+absent(dead, "err_mv", "bg_vref, reference never up")
+
+
 print(f"{passed} passed, {failed} failed")
 sys.exit(1 if failed else 0)
