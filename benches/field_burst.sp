@@ -6,7 +6,7 @@ field_burst: field burst at twice the sensitivity EMF
 
 .param vdd=2.0 vio=1.2
 .param emf=0.5
-.option method=trap reltol=1e-3 abstol=1e-10
+.option method=gear reltol=1e-3 abstol=1e-10
 
 * ---- reader field ----------------------------------------------------------
 * The field comes on at 1 us with a 1 us edge, goes off at 55 us for a 10 us

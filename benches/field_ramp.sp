@@ -6,7 +6,7 @@ field_ramp: falling field ramp through the sensitivity point
 
 .param vdd=2.0 vio=1.2
 .param e_hi=0.6 e_top=0.6 t_hold=26u t_drop=1n t_flat=0 tau_ramp=25u t_end=80u
-.option method=trap reltol=1e-3 abstol=1e-10
+.option method=gear reltol=1e-3 abstol=1e-10
 
 * ---- reader field ----------------------------------------------------------
 * The envelope rises to e_hi in 1 us and holds it until the rail has started,

@@ -144,3 +144,121 @@ change that answers it and the bench or row that covers it in this project.
      - ``limiter.step_peak_v`` (row ``limiter_step``, 1 to 10 mA step with
        the blocking switch open). An ac loop-gain row from onset to 10 mA with
        the switch open and closed: not yet.
+
+2 Second round
+--------------
+
+The first landing was reviewed by reading every netlist and running the
+benches at tt and at further corners, and the plan was revised. The table
+gives the findings of that round in the same form. Figures are from field
+and block runs of the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - One field run took 47 minutes at tt, any XSPICE instance doubles the
+       time points, the bandgap's 216 npn add a third, and a second
+       analysis in one deck voids the co-simulated run.
+     - serious
+     - ``field`` is a command bench of three decks, each one transient, with
+       the trapezoidal method and ``xtrtol`` 7. The bandgap is still the
+       generated one with 216 npn (failure 4.11).
+     - ``make bench-time`` (doc/bench_time.rst) with the wall time of each
+       field run and of CI.
+   * - 19
+     - The bandgap starts in 18.7 us at ss_cold, VREF peaks at 1.5 to 1.64 V
+       at 3.5 V cold at crossings, and BGOKH, a fixed sink against a pull-up
+       that grows with VRECT, rises 40 us late at ss_cold from 3.5 V.
+     - serious
+     - BGOKH is now a ratio of two bandgap currents. The start-up is not
+       rewritten yet.
+     - ``bg_start`` rows ``bandgap_startup``, ``bandgap_peak`` and
+       ``bandgap_ready`` at 1.6 and 3.5 V; ``rail_accuracy`` and
+       ``test_reference`` at ss_cold 3.5 V.
+   * - 20
+     - The dip was 24 % at tt and 4 % at ss_cold because the limiter gave
+       back the current that the modulator took.
+     - serious
+     - A held drive with the shunt on the pins met the dip at every corner
+       but raised the rail error while modulating at tt (failure 1.4), so
+       the product still cuts the gain stage while MODH is high.
+     - ``field.dip_pct`` (row ``modulation_depth``), unmet.
+   * - 21
+     - ``tf_rblock`` opened in most carrier cycles at 2 E_s and VBR spiked
+       to 2.58 V over 1.93 V on VRECT.
+     - serious
+     - The comparator needs about 100 uA of reverse current (failure 2.2).
+     - row ``bridge_overshoot`` (``field.vbr_over_v``, 0.15 V) at three
+       corners.
+   * - 22
+     - The rail overshot by 28 to 46 mV after the last MOD pulse while
+       ``ldo_line`` showed 5.7 mV.
+     - serious
+     - ``ldo_line`` runs two ten-period bursts with their ends. Replays show
+       the overshoot is VREF (failure 3.6), and the regulator filters its
+       reference.
+     - ``ldo_line`` (40 mV) at three corners; ``field.mod_rail_err_mv``.
+   * - 23
+     - The silicided straps existed only for benches, and the one in
+       ``tf_rblock`` passed jmax in every start-up.
+     - minor
+     - Not yet in the product. The antenna side of failure 1.4 had no straps
+       and read channel currents in its benches.
+     - The jmax warning in the field logs.
+   * - 24
+     - Releasing GATE on RDYH would deadlock, since RDYH needs the rail.
+     - serious
+     - BGOKH releases GATE, RDYH only the level shifters.
+     - ``field`` rows ``startup``, ``startup_flag`` and
+       ``startup_regulator``; ``ldo_start`` (6 us) at three corners.
+   * - 25
+     - A slow release cannot hold the shunt through a 1.18 us dip, since it
+       runs in weak or moderate inversion.
+     - serious
+     - A hold that opens the gain stage's load was tried (failure 1.4). The
+       product cuts the gain stage from ground instead.
+     - ``field.dip_pct``, unmet.
+   * - 26
+     - Opened directly by MOD, ``tf_rblock`` would leave VBR to charge to
+       the pin peak at the MOD edges in a strong field.
+     - serious
+     - Not yet in the product, where MODH still opens the switch. Opening by
+       the comparator alone let C_store drain into the tank at each MOD edge
+       (failure 1.4).
+     - Not yet: a row on peak VBR at the MOD edges in the 10 mA field.
+   * - 27
+     - A field step to the 10 mA field charges C_store at 13 V/us and VBR
+       reaches 3.9 to 4.3 V.
+     - serious
+     - A 3 pF feed-forward capacitor from VBR into the gain stage.
+     - rows ``limiter_step`` and ``limiter_step_closed`` (current steps of
+       1 to 10 mA). A field step to the 10 mA field: not yet.
+   * - 28
+     - The limiter loop has no ac operating point and its margin can be 3 to
+       21 degrees.
+     - serious
+     - Envelope steps of +/-10 % at the 1 mA and 10 mA fields with MOD low
+       were built with the antenna side of failure 1.4, which overshot by 37
+       to 49 %.
+     - Not yet in the product (pending ``limiter-loop``).
+   * - 29
+     - Fewer npn and a current ratio from unit resistors need more care with
+       mismatch.
+     - minor
+     - A hand-written bandgap with 72 npn met sigma 5.2 to 6.1 mV but did not
+       start cleanly in the whole circuit (failure 4.11).
+     - row ``bandgap_mismatch`` (sigma 6.5 mV, 30 samples, three corners) on
+       ``bg_vref``.
+   * - 30
+     - A falling ramp slow enough for 1 % of lag error takes about 200 us.
+     - minor
+     - Two falling ramps give the lag, and the fine one decays with 120 us.
+     - ``field.sens_lag_pct`` (printed, 1.1 to 1.3 %) and the recorded run
+       times.

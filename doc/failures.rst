@@ -33,6 +33,24 @@ block and kept in the order in which they were met.
    it falls. A hand run of the same burst deck up to 42 us, on the
    schematic at tt, then holds the rail within 13.4 mV while modulating.
 
+1.4 Shunt on the pins with a held drive (not taken)
+   A limiter with its shunt on LA and LB, a held drive while MODH is high,
+   a dV/dt feed-forward behind a 13 kohm and 0.5 pF filter, a blocking
+   switch opened only by its comparator and a 600 ohm modulator met the dip
+   at every corner (38 to 42 % in the field, 40 to 43 % on the antenna side
+   alone) and brought the pins to 0.37 V below ground at 10 mA. On the way a
+   sampled hold ratcheted the drive to zero, a 50 ns filter pole left the
+   loop in a 3 MHz limit cycle at 10 mA, and the comparator's gate
+   capacitance held the switch open. The loop still overshot by 37 to 49 %
+   on envelope steps, the bridge gates still saw 3.5 to 4.4 V, and at tt the
+   rail error while modulating rose from 45.4 to 96.8 mV. At each rising MOD
+   edge the switch stayed closed for 0.15 to 0.2 us while the comparator
+   waited for reverse current, and VRECT fell from 1.87 to 1.59 V into the
+   modulated tank before it opened, then to 1.34 V over the half-period.
+   Arming the comparator with MODH for a 19 mV forward threshold raised the
+   error at ff_hot to 300 mV. The present limiter and switch stay in the
+   product until the rail holds at every corner with the new antenna side.
+
 2 Rectifier and tank
 --------------------
 
@@ -89,6 +107,39 @@ block and kept in the order in which they were met.
    faster than the class-A pull-up. The Miller capacitor went from 12 to
    14 pF and the output current from 3 to 3.25 uA.
 
+3.6 Block bench missed the ends of the burst
+   The steady sawtooth of ``ldo_line`` showed 5.7 mV while the whole circuit
+   overshot by 28 to 45 mV after the last MOD pulse. Replaying the recorded
+   VRECT on the regulator alone with an ideal 1.2 V reference gave 9.1 mV at
+   tt and 7.7 mV at ff_hot, and with the recorded VREF 44.6 and 156 mV, so
+   the overshoot was the reference drifting and wobbling. ``ldo_line`` now
+   runs two bursts of ten periods with flat ends and a 0.3 us recharge edge.
+
+3.7 Start-up overshoot from the dummy capacitor
+   With FB far below VREF the input device on the feedback side is off and
+   CMPA floats to about 1.05 V, charging the dummy capacitor. The tail then
+   needed about 2.5 us to discharge it, and the rail peaked at 1.344 V and
+   took 10.7 us (tt, 2.0 V, VREF settled 5 us before BGOKH). Equal 0.1 uA
+   sinks on CMPA and CMP and a Miller capacitor and dummy halved to 5 pF
+   bring ``ldo_start`` to 4.2 to 5.8 us.
+
+3.8 Sinks raised the gap peak
+   With the sinks ``ldo_gap`` at ss_cold rose to 1.2656 V. Doubling the
+   dropout clamp holds GATE higher in dropout and gives 1.2555 V.
+
+3.9 Filtered reference coupled to the tail
+   A 650 kohm and 1.35 pF filter feeding both mirror devices raised the
+   ss_cold gap peak to 1.2686 V. Only one device now takes the filtered
+   reference, through 115 kohm and 8 pF.
+
+3.10 Test gates conducting during power-up (open)
+   Counted by their gate drive, all four transmission gates of the test mux
+   conduct for about 3 ns at 0.66 us at tt and ss_cold, while the hold
+   clears the preset shifters. SELB dips to about -0.02 V while TBIN sits
+   near VRECT at 0.61 V, just as VRECT reaches the PMOS threshold, so the
+   hold acts at the threshold at which the gates begin to conduct. The old
+   count, SELH above VRECT/2, did not see it.
+
 4 Bandgap and power-on reset
 ----------------------------
 
@@ -136,24 +187,35 @@ block and kept in the order in which they were met.
    The price is a slower start at ss_cold (18.7 us against 10 us), which is
    still open.
 
-4.9 Late ready flag at ss_cold and 3.5 V (open)
+4.9 Late ready flag at ss_cold and 3.5 V
    From the bypass pad at 3.5 V and ss_cold, BGOKH rose only about 40 us
    after the pad, so the rail was still at zero when the rail bench measured
    it, and the test bus was off by 1.18 V. The 1 pF capacitor from BGOKB to
-   VRECT must be discharged by the difference between the 0.42 uA sink and
-   a pull-up current that grows with VRECT. With 0.2 pF the flag rises
-   near 10 us, but VREF then still overshoots to 1.41 V at this supply and
-   the rail follows it to 1.33 V. The ready detector needs a window on VREF
-   and the start-up kick a check at 3.5 V cold before either change goes in,
-   so both rows stay open.
+   VRECT had to be discharged by the difference between a fixed sink and a
+   pull-up current that grows with VRECT. The pull-up is now a PMOS mirror
+   of the bandgap's IBPOR (0.125 uA) against a 0.25 uA IBPOR sink switched
+   by VREF, so the decision is a ratio of two bandgap currents at every
+   VRECT.
 
-4.10 Late ready flag in a mismatch sample at tt (open)
+4.10 Late ready flag in a mismatch sample at tt
    In sample 12 of the test-mode mismatch run at tt with the pad at 3.5 V,
    BGOKH passed half of VRECT at 22.1 us instead of near 10 us, the rail
    was within 2 % at 29.8 us and RSTN was released at 38.0 us. The key on
    TDI, shifted from 35 us, came while the controller was still in reset,
-   so test mode was never entered and the bus was 1.18 V off. The cause is that of 4.9, the comparison of a fixed sink with a
-   pull-up that grows with VRECT, and the row stays open with it.
+   so test mode was never entered and the bus was 1.18 V off. The cause was
+   that of 4.9.
+
+4.11 Hand-written bandgap within 72 npn (not taken)
+   A hand-written bandgap with 72 active npn13G2 (24 in group A, 48 in
+   group B) and 36 rppd, a current ratio of 32 from interleaved equal units,
+   met its loop (56 degrees), line (5.4 to 8.2 mV through the sawtooth) and
+   mismatch rows (sigma 5.2 to 6.1 mV over 30 samples) on its own benches.
+   Its start-up took 11.6 to 12.6 us at every corner, because the 48-diode
+   node at about 1.5 Mohm and its compensation form a doublet of 2 to 4 us,
+   and on 1 us ramps to 3.5 V VREF followed VRECT to 3.4 V, since every
+   clamped precharge and tail boost tried (about fifteen variants) scaled
+   with VRECT. The generated bandgap stays in the product until a
+   hand-written one starts within 10 us without that peak.
 
 5 Controller and co-simulation
 ------------------------------
@@ -247,4 +309,13 @@ block and kept in the order in which they were met.
    earlier hold of 14 us at 0.6 V ended before the rail had started. The
    lag is now taken from the points of the two ramps, which read low by
    the lag over the ramp's time constant, and the bench prints that bound.
+
+6.8 Time step failure with the trapezoidal method
+   After the regulator and ready-flag changes, the coarse field ramp at tt
+   stopped with "timestep too small" in a group A npn13G2 of the bandgap at
+   8.08 us. The same deck ran through with the gear method, and also with
+   either of two unrelated small changes to the circuit, so the failure was
+   a marginal step and not a fault of the circuit. The field decks now use
+   gear, which took 46.1 s against 26.4 s for trap on the timing run of
+   6.6 (both with trtol 1), so the field run is slower.
 

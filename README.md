@@ -101,6 +101,21 @@ bench measurements):
 
 The whole sign-off, as CI runs it, is `bash .ci/run`.
 
+Two records are made outside CI, because they take long or load the machine:
+
+    make bench-time    # runs .ci/run once, writes doc/bench_time.rst
+    make crossings     # short benches at the corner crossings, writes doc/crossings.rst
+
+The crossings are corners of `benches/crossings.toml`, which includes the
+sign-off configuration, and every status in the table is the one that
+`signoff sim` printed.
+
+`tools/rules.py GDS` measures two of the kit's rules on a drawn layout: every
+part of N+ Activ outside NWell within 20 um of a substrate tie (LU.b), and
+the space beside wide lines on Metal1 to Metal5 and TopMetal2. It runs under
+the Python that has the klayout module. No layout is drawn yet, so only its
+tests run in CI.
+
 ## 4 Files
 
 | Folder      | Contents                                                      |
@@ -110,5 +125,5 @@ The whole sign-off, as CI runs it, is `bash .ci/run`.
 | benches/    | ngspice decks, one per bench                                  |
 | signoff/    | sign-off configuration, locked limits and the pending list    |
 | tests/      | tests, stand-ins with known answers, planted faults           |
-| tools/      | gm/ID sweeps (`make gmid`) and the bandgap netlist generator  |
-| doc/        | design review, design failures, gm/ID curves                  |
+| tools/      | gm/ID sweeps, bandgap generator, records, layout rule checks  |
+| doc/        | design review, design failures, records, gm/ID curves         |
