@@ -168,7 +168,7 @@ and block runs of the schematic.
        analysis in one deck voids the co-simulated run.
      - serious
      - ``field`` is a command bench of three decks, each one transient, with
-       the trapezoidal method and ``xtrtol`` 7. The bandgap is still the
+       ``xtrtol`` 7 and the gear method (failure 6.8). The bandgap is still the
        generated one with 216 npn (failure 4.11).
      - ``make bench-time`` (doc/bench_time.rst) with the wall time of each
        field run and of CI.
