@@ -140,6 +140,13 @@ block and kept in the order in which they were met.
    hold acts at the threshold at which the gates begin to conduct. The old
    count, SELH above VRECT/2, did not see it.
 
+3.11 Rail peak after the gap at ff_hot (open)
+   In the clean-clone CI run of the regulator with the halved Miller
+   capacitor and the keep-alive sinks, the rail peaked at 1.2613 V at ff_hot
+   when the field returned after its 10 us gap, 1.3 mV over the 1.26 V row.
+   The block bench ``ldo_gap`` gave 1.221 V at ff_hot. The cause was not
+   analysed.
+
 4 Bandgap and power-on reset
 ----------------------------
 

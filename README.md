@@ -37,41 +37,44 @@ LA, LB, MOD, TCK, TDI, VBYP, VDD, ATB and VSS.
 The table gives each row of the specification at the typical corner, with
 the worst value at ss_cold and ff_hot where the row is unmet there. Every
 figure comes from the schematic (no layout is extracted yet), from one
-`bash .ci/run` in a clean clone of commit 8e16d3c, whose `signoff run
-signoff/tagfront.toml` ended SIGNOFF OPEN. Later commits change only this
-file. `signoff/pending` holds every row that is not met, with its best
-figures.
+`bash .ci/run` in a clean clone of commit 65329fd. Its `signoff run
+signoff/tagfront.toml` ended SIGNOFF FAIL, because the row `return_peak`
+(1.2613 V at ff_hot, limit 1.26 V) was not yet on `signoff/pending`. Later
+commits add that row to `signoff/pending` and change this file, and CI has
+not been run on them. `signoff/pending` holds every row that is not met,
+with its best figures.
 
 | Row                  | Figure                  | Limit        | tt value | From       | State   |
 |----------------------|-------------------------|--------------|----------|------------|---------|
-| rail_accuracy        | rail.err_mv             | <= 60 mV     | 2.1      | schematic  | pending (1192 at ss_cold, 3.5 V) |
-| rail_mismatch        | rail.err_mv, 30 samples | <= 60 mV     | 12.2     | schematic  | pending (2369 at ss_cold, 3.5 V) |
-| sensitivity          | field.vant_sens_v       | <= 2.4 V     | 1.81     | schematic  | met (1.89 at ff_hot) |
-| startup              | field.t_settle_us       | <= 20 us     | 19.2     | schematic  | pending (22.6 ss_cold, 24.8 ff_hot) |
-| modulation_depth     | field.dip_pct           | >= 30 %      | 23.2     | schematic  | pending (10.5 at ff_hot) |
-| modulation_rail      | field.mod_rail_err_mv   | <= 60 mV     | 45.4     | schematic  | pending (174 at ff_hot) |
-| ripple (stretch)     | field.ripple_mv         | <= 10 mV     | 1.0      | schematic  | printed (11.8 at ff_hot) |
+| rail_accuracy        | rail.err_mv             | <= 60 mV     | 2.4      | schematic  | met (6.6 at ss_cold, 3.5 V) |
+| rail_mismatch        | rail.err_mv, 30 samples | <= 60 mV     | 9.9      | schematic  | met (18.5 worst) |
+| sensitivity          | field.vant_sens_v       | <= 2.4 V     | 1.83     | schematic  | met (1.89 worst) |
+| startup              | field.t_settle_us       | <= 20 us     | 17.8     | schematic  | pending (25.2 at ff_hot) |
+| modulation_depth     | field.dip_pct           | >= 30 %      | 17.9     | schematic  | pending (7.1 at ff_hot) |
+| modulation_rail      | field.mod_rail_err_mv   | <= 60 mV     | 27.2     | schematic  | pending (175 at ff_hot) |
+| ripple (stretch)     | field.ripple_mv         | <= 10 mV     | 1.9      | schematic  | printed (9.3 at ff_hot) |
 | limiter_clamp        | limiter.vrect_10ma_v    | <= 3.5 V     | 2.64     | schematic  | met (2.92 at ss_cold) |
 | limiter_leak         | limiter.i_2v0_ua        | <= 5 uA      | 0.34     | schematic  | met (0.59 at ff_hot) |
-| test_reference       | testmode.vref_err_mv    | <= 2 mV      | 0.05     | schematic  | pending (1184 at ss_cold, 3.5 V) |
-| test_mismatch        | testmode.vref_err_mv    | <= 2 mV      | 1177     | schematic  | pending (two of 20 samples) |
-| quiescent            | iq.i_ua                 | < 30 uA      | 17.8     | schematic  | met |
-| function_tt          | field.rail_err_mv       | <= 60 mV     | 45.4     | schematic  | met |
-| function             | field.rail_err_mv       | <= 60 mV     | 45.4     | schematic  | pending (174 at ff_hot) |
-| ldo_stability        | ldo_loop.pm_deg         | >= 45 deg    | 81.1     | schematic  | met (77.7 at ff_hot) |
+| test_reference       | testmode.vref_err_mv    | <= 2 mV      | 0.04     | schematic  | pending (6.0 at ss_cold, 2.5 V) |
+| test_mismatch        | testmode.vref_err_mv    | <= 2 mV      | 2.1      | schematic  | pending (two of 40 values) |
+| quiescent            | iq.i_ua                 | < 30 uA      | 18.2     | schematic  | met |
+| function_tt          | field.rail_err_mv       | <= 60 mV     | 27.2     | schematic  | met |
+| function             | field.rail_err_mv       | <= 60 mV     | 27.2     | schematic  | pending (175 at ff_hot) |
+| ldo_stability        | ldo_loop.pm_deg         | >= 45 deg    | 65.9     | schematic  | met (61.0 at ff_hot) |
 | bandgap_stability    | bg_loop.pm_deg          | >= 45 deg    | 70.3     | schematic  | met (69.8 at ss_cold) |
-| testbuf_stability    | testbuf_loop.pm_deg     | >= 45 deg    | 73.6     | schematic  | met (70.8 at ff_hot) |
-| bandgap_startup      | bg_start.t_us           | <= 10 us     | 7.97     | schematic  | pending (18.7 at ss_cold) |
+| testbuf_stability    | testbuf_loop.pm_deg     | >= 45 deg    | 87.8     | schematic  | met (70.8 at ff_hot) |
+| bandgap_startup      | bg_start.t_us           | <= 10 us     | 7.82     | schematic  | pending (18.7 at ss_cold) |
 | logic_bench          | logic.failures          | 0            | 0        | Icarus     | met |
 | logic_reset          | logic.unknowns          | 0            | 0        | Icarus     | met |
 | model_startup        | model.t_err_pct         | <= 15 %      | none     | model      | pending, no model yet |
 | flow rows            | flow.*                  | see limits   | none     | flow       | pending, no flow yet |
 
-The field figures at tt come from a sensitivity EMF of 0.284 V, found on the
-fine ramp with a lag bound of 1.3 % (`field.sens_lag_pct`), and a burst at
-0.568 V. In the same run the field bench took 15.3 minutes at tt, 21.2 at
-ss_cold and 14.2 at ff_hot, each on one core beside the rest of the
-sign-off, and the whole `.ci/run` took 45 minutes (`signoff run` 44 of them).
+The field figures at tt come from a sensitivity EMF of 0.294 V, found on the
+fine ramp with a lag bound of 1.2 % (`field.sens_lag_pct`). In the same run
+the field bench, with the gear method, took 21.4 minutes at tt, 28.5 at
+ss_cold and 22.6 at ff_hot, each on one core beside the rest of the
+sign-off, and the whole `.ci/run` took 49 minutes. Both are above the
+budgets of 20 and 45 minutes.
 
 ## 3 Use
 
