@@ -10,7 +10,7 @@ XMB0  IBPOR IBPOR VSS   VSS   sg13_hv_nmos w=1u l=2u ng=1    ; receiver, 0.5 uA
 XMB1  SINK  IBPOR VSS   VSS   sg13_hv_nmos w=1u l=4u ng=1    ; 0.25 uA for the ready decision
 XMB2  TAIL  IBPOR VSS   VSS   sg13_hv_nmos w=1u l=4u ng=1    ; 0.25 uA comparator tail
 XMB3  PBIAS IBPOR VSS   VSS   sg13_hv_nmos w=1u l=8u ng=1    ; 0.125 uA into the PMOS mirror
-XMP0  PBIAS PBIAS VRECT VRECT sg13_hv_pmos w=1u l=4u ng=1
+XMP0  PBIAS PBIAS VRECT VRECT sg13_hv_pmos w=1u l=4u ng=1    ; mirror diode, same unit as XMP1
 XMP1  BGOKB PBIAS VRECT VRECT sg13_hv_pmos w=1u l=4u ng=1    ; 0.125 uA pull-up
 
 * ============================================================================
@@ -22,9 +22,9 @@ XMP1  BGOKB PBIAS VRECT VRECT sg13_hv_pmos w=1u l=4u ng=1    ; 0.125 uA pull-up
 * and no bias flows yet. XMH keeps the flag once it is set.
 XCBG  BGOKB VRECT cap_cmim w=8u l=8u                          ; 0.1 pF
 XMV   BGOKB VREF  SINK  VSS   sg13_hv_nmos w=1u l=8u ng=1     ; trips near 0.9 V on VREF
-XMH   BGOKB BGOKH SINK  VSS   sg13_hv_nmos w=1u l=1u ng=1
+XMH   BGOKB BGOKH SINK  VSS   sg13_hv_nmos w=1u l=1u ng=1     ; latches the flag once set, short for a firm hold
 XMI1P BGOKH BGOKB VRECT VRECT sg13_hv_pmos w=2u l=0.5u ng=1   ; strong, trips just below VRECT
-XMI1N BGOKH BGOKB VSS   VSS   sg13_hv_nmos w=0.5u l=4u ng=1
+XMI1N BGOKH BGOKB VSS   VSS   sg13_hv_nmos w=0.5u l=4u ng=1   ; weak, so the inverter trips near VRECT
 
 * ============================================================================
 * rail comparator
