@@ -59,7 +59,9 @@ def rows(text):
 
 
 def run(bench, corner):
-    result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner],
+    # One nominal run on one core: mismatch rows are left out at the crossings.
+    result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner,
+                             "--samples", "0", "-j", "1"],
                             cwd=ROOT, capture_output=True, text=True)
     text = result.stdout + result.stderr
     try:
@@ -94,6 +96,7 @@ def table(results, corners, placed_rows):
         "shortest bench at the crossings of benches/crossings.toml, on the schematic. The",
         "status is the one that signoff sim printed. A row that the sign-off configuration",
         "places at named corners only is still printed here, and marked with those corners.",
+        "Rows over mismatch samples are left out, since each crossing is one nominal run.",
         "",
         "The crossings are " + ", ".join(corners) + ".",
         "",
