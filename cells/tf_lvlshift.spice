@@ -34,4 +34,5 @@ XOP  OUT  HIGHSIDE VRECT VRECT sg13_hv_pmos w=0.5u l=2u  ; slow turn-on edge, ab
 XON  OUT  HIGHSIDE VSS   VSS   sg13_hv_nmos w=4u l=0.6u  ; fast turn-off edge
 XBP  OUTB LOWSIDE  VRECT VRECT sg13_hv_pmos w=8u l=0.5u  ; fast turn-off edge
 XBN  OUTB LOWSIDE  VSS   VSS   sg13_hv_nmos w=0.5u l=4u  ; slow turn-on edge
+XCB  OUTB VRECT cap_cmim w=6u l=6u                ; 54 fF, OUTB follows VRECT up while the latch is still unpowered
 .ends tf_lvlshift

@@ -132,13 +132,16 @@ block and kept in the order in which they were met.
    ss_cold gap peak to 1.2686 V. Only one device now takes the filtered
    reference, through 115 kohm and 8 pF.
 
-3.10 Test gates conducting during power-up (open)
+3.10 Test gates conducting during power-up
    Counted by their gate drive, all four transmission gates of the test mux
-   conduct for about 3 ns at 0.66 us at tt and ss_cold, while the hold
-   clears the preset shifters. SELB dips to about -0.02 V while TBIN sits
-   near VRECT at 0.61 V, just as VRECT reaches the PMOS threshold, so the
-   hold acts at the threshold at which the gates begin to conduct. The old
-   count, SELH above VRECT/2, did not see it.
+   conducted for about 3 ns at 0.66 us at tt and ss_cold, while the hold
+   cleared the preset shifters. SELB dipped to about -0.02 V while TBIN sat
+   near VRECT at 0.61 V, just as VRECT reached the PMOS threshold, so the
+   hold acted at the threshold at which the gates begin to conduct. The old
+   count, SELH above VRECT/2, did not see it. A 54 fF capacitor from each
+   shifter's OUTB to VRECT now carries OUTB up with the ramp before the latch
+   has any drive, and ``powerup`` counts no closed gate at tt, ss_cold,
+   ff_hot and the six crossings that it was run at.
 
 3.11 Rail peak after the gap at ff_hot (open)
    In the clean-clone CI run of the regulator with the halved Miller
@@ -146,6 +149,36 @@ block and kept in the order in which they were met.
    when the field returned after its 10 us gap, 1.3 mV over the 1.26 V row.
    The block bench ``ldo_gap`` gave 1.221 V at ff_hot. The cause was not
    analysed.
+
+3.12 Test bus late at ss_cold and 2.5 V
+   The bus was 6.0 mV off 50 us after selection at ss_cold with the pad at
+   2.5 V. It was not an offset. With 14 pF of Miller capacitance and a
+   0.75 uA tail the first stage slewed the capacitor more slowly than the
+   3.25 uA pull-up slewed the 50 pF bus, so O1 fell to ground while the bus
+   rose, and the bus overshot to 1.52 V until O1 climbed back. A 1.0 uA tail
+   and 9.6 pF keep O1 in control, and the error is 0.21 mV at worst at the
+   three corners and both pad voltages, with 60 degrees of phase margin.
+   The buffer draws 4.5 uA in test mode.
+
+3.13 Test buffer offset twice its budget
+   Twenty mismatch samples at tt put the bus up to 2.15 mV off (sample 18),
+   with a sigma near 0.96 mV against the 0.5 mV budget. Thirty samples of
+   the buffer alone split it into 0.84 mV from the NMOS mirror, which ran
+   at W/L 1 in moderate inversion with a gm close to the input pair's, and
+   0.48 mV from the pair. Three changes were tried.
+
+   - Rhigh degeneration of the mirror made it worse (1.03 mV), through the
+     resistors' own mismatch.
+   - A pair of four times the area and a mirror of W/L 0.2 gave 0.48 mV,
+     but the larger gates, parked near VRECT while no node is selected,
+     kicked VREF down to 0.96 V at selection at ss_cold and 3.5 V, and the
+     controller left test mode.
+   - A pair of 1.4 times the area and a mirror of W/L 1/8 gave 0.48 mV, but
+     the slower mirror left the bus 2.7 mV off at ss_cold and 2.5 V.
+
+   The pair is unchanged and the mirror is W/L 1/5 (8/40 um), which gives
+   0.63 mV, 56 degrees of phase margin at ff_hot, and 0.42 mV at ss_cold
+   and 2.5 V. The sigma stays above the 0.5 mV budget.
 
 4 Bandgap and power-on reset
 ----------------------------

@@ -95,5 +95,12 @@ text = crossings.table([(("tf_limiter", "limiter"), [("ss_bcs", expected[1:2])])
                        {"limiter_onset": "ff_hot"})
 report("missed on the schematic (placed at ff_hot)" in text, "a row placed at named corners is marked")
 
+found = crossings.verdict(1, SIM)
+report(found == expected, "rows of a run that exits 1 on a missed row are read")
+found = crossings.verdict(1, "Traceback (most recent call last)\nKeyError: 'x'\n")
+report(len(found) == 1 and found[0][1] == "did not run (exit 1)", "a run without rows did not run")
+found = crossings.verdict(0, "")
+report(len(found) == 1 and found[0][1] == "did not run (exit 0)", "an empty run did not run, even with exit 0")
+
 print(f"{passed} passed, {failed} failed")
 sys.exit(1 if failed else 0)

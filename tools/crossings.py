@@ -58,20 +58,25 @@ def rows(text):
     return found
 
 
+def verdict(code, text):
+    """Rows of one signoff sim run. A missed row makes signoff sim exit 1, so
+    the rows are read whatever the exit code, and a run without rows failed."""
+    try:
+        found = rows(text)
+    except CrossingError as error:
+        return [("-", "output not read", str(error))]
+    if not found:
+        last = text.strip().splitlines()[-1] if text.strip() else "no output"
+        return [("-", f"did not run (exit {code})", last)]
+    return found
+
+
 def run(bench, corner):
     # One nominal run on one core: mismatch rows are left out at the crossings.
     result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner,
                              "--samples", "0", "-j", "1"],
                             cwd=ROOT, capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    try:
-        found = rows(text) if result.returncode == 0 else []
-    except CrossingError as error:
-        return [("-", "output not read", str(error))]
-    if not found:
-        last = text.strip().splitlines()[-1] if text.strip() else "no output"
-        return [("-", f"did not run (exit {result.returncode})", last)]
-    return found
+    return verdict(result.returncode, result.stdout + result.stderr)
 
 
 def placed(limits):
