@@ -26,7 +26,7 @@ RLOAD  vdd 0 6k
 CATB   atb 0 50p
 
 .control
-save v(vdd) v(la) v(lb) v(vbyp) v(xdut.vbr) v(xdut.xrb.swd)
+save v(vdd) v(la) v(lb) v(vbyp) v(xdut.vbr) @n.xdut.xrb.xsw.nsg13_hv_pmos[ids]
 
 * ngspice lowers trtol to 1 for the XSPICE instances of the co-simulated
 * controller, which takes 2.5 times as many time points. The controller's
@@ -70,9 +70,8 @@ if t_in > 0
 end
 
 * bridge current into VRECT while MOD is high
-* The switch strap in tf_rblock is 2.3 ohm at the typical corner. The sign
-* is exact at every corner, the size within the strap's spread.
-let bridge = (v(xdut.xrb.swd) - v(vbyp)) / 2.3
+* The channel current of the blocking switch, from VBR to VRECT.
+let bridge = @n.xdut.xrb.xsw.nsg13_hv_pmos[ids]
 meas tran bridge_high avg bridge from=49.0u to=50.0u
 let bridge_ua = bridge_high * 1e6
 echo "bridge_ua = $&bridge_ua"

@@ -11,7 +11,7 @@
 XTANK  LA LB VSS                 tf_tank
 XRECT  LA LB VBR VSS             tf_rect
 XMOD   LA LB MODH VSS            tf_modulator
-XLIM   VBR VLIM MODH VSS         tf_limiter
+XLIM   LA LB VBR VLIM MODH VSS   tf_limiter
 XRB    VBR VBYP MODH IBRB VSS    tf_rblock
 XSTORE VBYP VDD VSS              tf_storage
 

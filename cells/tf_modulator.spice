@@ -5,8 +5,8 @@
 
 * switch legs
 * The series resistors set the depth and keep the switch drop small.
-XRA LA  DA   VSS     rppd w=2u l=8u                  ; about 1 kohm with its heads
-XMA DA  MODH VSS VSS sg13_hv_nmos w=20u l=0.6u ng=2  ; 100 ohm on, small beside XRA
-XRB LB  DB   VSS     rppd w=2u l=8u                  ; mirror of XRA
-XMB DB  MODH VSS VSS sg13_hv_nmos w=20u l=0.6u ng=2  ; mirror of XMA
+XRA LA  DA   VSS     rppd w=4u l=9u                  ; about 600 ohm with its heads
+XMA DA  MODH VSS VSS sg13_hv_nmos w=40u l=0.6u ng=4  ; 50 ohm on, small beside XRA
+XRB LB  DB   VSS     rppd w=4u l=9u                  ; mirror of XRA
+XMB DB  MODH VSS VSS sg13_hv_nmos w=40u l=0.6u ng=4  ; mirror of XMA
 .ends tf_modulator

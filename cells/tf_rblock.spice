@@ -6,12 +6,7 @@
 * switch
 * The n-well sits on VRECT, so its drain diode can still charge VRECT from
 * VBR before any bias exists.
-XSW SWD   GATE VBR VRECT sg13_hv_pmos w=300u l=0.5u ng=30  ; 40 ohm at 1.6 V, 9 mV at 220 uA
-
-* strap
-* The silicided strap to VRECT is drawn as a resistor, so that benches can
-* read the direction of the switch current from its drop.
-XST SWD   VRECT VSS rsil w=10u l=2u                  ; 2.3 ohm, 0.5 mV at 220 uA
+XSW VRECT GATE VBR VRECT sg13_hv_pmos w=300u l=0.5u ng=30 ; 40 ohm at 1.6 V, 9 mV at 220 uA
 
 * bias
 XNB IBRB IBRB VSS VSS sg13_hv_nmos w=2u l=8u         ; 0.5 uA in, long for mirror accuracy
@@ -26,15 +21,24 @@ XNC CMPO   IBRB VSS VSS sg13_hv_nmos w=1u l=8u       ; 0.25 uA into the sense le
 XPA SENSE SENSE VRECT VRECT sg13_hv_pmos w=16u l=4u ng=8 ; weak inversion, 8 fingers
 XPB CMPO  SENSE VBR   VBR   sg13_hv_pmos w=18u l=4u ng=9 ; 9 fingers of the same unit
 
+* The gate capacitance of XPB couples the bare rectified wave of an open
+* switch into SENSE, which then follows VBR and the switch never closes
+* again. SENSE is therefore tied to VRECT at the carrier.
+XCS SENSE VRECT cap_cmim w=36u l=36u                 ; 2 pF, seven times the XPB gate
+
 * gate logic
-* GATE is low only while VBR leads and MODH is low. With VRECT at zero
-* every gate is low, so the switch starts closed.
+* The comparator opens the switch and MODH can only keep it open, so GATE
+* is REV or (MODH and GATE). A MOD edge alone leaves the switch closed
+* until the dip makes the current reverse. With VRECT at zero every gate is
+* low, so the switch starts closed.
 XI1P REV  CMPO VRECT VRECT sg13_hv_pmos w=1u l=0.5u  ; reverse flag
 XI1N REV  CMPO VSS   VSS   sg13_hv_nmos w=1u l=0.6u
-XO1P OR1  REV  OR2   VRECT sg13_hv_pmos w=2u l=0.5u  ; NOR of REV and MODH
-XO2P OR2  MODH VRECT VRECT sg13_hv_pmos w=2u l=0.5u
-XO1N OR1  REV  VSS   VSS   sg13_hv_nmos w=1u l=0.6u
-XO2N OR1  MODH VSS   VSS   sg13_hv_nmos w=1u l=0.6u
-XDRP GATE OR1  VRECT VRECT sg13_hv_pmos w=8u l=0.5u  ; driver for the 150 fF switch gate
-XDRN GATE OR1  VSS   VSS   sg13_hv_nmos w=4u l=0.6u
+XL1P SET  REV  KEEP  VRECT sg13_hv_pmos w=2u l=0.5u  ; pull-up, REV in series with MODH or GATE
+XL2P KEEP MODH VRECT VRECT sg13_hv_pmos w=2u l=0.5u
+XL3P KEEP GATE VRECT VRECT sg13_hv_pmos w=2u l=0.5u
+XL1N SET  REV  VSS   VSS   sg13_hv_nmos w=1u l=0.6u  ; pull-down, REV beside MODH and GATE in series
+XL2N SET  MODH HELD  VSS   sg13_hv_nmos w=2u l=0.6u
+XL3N HELD GATE VSS   VSS   sg13_hv_nmos w=2u l=0.6u
+XDRP GATE SET  VRECT VRECT sg13_hv_pmos w=8u l=0.5u  ; driver for the 150 fF switch gate
+XDRN GATE SET  VSS   VSS   sg13_hv_nmos w=4u l=0.6u
 .ends tf_rblock
