@@ -5,10 +5,10 @@ field_strong: bridge stress with the limiter at 10 mA
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include ../cells/tf_limiter.spice
 .include ../cells/tf_tank.spice
 .include ../cells/tf_rect.spice
 .include ../cells/tf_modulator.spice
-.include ../cells/tf_limiter.spice
 .include ../cells/tf_rblock.spice
 .include ../cells/tf_storage.spice
 
@@ -27,7 +27,7 @@ RCOIL  coil la 4.01
 XTANK  la lb 0 tf_tank
 XRECT  la lb vbr 0 tf_rect
 XMOD   la lb 0 0 tf_modulator
-XLIM   vbr vlim 0 0 tf_limiter
+XLIM   la lb vbr vlim 0 0 tf_limiter
 XRB    vbr vrect 0 ibrb 0 tf_rblock
 IBRB   vrect ibrb 0.5u
 XSTORE vrect vdd 0 tf_storage
@@ -35,36 +35,38 @@ RRAIL  vdd 0 1meg
 RLOAD  vrect 0 9.1k
 
 .control
-save v(la) v(lb) v(vbr) v(vrect) v(xlim.shd)
+save v(la) v(lb) v(vbr) v(vrect) @n.xlim.xsa.nsg13_hv_nmos[ids] @n.xlim.xsb.nsg13_hv_nmos[ids]
 tran 2n 25u 0 2n
 
-* limiter current from the shunt strap, 2.3 ohm at tt
-* The mean over each 0.5 us window is compared with 10 mA, since the shunt
-* current comes in pulses at twice the carrier.
-let ilim = v(xlim.shd) / 2.3
+* shunt current, each device's current from its own pin
+let ia = @n.xlim.xsa.nsg13_hv_nmos[ids]
+let ib = @n.xlim.xsb.nsg13_hv_nmos[ids]
+let ishunt = (ia + abs(ia) + ib + abs(ib)) / 2
+
+* first 0.5 us window whose mean shunt current passes 10 mA
 let t_10ma = -1
 let start = 2u
-while start < 24u
+while start < 24.5u
   let stop = start + 0.5u
-  meas tran ilim_avg avg ilim from=start to=stop
-  if ilim_avg > 10m
+  meas tran ishunt_avg avg ishunt from=start to=stop
+  if ishunt_avg > 10m
     if t_10ma < 0
-      let t_10ma = stop
+      let t_10ma = start
     end
   end
   let start = stop
 end
-echo "t_10ma = $&t_10ma"
+
+* bridge stress in that window
 if t_10ma > 0
-  let t_lo = t_10ma - 0.5u
   let t_hi = t_10ma + 0.5u
   let vdiff = abs(v(la) - v(lb))
-  meas tran gate_v max vdiff from=t_lo to=t_hi
-  meas tran vbr_v max v(vbr) from=t_lo to=t_hi
+  meas tran gate_v max vdiff from=t_10ma to=t_hi
+  meas tran vbr_v max v(vbr) from=t_10ma to=t_hi
   let low_a = -v(la)
   let low_b = -v(lb)
-  meas tran under_a max low_a from=t_lo to=t_hi
-  meas tran under_b max low_b from=t_lo to=t_hi
+  meas tran under_a max low_a from=t_10ma to=t_hi
+  meas tran under_b max low_b from=t_10ma to=t_hi
   let below_v = under_a
   if under_b > below_v
     let below_v = under_b

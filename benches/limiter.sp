@@ -1,49 +1,80 @@
 limiter: leak at 2.0 V and clamp at 10 mA
 * ----------------------------------------------------------------------------
-* limiter.sp    limiter leak, clamp and current step
+* limiter.sp    limiter leak, onset and clamp
 * ----------------------------------------------------------------------------
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include ../cells/tf_limiter.spice
+.include ../cells/tf_tank.spice
+.include ../cells/tf_rect.spice
+.include ../cells/tf_modulator.spice
+.include ../cells/tf_rblock.spice
+.include ../cells/tf_storage.spice
 
 .param vdd=2.0
+.option method=gear reltol=1e-3
 
 * ---- leak ------------------------------------------------------------------
+* VBR and both pins at the hold voltage, so the shunt sees its full drain
+* voltage as well as its drive.
 VHOLD  hold 0 2.0
 RHOLD  hold vleak 10
-XLEAK  vleak vlim1 0 0 tf_limiter
+XLEAK  vleak vleak vleak vlim1 0 0 tf_limiter
 
 * ---- clamp -----------------------------------------------------------------
-* The feed steps from 1 mA to 10 mA with a 100 ns edge into the bridge node
-* capacitor, which shows the loop's overshoot as well as the clamp.
-IFEED  0 vbr pwl(0 0 2u 1m 10u 1m 10.1u 10m 30u 10m)
-XCVBR  vbr 0 cap_cmim w=82u l=82u
-XCLAMP vbr vlim2 0 0 tf_limiter
-
-* ---- clamp with the blocking switch closed ---------------------------------
-* The same step, with C_store hanging on the bridge node through about
-* 40 ohm of switch, the other load that the limiter loop sees.
-IFEED2 0 vbr2 pwl(0 0 2u 1m 10u 1m 10.1u 10m 30u 10m)
-XCVBR2 vbr2 0 cap_cmim w=82u l=82u
-XRSW   vbr2 vst 0 rppd w=6u l=0.9u
-XCST   vst 0 cap_cmim w=730u l=730u
-XCLMP2 vbr2 vlim3 0 0 tf_limiter
+* The antenna side alone, its EMF ramped from 1.2 V to 8 V, well past the
+* point where the shunt carries 10 mA. The rail side is a 9.1 kohm load on
+* VRECT (220 uA near 2 V) and the 0.5 uA comparator bias.
+VENV   env 0 pwl(0 0.15 1u 0.15 25u 1)
+BEMF   emf lb v = 8 * v(env) * sin(2 * pi * 13.56e6 * time)
+LCOIL  emf coil 3.2u
+RCOIL  coil la 4.01
+XTANK  la lb 0 tf_tank
+XRECT  la lb vbr 0 tf_rect
+XMOD   la lb 0 0 tf_modulator
+XLIM   la lb vbr vlim2 0 0 tf_limiter
+XRB    vbr vrect 0 ibrb 0 tf_rblock
+IBRB   vrect ibrb 0.5u
+XSTORE vrect vdd 0 tf_storage
+RRAIL  vdd 0 1meg
+RLOAD  vrect 0 9.1k
 
 .control
-save v(vbr) v(vbr2) i(vhold)
-tran 2n 30u 0 2n
-meas tran leak avg i(vhold) from=25u to=30u
+save i(vhold) v(vrect) v(vbr) @n.xlim.xsa.nsg13_hv_nmos[ids] @n.xlim.xsb.nsg13_hv_nmos[ids]
+tran 2n 25u 0 2n
+
+* leak, from the transient so that no hold switch is left undecided
+meas tran leak avg i(vhold) from=20u to=25u
 let i_2v0_ua = -leak * 1e6
 echo "i_2v0_ua = $&i_2v0_ua"
-meas tran vrect_10ma_v avg v(vbr) from=25u to=30u
-meas tran v1ma avg v(vbr) from=8u to=10u
-meas tran step_peak_v max v(vbr) from=10u to=30u
-let step_over_mv = (step_peak_v - vrect_10ma_v) * 1000
-echo "step_over_mv = $&step_over_mv"
-meas tran closed_10ma_v avg v(vbr2) from=25u to=30u
-meas tran step_peak_closed_v max v(vbr2) from=10u to=30u
-meas tran stress_v max v(vbr)
+
+* shunt current
+* The mean over a carrier period of the current that each shunt device
+* takes from its own pin. The return through the other device is not
+* counted, since it is the same current on its way back to the coil.
+let ia = @n.xlim.xsa.nsg13_hv_nmos[ids]
+let ib = @n.xlim.xsb.nsg13_hv_nmos[ids]
+let ishunt = (ia + abs(ia) + ib + abs(ib)) / 2
+
+* clamp, VRECT in the first 0.5 us window whose mean shunt current passes 10 mA
+let t_10ma = -1
+let start = 2u
+while start < 24.5u
+  let stop = start + 0.5u
+  meas tran ishunt_avg avg ishunt from=start to=stop
+  if ishunt_avg > 10m
+    if t_10ma < 0
+      let t_10ma = start
+    end
+  end
+  let start = stop
+end
+if t_10ma > 0
+  let t_hi = t_10ma + 0.5u
+  meas tran vrect_10ma_v avg v(vrect) from=t_10ma to=t_hi
+  meas tran vbr_10ma_v max v(vbr) from=t_10ma to=t_hi
+end
 
 * onset, the hold voltage at 1 uA
 dc vhold 1.5 3.0 2m

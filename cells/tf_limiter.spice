@@ -6,45 +6,46 @@
 * ripple filter
 * With the blocking switch open VBR carries the bare rectified wave, which
 * the exponential chain and gain stage would rectify into a false drive.
-* Both sit behind this filter, and only the feed-forward sees VBR itself.
-XRF VBR   VBF   VSS       rppd w=0.5u l=50u          ; 26 kohm
-XCFL VBF  VSS   cap_cmim w=36u l=36u                 ; 2 pF, 50 ns, a seventh of the 27 MHz ripple
+* Both sit behind this filter, and so does the feed-forward. Its 13 kohm
+* also degenerates the gain stage, which keeps the loop stable at 10 mA.
+XRF VBR   VBF   VSS       rppd w=0.5u l=25u          ; 13 kohm, also degenerates the gain stage
+XCFL VBF  VSS   cap_cmim w=52u l=52u                 ; 4 pF, 50 ns, a seventh of the 27 MHz ripple
 
 * sense chain
 * Two wide diodes under 1 Mohm put the onset near 2.1 V at ff_hot with
 * about 0.5 uA in the chain, far below the 5 uA leak limit at 2.0 V.
 XRS VBF   SENSE VSS       rppd w=0.5u l=2000u        ; 1.04 Mohm, its drop is the gain stage's Vsg
-XD1 SENSE SENSE CHAIN VSS sg13_hv_nmos w=1.5u l=8u    ; weak inversion, the width trims the onset
-XD2 CHAIN CHAIN VSS   VSS sg13_hv_nmos w=1.5u l=8u    ; same as XD1 so both track
+XD1 SENSE SENSE CHAIN VSS sg13_hv_nmos w=1.3u l=8u    ; weak inversion, the width trims the onset
+XD2 CHAIN CHAIN VSS   VSS sg13_hv_nmos w=1.3u l=8u    ; same as XD1 so both track
 
 * gain stage
 * Its drop across the load is the shunt drive, ground referenced, so the
-* stage swings the shunt from off to 10 mA within about 50 mV of VBR.
-XMG VLIM  SENSE VBF   VBF sg13_hv_pmos w=64u l=1u    ; wide, so an overdrive slews the shunt gate at 10 V/us
-XRL VLIM  VSS   VSS       rppd w=0.5u l=290u         ; 150 kohm
+* shunt goes from 1 uA to 10 mA within about 0.4 V of VBR.
+XMG VLIM  SENSE VBF   VBF sg13_hv_pmos w=64u l=1u    ; wide, so an overdrive slews the drive at 10 V/us
+XRL VLIM  LOAD  VSS       rppd w=0.5u l=290u         ; 150 kohm
+XRH LOAD  HOLDB VSS   VSS sg13_hv_nmos w=2u l=0.6u   ; hold switch, opens the load
 
 * feed-forward
-* A fast rise of VBR reaches the drive through this capacitor before the
-* 1 Mohm nodes can follow, so a field step turns the shunt on before VBR
-* passes the clamp.
-XCF VBF   VLIM  cap_cmim w=26u l=26u                 ; 1 pF
+* The gate of XFF lags VBF by 0.6 us, so a rise faster than about 1 V/us
+* drives the shunt before the gain stage can. A falling VBF turns it off,
+* so the dip of a modulated half-period never reaches the drive.
+XRD VBF   DIFF  VSS       rppd w=0.5u l=1150u        ; 600 kohm
+XCD DIFF  VSS   cap_cmim w=26u l=26u                 ; 1 pF
+XFF VLIM  DIFF  VBF   VBF sg13_hv_pmos w=16u l=0.5u
 
 * hold while modulating
-* The drive is sampled onto the shunt gates from the rising edge of MODH
-* until about 0.5 us after it falls, so the shunt keeps the current that
-* it drew before the dip.
+* The load of the gain stage is opened from the rising edge of MODH until
+* about 0.5 us after it falls, so the drive holds its charge and the shunt
+* keeps the current that it drew before the dip. The stage itself can
+* still raise the drive if VBR rises meanwhile.
 XHN HOLDB MODH  VSS   VSS sg13_hv_nmos w=2u l=0.6u   ; hold at once on the rising edge
 XHP HOLDB MODH  VBR   VBR sg13_hv_pmos w=0.5u l=20u  ; about 0.5 uA, sets the release delay
-XHC HOLDB VBR   cap_cmim w=22u l=22u                 ; 0.7 pF, 0.5 us to the inverter threshold
-XIP HOLD  HOLDB VBR   VBR sg13_hv_pmos w=1u l=0.5u
-XIN HOLD  HOLDB VSS   VSS sg13_hv_nmos w=1u l=0.6u
-XSN VLIM  HOLDB SHG   VSS sg13_hv_nmos w=1u l=0.6u   ; sampling switch, small for little charge
-XSP VLIM  HOLD  SHG   VBR sg13_hv_pmos w=1u l=0.5u
-XCH SHG   VSS   cap_cmim w=26u l=26u                 ; 1 pF
+XHC HOLDB VSS   cap_cmim w=16u l=16u                 ; 0.4 pF, 0.5 us to the switch threshold
+XCH VLIM  VSS   cap_cmim w=36u l=36u                 ; 2 pF, holds the pumping of the pins to a few tens of mV
 
 * shunt
 * The pins swing in opposite phase, so the drain kicks of the two devices
-* on the held gate node cancel to first order.
-XSA LA    SHG   VSS   VSS sg13_hv_nmos w=120u l=0.6u ng=12 ; 11 mA at ss_cold with 2 V of drive
-XSB LB    SHG   VSS   VSS sg13_hv_nmos w=120u l=0.6u ng=12 ; mirror of XSA
+* on the held drive cancel to first order.
+XSA LA    VLIM   VSS   VSS sg13_hv_nmos w=120u l=0.6u ng=12 ; 11 mA at ss_cold with 2 V of drive
+XSB LB    VLIM   VSS   VSS sg13_hv_nmos w=120u l=0.6u ng=12 ; mirror of XSA
 .ends tf_limiter

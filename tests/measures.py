@@ -38,14 +38,15 @@ def report(ok, text):
 
 
 def run(deck, swap, standin, params="", drop=None):
-    """Figures printed by DECK with the line SWAP replaced by STANDIN, less the line starting DROP."""
+    """Figures printed by DECK with the line SWAP replaced by STANDIN, less the lines starting DROP."""
     text = (ROOT / "benches" / deck).read_text()
-    if drop:
-        text = re.sub(rf"(?m)^{re.escape(drop)}.*$", "", text)
     if swap not in text:
         raise SystemExit(f"measures: {deck} has no line {swap!r}")
+    text = text.replace(swap, "*standin*", 1)
+    for prefix in [drop] if isinstance(drop, str) else drop or []:
+        text = re.sub(rf"(?m)^{re.escape(prefix)}.*$", "", text)
     body = HEADER + f".include {ROOT / 'tests/cases' / standin}\n" + params
-    text = text.replace(swap, body, 1)
+    text = text.replace("*standin*", body, 1)
     with tempfile.TemporaryDirectory() as folder:
         (Path(folder) / ".spiceinit").write_text(SPICEINIT)
         (Path(folder) / "deck.sp").write_text(text)
@@ -114,7 +115,7 @@ for name, expected, tolerance in [
     ("dip_pct", 42.0, 1.0),
     ("mod_rail_err_mv", 31.0, 0.5),
     ("rail_err_mv", 31.0, 0.5),
-    ("bridge_ua", 50.0, 0.5),
+    ("bridge_ua", 49.6, 0.5),
     ("gap_ring_pct", 0.0, 0.5),
     ("return_peak_v", 1.251, 0.002),
     ("return_us", 2.47, 0.1),
@@ -147,18 +148,30 @@ parsed = field.figures("t_sens_us = 40.24\nvant_sens_v = 2.1e+00\nnoise line\nx 
 report(parsed == {"t_sens_us": 40.24, "vant_sens_v": 2.1}, f"figures reads only name = number lines ({parsed})")
 
 # ---- limiter ---------------------------------------------------------------
-limiter = run("limiter.sp", ".include ../cells/tf_limiter.spice", "limiter_standin.spice")
+ANTENNA_CELLS = [".include ../cells/tf_tank", ".include ../cells/tf_rect", ".include ../cells/tf_modulator",
+                 ".include ../cells/tf_rblock", ".include ../cells/tf_storage"]
+limiter = run("limiter.sp", ".include ../cells/tf_limiter.spice", "limiter_standin.spice", drop=ANTENNA_CELLS)
 for name, expected, tolerance in [
     ("onset_v", 2.1, 0.005),
     ("i_2v0_ua", 0.3679, 0.005),
-    ("vrect_10ma_v", 3.021, 0.005),
-    ("step_peak_v", 3.021, 0.02),
-    ("step_peak_closed_v", 3.021, 0.02),
+    ("vrect_10ma_v", 2.8125, 0.002),
+    ("vbr_10ma_v", 2.825, 0.002),
 ]:
     near(limiter, name, expected, tolerance, "limiter")
 
-dead = run("limiter.sp", ".include ../cells/tf_limiter.spice", "limiter_standin_dead.spice")
+dead = run("limiter.sp", ".include ../cells/tf_limiter.spice", "limiter_standin_dead.spice", drop=ANTENNA_CELLS)
 absent(dead, "onset_v", "limiter, never conducts")
+absent(dead, "vrect_10ma_v", "limiter, never conducts")
+
+# ---- bridge stress at 10 mA: the deeper pin in both orders ----------------
+for pins, gate, below in [(".param la_dc=1.0 la_amp=2.0 lb_dc=-0.25", 3.25, 1.0),
+                          (".param la_dc=1.4 la_amp=1.0 lb_dc=-0.3", 2.7, 0.3)]:
+    strong = run("field_strong.sp", ".include ../cells/tf_limiter.spice", "field_strong_standin.spice",
+                 pins + "\n", drop=ANTENNA_CELLS)
+    near(strong, "gate_v", gate, 0.01, f"field_strong, {pins}")
+    near(strong, "below_v", below, 0.01, f"field_strong, {pins}")
+dead = run("field_strong.sp", ".include ../cells/tf_limiter.spice", "limiter_standin_dead.spice", drop=ANTENNA_CELLS)
+absent(dead, "gate_v", "field_strong, limiter never at 10 mA")
 
 # ---- rail: the worse of two errors, in both orders -------------------------
 for first, second in [("10m", "-25m"), ("25m", "-10m"), ("-25m", "10m")]:

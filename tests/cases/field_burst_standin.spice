@@ -4,7 +4,7 @@
 * A 10 kohm antenna load, a rail that rises with 2 us from 1 us, 1 mV of
 * carrier ripple, 30 mV less while MOD is high, 0.2 V less in the field gap
 * and 50 mV more when the field returns, decaying with 2 us. A 200 ohm
-* modulator and 50 uA through a fully on switch from a 3.0 V VBR. The modulator is
+* modulator and 49.6 uA through a fully on switch from a 3.0 V VBR. The modulator is
 * eased in over about 20 ns so that the coil gives no kick. Every figure of
 * the bench can then be worked out by hand.
 .subckt tagfront LA LB MOD TCK TDI VBYP VDD ATB VSS
@@ -23,8 +23,8 @@ RATB  ATB VSS 1meg
 XRB   VBR VBYP tf_rblock_probe
 .ends tagfront
 
-* 0.5 V across 10 kohm and a 100 um switch of about 30 ohm
+* 0.5 V across 10 kohm and a 100 um switch of about 85 ohm, 49.6 uA
 .subckt tf_rblock_probe VBR VBYP
 RSW  VBR SWS 10k
-XSW  VBYP VSS SWS VBR sg13_hv_pmos w=100u l=0.5u
+XSW  VBYP 0 SWS VBR sg13_hv_pmos w=100u l=0.5u
 .ends tf_rblock_probe

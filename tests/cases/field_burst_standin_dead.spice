@@ -9,9 +9,10 @@ RRAIL VDD VSS 1k
 VVBR  VBR VSS 3.0
 VPAD  VBYP VSS 2.5
 RATB  ATB VSS 1meg
-XRB   VBYP tf_rblock_probe
+XRB   VBR VBYP tf_rblock_probe
 .ends tagfront
 
-.subckt tf_rblock_probe VBYP
-VSTRAP SWD VBYP 115u
+.subckt tf_rblock_probe VBR VBYP
+RSW  VBR SWS 10k
+XSW  VBYP 0 SWS VBR sg13_hv_pmos w=100u l=0.5u
 .ends tf_rblock_probe

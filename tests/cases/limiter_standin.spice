@@ -1,9 +1,41 @@
 * ----------------------------------------------------------------------------
-* limiter_standin.spice    exponential limiter with known onset
+* limiter_standin.spice    antenna side with a known limiter
 * ----------------------------------------------------------------------------
-* 1 uA at 2.1 V and a decade for every 230 mV, so 0.368 uA at 2.0 V and
-* 10 mA at 3.021 V.
-.subckt tf_limiter VBR VLIM MODH VSS
+* Leak: 1 uA at 2.1 V and a decade for every 230 mV, so 0.368 uA at 2.0 V.
+* Clamp: VBR and VRECT ramp from 2.0 V by 50 mV/us. XSA, fully on behind
+* 80 ohm, takes (50 mV/us * t + 12.5 mV) / 81.5 ohm, whose 0.5 us means
+* are 9.82 mA over 15.5 to 16 us and 10.12 mA over 16 to 16.5 us. VRECT in
+* that window is 2.8125 V, and VBR peaks at 2.825 V.
+.subckt tf_limiter LA LB VBR VLIM MODH VSS
 BLIM VBR VSS i = 1u * exp((v(VBR) - 2.1) / 0.1)
 RLIM VLIM VSS 1meg
+BDRV DRIVE VSS v = 0.05e6 * time + 12.5m
+RSA  DRIVE DA 80
+VGA  GA VSS 3.3
+XSA  DA GA VSS VSS sg13_hv_nmos w=2000u l=0.6u ng=200
+XSB  LB VSS VSS VSS sg13_hv_nmos w=1u l=0.6u
 .ends tf_limiter
+
+.subckt tf_tank LA LB VSS
+RANT LA LB 10k
+RLA  LA VSS 10meg
+RLB  LB VSS 10meg
+.ends tf_tank
+
+.subckt tf_rect LA LB VBR VSS
+BVBR VBR VSS v = 2.0 + 0.05e6 * time
+.ends tf_rect
+
+.subckt tf_modulator LA LB MODH VSS
+RMOD LA LB 1g
+.ends tf_modulator
+
+.subckt tf_rblock VBR VRECT MODH IBRB VSS
+RSW  VBR VRECT 1
+RIB  IBRB VSS 1meg
+.ends tf_rblock
+
+.subckt tf_storage VRECT VDD VSS
+CST  VRECT VSS 1p
+RDD  VDD VSS 1meg
+.ends tf_storage

@@ -1,0 +1,183 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# antenna.py    antenna side at 2 E_s and in the 10 mA field
+# ----------------------------------------------------------------------------
+"""Antenna side alone: modulation at twice the sensitivity EMF, a field step
+to the 10 mA field, envelope steps at the 1 mA and 10 mA fields, and MOD in
+the 10 mA field. Run by sign-off as a command bench."""
+import importlib.util
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+
+spec = importlib.util.spec_from_file_location("field", ROOT / "benches/field.py")
+field = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(field)
+BenchError = field.BenchError
+
+# ---- plan ------------------------------------------------------------------
+# Sensitivity EMF of each corner, from the whole-circuit field bench.
+SENSITIVITY = {"tt": 0.284, "ss_cold": 0.289, "ff_hot": 0.364}
+CARRIER     = 13.56e6
+FIELD_STEP  = (1e-6, 10e-6)                      # s, field step window
+ENVELOPE    = [(10e-6, 16e-6), (16e-6, 22e-6), (22e-6, 28e-6), (28e-6, 34e-6)]
+MOD_WINDOW  = (34e-6, 46e-6)
+SETTLED     = 1e-6                               # s, averaged for start and end levels
+FLOOR       = 0.02                               # peaks below this share of the step are not ringing
+
+
+# ---- measurements ----------------------------------------------------------
+def read_envelope(path):
+    """Time, VBR, VRECT and shunt current from the step deck's wrdata file."""
+    try:
+        data = np.loadtxt(path, skiprows=1)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"envelope file {path}: {error}")
+    if data.ndim != 2 or data.shape[1] < 4 or len(data) < 100:
+        raise BenchError(f"envelope file {path} holds no usable waveform")
+    return data[:, 0], data[:, 1], data[:, 2], data[:, 3]
+
+
+def carrier_mean(time, value, period=1 / CARRIER):
+    """Moving mean over one carrier period, on a uniform time grid."""
+    if len(time) < 3:
+        raise BenchError("too few samples for a carrier mean")
+    step = (time[-1] - time[0]) / (len(time) - 1)
+    width = int(round(period / step))
+    if width < 2 or width >= len(time):
+        raise BenchError(f"carrier period of {width} samples")
+    mean = np.convolve(value, np.ones(width) / width, mode="valid")
+    return time[width // 2: width // 2 + len(mean)], mean
+
+
+def window_max(time, value, start, stop):
+    chosen = (time >= start) & (time <= stop)
+    if not chosen.any():
+        raise BenchError(f"no samples from {start} to {stop}")
+    return float(value[chosen].max())
+
+
+def ringing(time, value, start, stop):
+    """Overshoot in percent of the step, and the second peak over the first.
+
+    The start and end levels are the means over SETTLED before the step and
+    before STOP. The first peak is the largest excursion past the end level
+    in the direction of the step, the second the largest excursion the
+    other way after it. Peaks below FLOOR of the step count as none.
+    """
+    before = (time >= start - SETTLED) & (time < start)
+    after = (time >= stop - SETTLED) & (time < stop)
+    if not before.any() or not after.any():
+        raise BenchError(f"no settled samples around the step from {start} to {stop}")
+    initial = value[before].mean()
+    final = value[after].mean()
+    size = final - initial
+    if abs(size) < 1e-3 * max(abs(initial), abs(final)):
+        raise BenchError(f"step from {start} s moves the level from {initial:.4g} to {final:.4g} only")
+    chosen = (time >= start) & (time < stop)
+    excess = (value[chosen] - final) / size
+    first = int(np.argmax(excess))
+    overshoot = max(0.0, float(excess[first]))
+    if overshoot < FLOOR:
+        return 0.0, 0.0
+    undershoot = max(0.0, -float(excess[first:].min()))
+    if undershoot < FLOOR:
+        undershoot = 0.0
+    return overshoot * 100, undershoot / overshoot
+
+
+# ---- decks -----------------------------------------------------------------
+def deck(name, params, folder):
+    text = (ROOT / "benches" / name).read_text()
+    if ".include antenna.inc" not in text:
+        raise BenchError(f"{name} has no line '.include antenna.inc'")
+    text = text.replace(".include antenna.inc", "\n".join([
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+    ]), 1)
+    for key, value in params.items():
+        pattern = rf"(?m)^(\.param\b.*\b{key}=)\S+"
+        if not re.search(pattern, text):
+            raise BenchError(f"{name} has no parameter {key}")
+        text = re.sub(pattern, rf"\g<1>{value:.6g}", text)
+    return text
+
+
+def simulate(name, params, label):
+    folder = Path(os.environ["SIGNOFF_DIR"]) / label
+    folder.mkdir(parents=True, exist_ok=True)
+    osdi = KIT / "libs.tech/ngspice/osdi"
+    (folder / ".spiceinit").write_text(
+        "".join(f"osdi {osdi / model}\n" for model in
+                ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"])
+        + "set num_threads=1\n")
+    (folder / "deck.sp").write_text(deck(name, params, folder))
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
+                            capture_output=True, text=True)
+    (folder / "deck.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"{label}: ngspice exited with {result.returncode}")
+    values = field.figures(result.stdout)
+    print(f"{label}: " + ", ".join(f"{key} {value:.4g}" for key, value in values.items()),
+          file=sys.stderr)
+    return values, folder
+
+
+# ---- sequence --------------------------------------------------------------
+def envelope_figures(folder, results, with_step):
+    time, vbr, vrect, shunt = read_envelope(folder / "envelope.txt")
+    mid, vbr_mean = carrier_mean(time, vbr)
+    if with_step:
+        results["step_vbr_v"] = window_max(mid, vbr_mean, *FIELD_STEP)
+        results["step_vrect_v"] = window_max(time, vrect, *FIELD_STEP)
+        results["edge_vbr_v"] = window_max(mid, vbr_mean, *MOD_WINDOW)
+    mid, shunt_mean = carrier_mean(time, shunt)
+    for start, stop in ENVELOPE:
+        overshoot, ratio = ringing(mid, shunt_mean, start, stop)
+        results["overshoot_pct"] = max(results.get("overshoot_pct", 0.0), overshoot)
+        results["ring_ratio"] = max(results.get("ring_ratio", 0.0), ratio)
+
+
+def main():
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    if corner not in SENSITIVITY:
+        raise BenchError(f"no sensitivity EMF for corner {corner}")
+    results = {}
+
+    modulated, _ = simulate("antenna_mod.sp", {"emf": 2 * SENSITIVITY[corner]}, "mod")
+    for name in ["sep_v", "dip_pct", "hold_mv", "bridge_ua", "vrect_min_v"]:
+        results[name] = field.need(modulated, name, "modulation deck")
+    stress = field.need(modulated, "stress_v", "modulation deck")
+
+    ramp, _ = simulate("antenna_ramp.sp", {}, "ramp")
+    strong = field.need(ramp, "emf_10ma_v", "ramp deck")
+    onset = field.need(ramp, "emf_1ma_v", "ramp deck")
+    results["emf_10ma_v"] = strong
+
+    top, folder = simulate("antenna_step.sp", {"emf": strong}, "step_10ma")
+    for name in ["step_peak_v", "edge_peak_v"]:
+        results[name] = field.need(top, name, "step deck")
+    stress = max(stress, field.need(top, "stress_v", "step deck"))
+    envelope_figures(folder, results, True)
+
+    low, folder = simulate("antenna_step.sp", {"emf": onset}, "step_1ma")
+    envelope_figures(folder, results, False)
+
+    results["stress_v"] = stress
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, KeyError, OSError) as error:
+        print(f"antenna: {error}", file=sys.stderr)
+        sys.exit(1)

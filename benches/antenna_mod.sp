@@ -1,0 +1,70 @@
+antenna_mod: antenna side modulated at twice the sensitivity EMF
+* ----------------------------------------------------------------------------
+* antenna_mod.sp    antenna side modulated at twice the sensitivity EMF
+* ----------------------------------------------------------------------------
+.include antenna.inc
+
+.param vdd=2.0
+.param emf=0.57
+.option method=gear reltol=1e-3
+
+* ---- field -----------------------------------------------------------------
+VENV   env 0 pwl(0 0 1u 0 2u 1)
+BEMF   emf lb v = {emf} * v(env) * sin(2 * pi * 13.56e6 * time)
+LCOIL  emf coil 3.2u
+RCOIL  coil la 4.01
+
+* ---- antenna side ----------------------------------------------------------
+* The rail side is a 9.1 kohm load on VRECT (220 uA near 2 V) and the 0.5 uA
+* comparator bias.
+XTANK  la lb 0 tf_tank
+XRECT  la lb vbr 0 tf_rect
+XMOD   la lb modh 0 tf_modulator
+XLIM   la lb vbr vlim modh 0 tf_limiter
+XRB    vbr vrect modh ibrb 0 tf_rblock
+IBRB   vrect ibrb 0.5u
+XSTORE vrect vdd 0 tf_storage
+RRAIL  vdd 0 1meg
+RLOAD  vrect 0 9.1k
+
+* ---- modulation ------------------------------------------------------------
+* MODH at VRECT, as the level shifter gives it, at 423.75 kHz through 1 kohm,
+* six subcarrier periods from 20 us.
+VCLK   clk 0 pulse(0 1 20u 5n 5n 1.175u 2.36u 6)
+BMODH  modsrc 0 v = v(vrect) * v(clk)
+RMODH  modsrc modh 1k
+
+.control
+save v(la) v(lb) v(vbr) v(vrect) v(vlim) @n.xrb.xsw.nsg13_hv_pmos[ids]
+tran 2n 34u 0 2n
+let vant = abs(v(la) - v(lb))
+
+* blocking switch in steady conduction, before MOD
+let lead = v(vbr) - v(vrect)
+meas tran sep_v max lead from=14u to=20u
+echo "sep_v = $&sep_v"
+
+* modulation depth, the fifth period
+meas tran amp_high max vant from=30.1u to=30.5u
+meas tran amp_low  max vant from=31.3u to=31.7u
+let dip_pct = (1 - amp_high / amp_low) * 100
+echo "dip_pct = $&dip_pct"
+
+* shunt drive through the same held half-period
+meas tran drive_rise avg v(vlim) from=29.39u to=29.43u
+meas tran drive_fall avg v(vlim) from=30.56u to=30.60u
+let hold_mv = (drive_rise - drive_fall) * 1000
+echo "hold_mv = $&hold_mv"
+
+* switch current from VBR into VRECT while MOD is high
+meas tran switch_high avg @n.xrb.xsw.nsg13_hv_pmos[ids] from=29.6u to=30.5u
+let bridge_ua = switch_high * 1e6
+echo "bridge_ua = $&bridge_ua"
+
+* storage while modulating
+meas tran vrect_min_v min v(vrect) from=20u to=34u
+echo "vrect_min_v = $&vrect_min_v"
+meas tran stress_v max vant
+echo "stress_v = $&stress_v"
+.endc
+.end
