@@ -6,10 +6,11 @@
 * ripple filter
 * With the blocking switch open VBR carries the bare rectified wave, which
 * the exponential chain and gain stage would rectify into a false drive.
-* Both sit behind this filter, and so does the feed-forward. Its 13 kohm
-* also degenerates the gain stage, which keeps the loop stable at 10 mA.
+* Both sit behind this filter, and so does the feed-forward. The 13 kohm
+* also degenerates the gain stage. A slower filter (50 ns) left the loop
+* in a 3 MHz limit cycle at 10 mA, so the pole is kept at 6 ns.
 XRF VBR   VBF   VSS       rppd w=0.5u l=25u          ; 13 kohm, also degenerates the gain stage
-XCFL VBF  VSS   cap_cmim w=52u l=52u                 ; 4 pF, 50 ns, a seventh of the 27 MHz ripple
+XCFL VBF  VSS   cap_cmim w=18u l=18u                 ; 0.5 pF, 6 ns, a pole far above the loop
 
 * sense chain
 * Two wide diodes under 1 Mohm put the onset near 2.1 V at ff_hot with
@@ -41,7 +42,7 @@ XFF VLIM  DIFF  VBF   VBF sg13_hv_pmos w=16u l=0.5u
 XHN HOLDB MODH  VSS   VSS sg13_hv_nmos w=2u l=0.6u   ; hold at once on the rising edge
 XHP HOLDB MODH  VBR   VBR sg13_hv_pmos w=0.5u l=20u  ; about 0.5 uA, sets the release delay
 XHC HOLDB VSS   cap_cmim w=16u l=16u                 ; 0.4 pF, 0.5 us to the switch threshold
-XCH VLIM  VSS   cap_cmim w=36u l=36u                 ; 2 pF, holds the pumping of the pins to a few tens of mV
+XCH VLIM  VSS   cap_cmim w=18u l=18u                 ; 0.5 pF, with the shunt gates it holds the drive
 
 * shunt
 * The pins swing in opposite phase, so the drain kicks of the two devices

@@ -17,6 +17,8 @@ import sys
 import tempfile
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
 SPICEINIT = f"osdi '{KIT}/osdi/psp103.osdi'\nosdi '{KIT}/osdi/r3_cmc.osdi'\nset num_threads=1\n"
@@ -66,7 +68,9 @@ def near(figures, name, expected, tolerance, label):
 def raised(action, label):
     try:
         action()
-    except field.BenchError:
+    except Exception as error:
+        if type(error).__name__ != "BenchError":
+            raise
         report(True, label)
         return
     report(False, label + " (nothing raised)")
@@ -172,6 +176,79 @@ for pins, gate, below in [(".param la_dc=1.0 la_amp=2.0 lb_dc=-0.25", 3.25, 1.0)
     near(strong, "below_v", below, 0.01, f"field_strong, {pins}")
 dead = run("field_strong.sp", ".include ../cells/tf_limiter.spice", "limiter_standin_dead.spice", drop=ANTENNA_CELLS)
 absent(dead, "gate_v", "field_strong, limiter never at 10 mA")
+
+# ---- antenna side: decks --------------------------------------------------
+modulated = run("antenna_mod.sp", ".include antenna.inc", "antenna_standin.spice", ".param emf=1.0\n",
+                drop=".param emf=")
+for name, expected, tolerance in [
+    ("sep_v", 0.1, 0.002),
+    ("dip_pct", 42.0, 1.0),
+    ("hold_mv", 30.0, 0.5),
+    ("bridge_ua", 29.7, 0.3),
+    ("vrect_min_v", 1.8, 0.002),
+]:
+    near(modulated, name, expected, tolerance, "antenna modulation")
+# The coil kicks at the MOD edges, so the antenna's largest swing is not known
+# exactly, only that it reaches the steady amplitude.
+report(modulated.get("stress_v", 0) >= 0.999, f"antenna modulation: stress_v = {modulated.get('stress_v')} (at least 0.999)")
+
+# The limiter stand-in reaches a 0.5 us mean of 2.76 mA in the first window
+# at 4 us, where the envelope is 0.1107, and 10 mA in the window from 16 us,
+# where it is 0.625, so the EMF is 0.886 V and 5.0 V.
+ramp = run("antenna_ramp.sp", ".include antenna.inc", "limiter_standin.spice")
+near(ramp, "emf_1ma_v", 0.8857, 0.002, "antenna ramp")
+near(ramp, "emf_10ma_v", 5.0, 0.002, "antenna ramp")
+dead = run("antenna_ramp.sp", ".include antenna.inc", "limiter_standin_dead.spice")
+absent(dead, "emf_10ma_v", "antenna ramp, limiter never conducts")
+
+# VBR of the limiter stand-in rises by 50 mV/us from 2.0 V.
+step = run("antenna_step.sp", ".include antenna.inc", "limiter_standin.spice")
+near(step, "step_peak_v", 2.5, 0.002, "antenna step")
+near(step, "edge_peak_v", 4.3, 0.002, "antenna step")
+
+# ---- antenna side: envelope analysis ---------------------------------------
+spec = importlib.util.spec_from_file_location("antenna", ROOT / "benches/antenna.py")
+antenna = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(antenna)
+
+
+def second_order(time, start, size, damping, frequency=1e6):
+    """Step response of known damping from START, with carrier ripple on top."""
+    tau = np.clip(time - start, 0, None)
+    omega = 2 * math.pi * frequency
+    damped = omega * math.sqrt(1 - damping ** 2)
+    shape = 1 - np.exp(-damping * omega * tau) * (np.cos(damped * tau)
+                                                 + damping / math.sqrt(1 - damping ** 2) * np.sin(damped * tau))
+    return size * shape + 0.2 * size * np.sin(2 * math.pi * antenna.CARRIER * time)
+
+
+# A damping of 0.42 overshoots by exp(-pi 0.42 / sqrt(1 - 0.42^2)) = 23.4 %,
+# and each later peak is that share of the one before. A damping of 0.2
+# gives 52.7 %. The carrier mean takes 0.9 % off a 1 MHz ringing.
+time = np.arange(0, 16e-6, 2e-9)
+for damping, share in [(0.42, 0.2336), (0.2, 0.5266)]:
+    for size in [1e-3, -1e-3]:
+        level = 10e-3 + second_order(time, 10e-6, size, damping)
+        mid, mean = antenna.carrier_mean(time, level)
+        overshoot, ratio = antenna.ringing(mid, mean, 10e-6, 16e-6)
+        report(abs(overshoot - 100 * share) < 1.0 and abs(ratio - share) < 0.02,
+               f"ringing, damping {damping}, step {size}: {overshoot:.2f} %, ratio {ratio:.3f} "
+               f"(expected {100 * share:.1f} %, {share:.3f})")
+level = 10e-3 + 1e-3 * (1 - np.exp(-np.clip(time - 10e-6, 0, None) / 0.3e-6))
+mid, mean = antenna.carrier_mean(time, level)
+result = antenna.ringing(mid, mean, 10e-6, 16e-6)
+report(result == (0.0, 0.0), f"ringing of a first-order step is none ({result})")
+mid, mean = antenna.carrier_mean(time, np.full(len(time), 10e-3))
+raised(lambda: antenna.ringing(mid, mean, 10e-6, 16e-6), "ringing rejects a step that moves nothing")
+raised(lambda: antenna.ringing(mid, mean, 0, 16e-6), "ringing rejects a step with no level before it")
+report(abs(antenna.window_max(time, 1 - ((time - 0.5e-6) * 1e6) ** 2, 0, 1e-6) - 1) < 1e-6,
+       "window_max takes the largest sample in the window")
+raised(lambda: antenna.window_max(time, time, 20e-6, 30e-6), "window_max rejects an empty window")
+with tempfile.TemporaryDirectory() as folder:
+    garbled = Path(folder) / "envelope.txt"
+    garbled.write_text("time v(vbr)\n0 1\n")
+    raised(lambda: antenna.read_envelope(garbled), "envelope file with one column fails")
+    raised(lambda: antenna.read_envelope(Path(folder) / "missing.txt"), "missing envelope file fails")
 
 # ---- rail: the worse of two errors, in both orders -------------------------
 for first, second in [("10m", "-25m"), ("25m", "-10m"), ("-25m", "10m")]:

@@ -1,0 +1,42 @@
+* ----------------------------------------------------------------------------
+* antenna_standin.spice    antenna side of known behaviour
+* ----------------------------------------------------------------------------
+* A 10 kohm antenna load and a 200 ohm modulator eased in over about 20 ns,
+* so the dip is 196.1 / |200.1 + j272.6| against 0.9992, 42.0 %. VBR sits at
+* 2.1 V and VRECT at 2.0 V, or 1.8 V while MODH is high, when the switch
+* carries 0.3 V through 10 kohm and its own 85 ohm, 29.7 uA. The drive
+* droops by 30 mV over the held half-period from 29.41 us to 30.58 us.
+.subckt tf_tank LA LB VSS
+RANT LA LB 10k
+RLA  LA VSS 10meg
+RLB  LB VSS 10meg
+.ends tf_tank
+
+.subckt tf_modulator LA LB MODH VSS
+RMODF MODH MODF 1k
+CMODF MODF VSS 20p
+BMOD  LA LB i = v(LA, LB) / 200 * max(0, min(1, (v(MODF) - 0.3) / 0.6))
+.ends tf_modulator
+
+.subckt tf_rect LA LB VBR VSS
+VVBR VBR VSS 2.1
+.ends tf_rect
+
+.subckt tf_rblock VBR VRECT MODH IBRB VSS
+RMF  MODH MF 1k
+CMF  MF VSS 10p
+BREC VRECT VSS v = 2.0 - 0.2 * max(0, min(1, (v(MF) - 0.8) / 0.4))
+RSW  VBR SWS 10k
+XSW  VRECT 0 SWS VBR sg13_hv_pmos w=100u l=0.5u
+RIB  IBRB VSS 1meg
+.ends tf_rblock
+
+.subckt tf_storage VRECT VDD VSS
+RDD  VDD VSS 1meg
+.ends tf_storage
+
+.subckt tf_limiter LA LB VBR VLIM MODH VSS
+BDRV VLIM VSS v = 0.5 - 0.03 * (time - 29.41u) / 1.17u
+XSA  LA VSS VSS VSS sg13_hv_nmos w=1u l=0.6u
+XSB  LB VSS VSS VSS sg13_hv_nmos w=1u l=0.6u
+.ends tf_limiter
