@@ -6,23 +6,23 @@
 * ripple filter
 * With the blocking switch open VBR carries the bare rectified wave, which
 * the exponential chain and gain stage would rectify into a false drive.
-* Both sit behind this filter, and so does the feed-forward. The 13 kohm
-* also degenerates the gain stage. A slower filter (50 ns) left the loop
-* in a 3 MHz limit cycle at 10 mA, so the pole is kept at 6 ns.
-XRF VBR   VBF   VSS       rppd w=0.5u l=25u          ; 13 kohm, also degenerates the gain stage
+* Both sit behind this filter, and so does the feed-forward. A slower
+* filter (50 ns) left the loop in a 3 MHz limit cycle at 10 mA, so the pole
+* is kept at 6 ns.
+XRF VBR   VBF   VSS       rppd w=0.5u l=25u          ; 13 kohm, also degenerates the gain stage for stability
 XCFL VBF  VSS   cap_cmim w=18u l=18u                 ; 0.5 pF, 6 ns, a pole far above the loop
 
 * sense chain
-* Two wide diodes under 1 Mohm put the onset near 2.1 V at ff_hot with
+* Two long diodes under 1 Mohm put the onset near 2.1 V at ff_hot with
 * about 0.5 uA in the chain, far below the 5 uA leak limit at 2.0 V.
 XRS VBF   SENSE VSS       rppd w=0.5u l=2000u        ; 1.04 Mohm, its drop is the gain stage's Vsg
-XD1 SENSE SENSE CHAIN VSS sg13_hv_nmos w=1.3u l=8u    ; weak inversion, the width trims the onset
-XD2 CHAIN CHAIN VSS   VSS sg13_hv_nmos w=1.3u l=8u    ; same as XD1 so both track
+XD1 SENSE SENSE CHAIN VSS sg13_hv_nmos w=1.3u l=8u   ; weak inversion, the width trims the onset
+XD2 CHAIN CHAIN VSS   VSS sg13_hv_nmos w=1.3u l=8u   ; same as XD1 so both track
 
 * gain stage
 * Its drop across the load is the shunt drive, ground referenced, so the
 * shunt goes from 1 uA to 10 mA within about 0.4 V of VBR.
-XMG VLIM  SENSE VBF   VBF sg13_hv_pmos w=64u l=1u    ; wide, so an overdrive slews the drive at 10 V/us
+XMG VLIM  SENSE VBF   VBF sg13_hv_pmos w=64u l=1u    ; wide, so an overdrive slews the drive quickly
 XRL VLIM  LOAD  VSS       rppd w=0.5u l=290u         ; 150 kohm
 XRH LOAD  HOLDB VSS   VSS sg13_hv_nmos w=2u l=0.6u   ; hold switch, opens the load
 
@@ -47,6 +47,6 @@ XCH VLIM  VSS   cap_cmim w=18u l=18u                 ; 0.5 pF, with the shunt ga
 * shunt
 * The pins swing in opposite phase, so the drain kicks of the two devices
 * on the held drive cancel to first order.
-XSA LA    VLIM   VSS   VSS sg13_hv_nmos w=120u l=0.6u ng=12 ; 11 mA at ss_cold with 2 V of drive
+XSA LA    VLIM   VSS   VSS sg13_hv_nmos w=120u l=0.6u ng=12 ; 10 mA at ss_cold with about 1.4 V of drive
 XSB LB    VLIM   VSS   VSS sg13_hv_nmos w=120u l=0.6u ng=12 ; mirror of XSA
 .ends tf_limiter

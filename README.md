@@ -13,11 +13,11 @@ analog benches through ngspice's co-simulation with Icarus.
 
 ```
    coil 3.2 uH (bench)
-     LA ─────┬──────────┬────────────┬──────── LB
-          tf_tank   tf_modulator  tf_rect
-                        ▲ MODH       │ VBR ── tf_limiter (held by MODH)
+     LA ─────┬──────────┬────────────┬───────────┬──── LB
+          tf_tank   tf_modulator  tf_rect    tf_limiter (shunt on the pins,
+                        ▲ MODH       │ VBR ──► sense on VBR, held by MODH)
                         │            │
-                        │        tf_rblock (open while MODH, or VBR behind VRECT)
+                        │        tf_rblock (opened on reverse current, kept open by MODH)
                         │            │
    VBYP pad ────────────┼────────── VRECT ── tf_storage (800 pF)
                         │            ├── tf_bandgap ── VREF, VPTAT, bias
