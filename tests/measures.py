@@ -107,23 +107,32 @@ absent(dead, "t_sens_us", "field ramp, rail never up")
 absent(dead, "emf_sens_v", "field ramp, rail never up")
 
 # ---- field: burst deck -----------------------------------------------------
-# Settling to 2 % of 1.2 V takes 2 us * ln 50 = 7.82 us. Ripple 2 mV peak to
-# peak. The 200 ohm modulator gives 196.1 / |200.1 + j272.6| against 0.9992,
-# so 42.0 %. The rail drops 30 mV while MOD is high, plus 1 mV of ripple.
-# After the gap it peaks 50 mV high and is back within 24 mV after
-# 2 us * ln(50 / 24) = 1.47 us, 2.47 us after the field's edge at 65 us.
+# VRECT passes 1.6 V at 1 + 2 ln(2.5 / 0.9) = 3.043 us, VREF is within 1 %
+# at 3 + ln 100 = 7.605 us, BGOKH rises at 9 us, and the rail is within 2 %
+# of 1.2 V after 2 us * ln 50 = 7.82 us more. Ripple 2 mV peak to peak. The
+# 200 ohm modulator gives 196.1 / |200.1 + j272.6| against 0.9992, so 42.0 %.
+# The rail drops 30 mV while MOD is high, plus 1 mV of ripple. After the gap
+# it peaks 50 mV high and is back within 24 mV after 2 us * ln(50 / 24) =
+# 1.47 us, 2.47 us after the field's edge at 65 us. VBR is 0.1 V over VRECT
+# before MOD, and 3.4 V at most while MOD is high, when 0.9 V across 10 kohm
+# and the switch's 94 ohm gives 89.2 uA.
 burst = run("field_burst.sp", ".include tagfront.inc", "field_burst_standin.spice")
 for name, expected, tolerance in [
-    ("t_settle_us", 7.82, 0.15),
+    ("t_settle_us", 15.82, 0.15),
+    ("store_us", 2.043, 0.01),
+    ("bandgap_us", 4.562, 0.02),
+    ("flag_us", 1.395, 0.02),
+    ("regulator_us", 7.82, 0.15),
+    ("vbr_over_v", 0.1, 0.002),
     ("ripple_mv", 2.0, 0.15),
     ("dip_pct", 42.0, 1.0),
     ("mod_rail_err_mv", 31.0, 0.5),
     ("rail_err_mv", 31.0, 0.5),
-    ("bridge_ua", 49.6, 0.5),
+    ("bridge_ua", 89.2, 0.5),
     ("gap_ring_pct", 0.0, 0.5),
     ("return_peak_v", 1.251, 0.002),
     ("return_us", 2.47, 0.1),
-    ("stress_v", 3.0, 0.01),
+    ("stress_v", 3.4, 0.01),
 ]:
     near(burst, name, expected, tolerance, "field burst")
 
@@ -131,6 +140,9 @@ dead = run("field_burst.sp", ".include tagfront.inc", "field_burst_standin_dead.
 absent(dead, "t_settle_us", "field burst, rail never up")
 absent(dead, "rail_err_mv", "field burst, rail never up")
 absent(dead, "return_us", "field burst, rail never up")
+absent(dead, "regulator_us", "field burst, rail never up")
+absent(dead, "vbr_over_v", "field burst, rail never up")
+absent(dead, "store_us", "field burst, VRECT held at 2.5 V from the start")
 
 # ---- field: sequence arithmetic --------------------------------------------
 # A lag of 1.5 us makes a ramp that decays with 25 us read 0.3 V as
@@ -264,11 +276,88 @@ for offset in ["1.5m", "-1.5m"]:
     near(testmode, "vref_err_mv", 1.5, 0.01, f"testmode, bus offset {offset}")
 near(testmode, "ibyp_ua", 20.0, 0.2, "testmode, 2.5 V into 125 kohm")
 
+# ---- regulator bursts: the worst of each window, in both orders ------------
+LDO = (".include ../cells/tf_ldo_ea.spice", [".include ../cells/tf_ldo_pass.spice", ".include ../cells/tf_storage.spice"])
+for values, burst_mv, tail_mv in [
+    ("burst1=10m tail1=-15m burst2=25m tail2=-30m", 25.0, 30.0),
+    ("burst1=-30m tail1=12m burst2=20m tail2=-5m", 30.0, 12.0),
+]:
+    line = run("ldo_line.sp", LDO[0], "ldo_line_standin.spice", f".param {values}\n", drop=LDO[1])
+    near(line, "burst_err_mv", burst_mv, 0.1, f"ldo_line, {values}")
+    near(line, "tail_err_mv", tail_mv, 0.1, f"ldo_line, {values}")
+    near(line, "err_mv", max(burst_mv, tail_mv), 0.1, f"ldo_line, {values}")
+near(line, "vr_max", 2.65, 0.01, "ldo_line, 0.65 V burst above 2.0 V")
+near(line, "vr_min", 2.0, 0.01, "ldo_line, troughs at vdd")
+
+dead = run("ldo_line.sp", LDO[0], "ldo_line_standin_open.spice", drop=LDO[1])
+absent(dead, "err_mv", "ldo_line, no pass device")
+
+# ---- regulator start-up ----------------------------------------------------
+# A rail that settles towards 1.26 V ends outside the band and prints no time.
+start = run("ldo_start.sp", LDO[0], "ldo_start_standin.spice", drop=LDO[1])
+near(start, "t_us", 3.912, 0.02, "ldo_start, 1 us settling")
+near(start, "peak_v", 1.2, 0.001, "ldo_start")
+dead = run("ldo_start.sp", LDO[0], "ldo_start_standin.spice", ".param final=1.26\n", drop=LDO[1])
+absent(dead, "t_us", "ldo_start, rail settles 60 mV high")
+dead = run("ldo_start.sp", LDO[0], "ldo_line_standin_open.spice", drop=LDO[1])
+absent(dead, "t_us", "ldo_start, no pass device")
+
 # ---- power-up --------------------------------------------------------------
+# Gates 0 and 2 overlap from 15 us to 20 us, one by its NMOS and one by its
+# PMOS. The replicas give 0.605 V (NMOS) and 0.641 V (PMOS) at tt. SELH1 is
+# 0.4 V above the lower end of gate 1, and 0.75 V in the second run, which
+# closes a third gate.
 powerup = run("powerup.sp", ".include tagfront.inc", "powerup_standin.spice", drop=".ic")
 near(powerup, "modgate_v", 0.2, 0.001, "powerup")
 near(powerup, "gates_on", 2, 0, "powerup, two gates overlap")
 near(powerup, "rail_err_mv", 20.0, 0.01, "powerup")
+near(powerup, "vth_n_v", 0.605, 0.005, "powerup, NMOS replica")
+near(powerup, "vth_p_v", 0.641, 0.005, "powerup, PMOS replica")
+powerup = run("powerup.sp", ".include tagfront.inc", "powerup_standin.spice", ".param drive1=1.65\n",
+              drop=".ic")
+near(powerup, "gates_on", 3, 0, "powerup, gate 1 driven 0.75 V")
+
+dead = run("powerup.sp", ".include tagfront.inc", "powerup_standin_open.spice", drop=".ic")
+absent(dead, "gates_on", "powerup, PMOS drives missing")
+
+# ---- bandgap start: the fast ramp ------------------------------------------
+# The fast ramp to 2.0 V passes 1.6 V at 0.8 us. VREF settles 4 us later after
+# a 1.25 V peak, and the flag follows 0.5 us after that. The slow ramp of the
+# stand-in settles 3 us after 0.8 ms, so the fast ramp is the worse one.
+times = ".param fast_settle=4e-6 slow_settle=3e-6 fast_flag=0.5u slow_flag=0.2u fast_peak=1.25 slow_peak=1.23\n"
+start = run("bg_start.sp", ".include ../cells/tf_bandgap.spice", "bg_start_standin.spice",
+            times, drop=".include ../cells/tf_por.spice")
+near(start, "t_us", 4.0, 0.1, "bg_start, fast ramp worse")
+near(start, "delay_fast_us", 0.5, 0.05, "bg_start, fast ramp")
+near(start, "vref_fast_v", 1.25, 0.02, "bg_start, fast ramp")
+dead = run("bg_start.sp", ".include ../cells/tf_bandgap.spice", "bg_start_standin_dead.spice",
+           drop=".include ../cells/tf_por.spice")
+absent(dead, "t_us", "bg_start, reference never up")
+absent(dead, "flag_delay_us", "bg_start, reference never up")
+absent(dead, "vref_peak_v", "bg_start, reference never up")
+near(dead, "measures_missing", 2, 0, "bg_start, reference never up")
+
+# ---- bandgap line: the excursion in both signs -----------------------------
+# VREF moves by 1 % of VRECT, so the 0.65 V sawtooth gives 6.5 mV.
+for gain in (0.01, -0.01):
+    line = run("bg_line.sp", ".include ../cells/tf_bandgap.spice", "bg_line_standin.spice",
+               f".param gain={gain} level=1.2\n")
+    near(line, "excursion_mv", 6.5, 0.1, f"bg_line, supply gain {gain}")
+    near(line, "low_pp_mv", 3.2, 0.1, f"bg_line, supply gain {gain}")
+dead = run("bg_line.sp", ".include ../cells/tf_bandgap.spice", "bg_line_standin.spice",
+           ".param gain=0 level=0\n")
+absent(dead, "excursion_mv", "bg_line, reference never up")
+
+# ---- bandgap reference: the error in both signs ----------------------------
+for level in (1.205, 1.195):
+    vref = run("bg_vref.sp", ".include ../cells/tf_bandgap.spice", "bg_vref_standin.spice",
+               f".param level={level}\n")
+    near(vref, "err_mv", 5.0, 0.01, f"bg_vref, VREF {level}")
+    near(vref, "vref_mv", level * 1000, 0.01, f"bg_vref, VREF {level}")
+dead = run("bg_vref.sp", ".include ../cells/tf_bandgap.spice", "bg_vref_standin.spice", ".param level=0\n")
+absent(dead, "vref_mv", "bg_vref, reference never up")
+absent(dead, "err_mv", "bg_vref, reference never up")
+
 
 print(f"{passed} passed, {failed} failed")
 sys.exit(1 if failed else 0)
