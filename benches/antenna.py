@@ -27,7 +27,7 @@ BenchError = field.BenchError
 SENSITIVITY = {"tt": 0.284, "ss_cold": 0.289, "ff_hot": 0.364}
 CARRIER     = 13.56e6
 FIELD_STEP  = (1e-6, 10e-6)                      # s, field step window
-ENVELOPE    = [(10e-6, 16e-6), (16e-6, 22e-6), (22e-6, 28e-6), (28e-6, 34e-6)]
+ENVELOPE    = [(10e-6, 15.9e-6), (16e-6, 21.9e-6), (22e-6, 27.9e-6), (28e-6, 33.9e-6)]
 MOD_WINDOW  = (34e-6, 46e-6)
 SETTLED     = 1e-6                               # s, averaged for start and end levels
 FLOOR       = 0.02                               # peaks below this share of the step are not ringing
@@ -46,15 +46,20 @@ def read_envelope(path):
 
 
 def carrier_mean(time, value, period=1 / CARRIER):
-    """Moving mean over one carrier period, on a uniform time grid."""
+    """Mean over exactly one carrier period, centred on each sample.
+
+    The running integral is interpolated at both ends of the period, so a
+    period that is no whole number of samples leaves no carrier ripple.
+    """
     if len(time) < 3:
         raise BenchError("too few samples for a carrier mean")
     step = (time[-1] - time[0]) / (len(time) - 1)
-    width = int(round(period / step))
-    if width < 2 or width >= len(time):
-        raise BenchError(f"carrier period of {width} samples")
-    mean = np.convolve(value, np.ones(width) / width, mode="valid")
-    return time[width // 2: width // 2 + len(mean)], mean
+    if period < 2 * step or period >= time[-1] - time[0]:
+        raise BenchError(f"carrier period of {period / step:.3g} samples")
+    integral = np.concatenate([[0.0], np.cumsum((value[1:] + value[:-1]) / 2 * np.diff(time))])
+    mid = time[(time >= time[0] + period / 2) & (time <= time[-1] - period / 2)]
+    mean = (np.interp(mid + period / 2, time, integral) - np.interp(mid - period / 2, time, integral)) / period
+    return mid, mean
 
 
 def window_max(time, value, start, stop):
@@ -152,7 +157,7 @@ def main():
     results = {}
 
     modulated, _ = simulate("antenna_mod.sp", {"emf": 2 * SENSITIVITY[corner]}, "mod")
-    for name in ["sep_v", "dip_pct", "hold_mv", "bridge_ua", "vrect_min_v"]:
+    for name in ["sep_v", "dip_pct", "hold_mv", "bridge_ua", "vrect_min_v", "vrect_fall_v"]:
         results[name] = field.need(modulated, name, "modulation deck")
     stress = field.need(modulated, "stress_v", "modulation deck")
 

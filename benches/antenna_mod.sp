@@ -64,6 +64,12 @@ echo "bridge_ua = $&bridge_ua"
 * storage while modulating
 meas tran vrect_min_v min v(vrect) from=20u to=34u
 echo "vrect_min_v = $&vrect_min_v"
+
+* storage drift over the burst, each level just before a rising MOD edge
+meas tran vrect_first avg v(vrect) from=19.9u to=20u
+meas tran vrect_last  avg v(vrect) from=31.7u to=31.8u
+let vrect_fall_v = vrect_first - vrect_last
+echo "vrect_fall_v = $&vrect_fall_v"
 meas tran stress_v max vant
 echo "stress_v = $&stress_v"
 .endc

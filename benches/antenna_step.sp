@@ -6,7 +6,9 @@ antenna_step: field step and envelope steps on the antenna side
 
 .param vdd=2.0
 .param emf=4.0
-.option method=gear reltol=1e-3
+* At reltol=1e-3 the carrier mean of the shunt current wanders by about 2 %
+* of a 1 mA step, which the ringing figure reads as a second peak.
+.option method=gear reltol=1e-4
 
 * ---- field -----------------------------------------------------------------
 * From zero to the field with a 1 us edge at 1 us, then envelope steps of

@@ -6,11 +6,11 @@
 * ripple filter
 * With the blocking switch open VBR carries the bare rectified wave, which
 * the exponential chain and gain stage would rectify into a false drive.
-* Both sit behind this filter, and so does the feed-forward. A slower
-* filter (50 ns) left the loop in a 3 MHz limit cycle at 10 mA, so the pole
-* is kept at 6 ns.
+* Any capacitance on VBF also bypasses the degeneration of the gain stage,
+* and 0.5 pF (6 ns) gave 25 % overshoot on envelope steps, so the pole is
+* kept near 1.3 ns and the drive is held while the switch is open.
 XRF VBR   VBF   VSS       rppd w=0.5u l=25u          ; 13 kohm, also degenerates the gain stage for stability
-XCFL VBF  VSS   cap_cmim w=18u l=18u                 ; 0.5 pF, 6 ns, a pole far above the loop
+XCFL VBF  VSS   cap_cmim w=8u l=8u                   ; 0.1 pF
 
 * sense chain
 * Two long diodes under 1 Mohm put the onset near 2.1 V at ff_hot with
@@ -23,7 +23,7 @@ XD2 CHAIN CHAIN VSS   VSS sg13_hv_nmos w=1.3u l=8u   ; same as XD1 so both track
 * Its drop across the load is the shunt drive, ground referenced, so the
 * shunt goes from 1 uA to 10 mA within about 0.4 V of VBR.
 XMG VLIM  SENSE VBF   VBF sg13_hv_pmos w=64u l=1u    ; wide, so an overdrive slews the drive quickly
-XRL VLIM  LOAD  VSS       rppd w=0.5u l=290u         ; 150 kohm
+XRL VLIM  LOAD  VSS       rppd w=0.5u l=193u         ; 100 kohm, the drive pole above the loop's crossover
 XRH LOAD  HOLDB VSS   VSS sg13_hv_nmos w=2u l=0.6u   ; hold switch, opens the load
 
 * feed-forward
@@ -32,17 +32,30 @@ XRH LOAD  HOLDB VSS   VSS sg13_hv_nmos w=2u l=0.6u   ; hold switch, opens the lo
 * so the dip of a modulated half-period never reaches the drive.
 XRD VBF   DIFF  VSS       rppd w=0.5u l=1150u        ; 600 kohm
 XCD DIFF  VSS   cap_cmim w=26u l=26u                 ; 1 pF
-XFF VLIM  DIFF  VBF   VBF sg13_hv_pmos w=16u l=0.5u
+XFF FFD   DIFF  VBF   VBF sg13_hv_pmos w=16u l=0.5u
+XFG FFD   FFEN  VLIM  VSS sg13_hv_nmos w=4u l=0.6u   ; cut while modulating
+
+* feed-forward cut while modulating
+* VBR follows the dip down while the blocking switch is open and jumps back
+* when MOD falls, which the feed-forward takes for a field step. At ff_hot
+* it then drove the shunt fully on, the held drive kept it there and VRECT
+* collapsed. HOLD keeps the feed-forward cut from the rising edge of MODH
+* until about 0.5 us after the falling edge. HOLD is low at power-up, so
+* the feed-forward is armed from the first field edge.
+XKD MODH  MODH  HOLD  VSS sg13_hv_nmos w=2u l=0.6u   ; charges HOLD within 20 ns
+XKC HOLD  VSS   cap_cmim w=26u l=26u                 ; 1 pF
+XKR HOLD  VSS   VSS       rppd w=0.5u l=1150u        ; 600 kohm, 0.6 us
+XKP FFEN  HOLD  VBR   VBR sg13_hv_pmos w=0.5u l=2u   ; weak, so the threshold sits near 0.5 V
+XKN FFEN  HOLD  VSS   VSS sg13_hv_nmos w=2u l=0.6u
 
 * hold while modulating
 * The load of the gain stage is opened from the rising edge of MODH until
-* about 0.5 us after it falls, so the drive holds its charge and the shunt
+* about 0.5 us after it falls, so the shunt gates hold their charge and the shunt
 * keeps the current that it drew before the dip. The stage itself can
 * still raise the drive if VBR rises meanwhile.
 XHN HOLDB MODH  VSS   VSS sg13_hv_nmos w=2u l=0.6u   ; hold at once on the rising edge
 XHP HOLDB MODH  VBR   VBR sg13_hv_pmos w=0.5u l=20u  ; about 0.5 uA, sets the release delay
 XHC HOLDB VSS   cap_cmim w=16u l=16u                 ; 0.4 pF, 0.5 us to the switch threshold
-XCH VLIM  VSS   cap_cmim w=18u l=18u                 ; 0.5 pF, with the shunt gates it holds the drive
 
 * shunt
 * The pins swing in opposite phase, so the drain kicks of the two devices

@@ -27,18 +27,17 @@ XPB CMPO  SENSE VBR   VBR   sg13_hv_pmos w=18u l=4u ng=9 ; 9 fingers of the same
 XCS SENSE VRECT cap_cmim w=36u l=36u                 ; 2 pF, seven times the XPB gate
 
 * gate logic
-* The comparator opens the switch and MODH can only keep it open, so GATE
-* is REV or (MODH and GATE). A MOD edge alone leaves the switch closed
-* until the dip makes the current reverse. With VRECT at zero every gate is
-* low, so the switch starts closed.
+* GATE is REV or MODH. MODH opens the switch on its rising edge, before the
+* dip turns the bridge current round, because C_store would otherwise drain
+* back into the tank for the 0.2 us that the comparator needs. The shunt on
+* the pins holds the pin peak, so the open VBR cannot charge above it. With
+* VRECT at zero every gate is low, so the switch starts closed.
 XI1P REV  CMPO VRECT VRECT sg13_hv_pmos w=1u l=0.5u  ; reverse flag
 XI1N REV  CMPO VSS   VSS   sg13_hv_nmos w=1u l=0.6u
-XL1P SET  REV  KEEP  VRECT sg13_hv_pmos w=2u l=0.5u  ; pull-up, REV in series with MODH or GATE
+XL1P SET  REV  KEEP  VRECT sg13_hv_pmos w=2u l=0.5u  ; pull-up, REV and MODH in series
 XL2P KEEP MODH VRECT VRECT sg13_hv_pmos w=2u l=0.5u
-XL3P KEEP GATE VRECT VRECT sg13_hv_pmos w=2u l=0.5u
-XL1N SET  REV  VSS   VSS   sg13_hv_nmos w=1u l=0.6u  ; pull-down, REV beside MODH and GATE in series
-XL2N SET  MODH HELD  VSS   sg13_hv_nmos w=2u l=0.6u
-XL3N HELD GATE VSS   VSS   sg13_hv_nmos w=2u l=0.6u
+XL1N SET  REV  VSS   VSS   sg13_hv_nmos w=1u l=0.6u  ; pull-down, REV beside MODH
+XL2N SET  MODH VSS   VSS   sg13_hv_nmos w=1u l=0.6u
 XDRP GATE SET  VRECT VRECT sg13_hv_pmos w=8u l=0.5u  ; driver for the 150 fF switch gate
 XDRN GATE SET  VSS   VSS   sg13_hv_nmos w=4u l=0.6u
 .ends tf_rblock

@@ -196,8 +196,9 @@ for name, expected, tolerance in [
     ("sep_v", 0.1, 0.002),
     ("dip_pct", 42.0, 1.0),
     ("hold_mv", 30.0, 0.5),
-    ("bridge_ua", 29.7, 0.3),
-    ("vrect_min_v", 1.8, 0.002),
+    ("bridge_ua", 34.7, 0.3),
+    ("vrect_min_v", 1.75, 0.002),
+    ("vrect_fall_v", 0.05, 0.002),
 ]:
     near(modulated, name, expected, tolerance, "antenna modulation")
 # The coil kicks at the MOD edges, so the antenna's largest swing is not known
@@ -246,6 +247,14 @@ for damping, share in [(0.42, 0.2336), (0.2, 0.5266)]:
         report(abs(overshoot - 100 * share) < 1.0 and abs(ratio - share) < 0.02,
                f"ringing, damping {damping}, step {size}: {overshoot:.2f} %, ratio {ratio:.3f} "
                f"(expected {100 * share:.1f} %, {share:.3f})")
+# The carrier period is 36.87 samples of 2 ns, so a mean over a whole
+# number of samples would leave 0.35 % of the carrier. Over exactly one
+# period a 0.5 V carrier on 1.0 V averages to 1.0 V.
+mid, mean = antenna.carrier_mean(time, 1.0 + 0.5 * np.sin(2 * math.pi * antenna.CARRIER * time))
+report(np.abs(mean - 1.0).max() < 1e-4, f"carrier mean over a fractional period ({np.abs(mean - 1.0).max():.2e} V left)")
+report(abs(mid[0] - 0.5 / antenna.CARRIER) < 2e-9, f"carrier mean starts half a period in ({mid[0] * 1e9:.2f} ns)")
+raised(lambda: antenna.carrier_mean(time[:2], time[:2]), "carrier mean rejects two samples")
+raised(lambda: antenna.carrier_mean(time[:30], time[:30]), "carrier mean rejects a record shorter than a period")
 level = 10e-3 + 1e-3 * (1 - np.exp(-np.clip(time - 10e-6, 0, None) / 0.3e-6))
 mid, mean = antenna.carrier_mean(time, level)
 result = antenna.ringing(mid, mean, 10e-6, 16e-6)

@@ -3,9 +3,10 @@
 * ----------------------------------------------------------------------------
 * A 10 kohm antenna load and a 200 ohm modulator eased in over about 20 ns,
 * so the dip is 196.1 / |200.1 + j272.6| against 0.9992, 42.0 %. VBR sits at
-* 2.1 V and VRECT at 2.0 V, or 1.8 V while MODH is high, when the switch
-* carries 0.3 V through 10 kohm and its own 85 ohm, 29.7 uA. The drive
-* droops by 30 mV over the held half-period from 29.41 us to 30.58 us.
+* 2.1 V and VRECT at 2.0 V, or 1.8 V while MODH is high, both 50 mV lower
+* from 25 us on. The switch then carries 0.35 V through 10 kohm and its own
+* 85 ohm while MODH is high, 34.7 uA. The drive droops by 30 mV over the
+* held half-period from 29.41 us to 30.58 us.
 .subckt tf_tank LA LB VSS
 RANT LA LB 10k
 RLA  LA VSS 10meg
@@ -25,7 +26,7 @@ VVBR VBR VSS 2.1
 .subckt tf_rblock VBR VRECT MODH IBRB VSS
 RMF  MODH MF 1k
 CMF  MF VSS 10p
-BREC VRECT VSS v = 2.0 - 0.2 * max(0, min(1, (v(MF) - 0.8) / 0.4))
+BREC VRECT VSS v = 2.0 - 0.2 * max(0, min(1, (v(MF) - 0.8) / 0.4)) - (time > 25u ? 0.05 : 0)
 RSW  VBR SWS 10k
 XSW  VRECT 0 SWS VBR sg13_hv_pmos w=100u l=0.5u
 RIB  IBRB VSS 1meg

@@ -17,7 +17,7 @@ analog benches through ngspice's co-simulation with Icarus.
           tf_tank   tf_modulator  tf_rect    tf_limiter (shunt on the pins,
                         ▲ MODH       │ VBR ──► sense on VBR, held by MODH)
                         │            │
-                        │        tf_rblock (opened on reverse current, kept open by MODH)
+                        │        tf_rblock (opened by MODH or on reverse current)
                         │            │
    VBYP pad ────────────┼────────── VRECT ── tf_storage (800 pF)
                         │            ├── tf_bandgap ── VREF, VPTAT, bias
