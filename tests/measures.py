@@ -17,6 +17,8 @@ import sys
 import tempfile
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
 SPICEINIT = f"osdi '{KIT}/osdi/psp103.osdi'\nosdi '{KIT}/osdi/r3_cmc.osdi'\nset num_threads=1\n"
@@ -40,12 +42,13 @@ def report(ok, text):
 def run(deck, swap, standin, params="", drop=None):
     """Figures printed by DECK with the line SWAP replaced by STANDIN, less the lines starting DROP."""
     text = (ROOT / "benches" / deck).read_text()
-    for line in [drop] if isinstance(drop, str) else drop or []:
-        text = re.sub(rf"(?m)^{re.escape(line)}.*$", "", text)
     if swap not in text:
         raise SystemExit(f"measures: {deck} has no line {swap!r}")
+    text = text.replace(swap, "*standin*", 1)
+    for prefix in [drop] if isinstance(drop, str) else drop or []:
+        text = re.sub(rf"(?m)^{re.escape(prefix)}.*$", "", text)
     body = HEADER + f".include {ROOT / 'tests/cases' / standin}\n" + params
-    text = text.replace(swap, body, 1)
+    text = text.replace("*standin*", body, 1)
     with tempfile.TemporaryDirectory() as folder:
         (Path(folder) / ".spiceinit").write_text(SPICEINIT)
         (Path(folder) / "deck.sp").write_text(text)
@@ -65,7 +68,9 @@ def near(figures, name, expected, tolerance, label):
 def raised(action, label):
     try:
         action()
-    except field.BenchError:
+    except Exception as error:
+        if type(error).__name__ != "BenchError":
+            raise
         report(True, label)
         return
     report(False, label + " (nothing raised)")
@@ -109,7 +114,8 @@ absent(dead, "emf_sens_v", "field ramp, rail never up")
 # The rail drops 30 mV while MOD is high, plus 1 mV of ripple. After the gap
 # it peaks 50 mV high and is back within 24 mV after 2 us * ln(50 / 24) =
 # 1.47 us, 2.47 us after the field's edge at 65 us. VBR is 0.1 V over VRECT
-# before MOD, and 3.4 V at most while MOD is high.
+# before MOD, and 3.4 V at most while MOD is high, when 0.9 V across 10 kohm
+# and the switch's 94 ohm gives 89.2 uA.
 burst = run("field_burst.sp", ".include tagfront.inc", "field_burst_standin.spice")
 for name, expected, tolerance in [
     ("t_settle_us", 15.82, 0.15),
@@ -122,7 +128,7 @@ for name, expected, tolerance in [
     ("dip_pct", 42.0, 1.0),
     ("mod_rail_err_mv", 31.0, 0.5),
     ("rail_err_mv", 31.0, 0.5),
-    ("bridge_ua", 50.0, 0.5),
+    ("bridge_ua", 89.2, 0.5),
     ("gap_ring_pct", 0.0, 0.5),
     ("return_peak_v", 1.251, 0.002),
     ("return_us", 2.47, 0.1),
@@ -158,18 +164,112 @@ parsed = field.figures("t_sens_us = 40.24\nvant_sens_v = 2.1e+00\nnoise line\nx 
 report(parsed == {"t_sens_us": 40.24, "vant_sens_v": 2.1}, f"figures reads only name = number lines ({parsed})")
 
 # ---- limiter ---------------------------------------------------------------
-limiter = run("limiter.sp", ".include ../cells/tf_limiter.spice", "limiter_standin.spice")
+ANTENNA_CELLS = [".include ../cells/tf_tank", ".include ../cells/tf_rect", ".include ../cells/tf_modulator",
+                 ".include ../cells/tf_rblock", ".include ../cells/tf_storage"]
+limiter = run("limiter.sp", ".include ../cells/tf_limiter.spice", "limiter_standin.spice", drop=ANTENNA_CELLS)
 for name, expected, tolerance in [
     ("onset_v", 2.1, 0.005),
     ("i_2v0_ua", 0.3679, 0.005),
-    ("vrect_10ma_v", 3.021, 0.005),
-    ("step_peak_v", 3.021, 0.02),
-    ("step_peak_closed_v", 3.021, 0.02),
+    ("vrect_10ma_v", 2.8125, 0.002),
+    ("vbr_10ma_v", 2.825, 0.002),
 ]:
     near(limiter, name, expected, tolerance, "limiter")
 
-dead = run("limiter.sp", ".include ../cells/tf_limiter.spice", "limiter_standin_dead.spice")
+dead = run("limiter.sp", ".include ../cells/tf_limiter.spice", "limiter_standin_dead.spice", drop=ANTENNA_CELLS)
 absent(dead, "onset_v", "limiter, never conducts")
+absent(dead, "vrect_10ma_v", "limiter, never conducts")
+
+# ---- bridge stress at 10 mA: the deeper pin in both orders ----------------
+for pins, gate, below in [(".param la_dc=1.0 la_amp=2.0 lb_dc=-0.25", 3.25, 1.0),
+                          (".param la_dc=1.4 la_amp=1.0 lb_dc=-0.3", 2.7, 0.3)]:
+    strong = run("field_strong.sp", ".include ../cells/tf_limiter.spice", "field_strong_standin.spice",
+                 pins + "\n", drop=ANTENNA_CELLS)
+    near(strong, "gate_v", gate, 0.01, f"field_strong, {pins}")
+    near(strong, "below_v", below, 0.01, f"field_strong, {pins}")
+dead = run("field_strong.sp", ".include ../cells/tf_limiter.spice", "limiter_standin_dead.spice", drop=ANTENNA_CELLS)
+absent(dead, "gate_v", "field_strong, limiter never at 10 mA")
+
+# ---- antenna side: decks --------------------------------------------------
+modulated = run("antenna_mod.sp", ".include antenna.inc", "antenna_standin.spice", ".param emf=1.0\n",
+                drop=".param emf=")
+for name, expected, tolerance in [
+    ("sep_v", 0.1, 0.002),
+    ("dip_pct", 42.0, 1.0),
+    ("hold_mv", 30.0, 0.5),
+    ("bridge_ua", 34.7, 0.3),
+    ("vrect_min_v", 1.75, 0.002),
+    ("vrect_fall_v", 0.05, 0.002),
+]:
+    near(modulated, name, expected, tolerance, "antenna modulation")
+# The coil kicks at the MOD edges, so the antenna's largest swing is not known
+# exactly, only that it reaches the steady amplitude.
+report(modulated.get("stress_v", 0) >= 0.999, f"antenna modulation: stress_v = {modulated.get('stress_v')} (at least 0.999)")
+
+# The limiter stand-in reaches a 0.5 us mean of 2.76 mA in the first window
+# at 4 us, where the envelope is 0.1107, and 10 mA in the window from 16 us,
+# where it is 0.625, so the EMF is 0.886 V and 5.0 V.
+ramp = run("antenna_ramp.sp", ".include antenna.inc", "limiter_standin.spice")
+near(ramp, "emf_1ma_v", 0.8857, 0.002, "antenna ramp")
+near(ramp, "emf_10ma_v", 5.0, 0.002, "antenna ramp")
+dead = run("antenna_ramp.sp", ".include antenna.inc", "limiter_standin_dead.spice")
+absent(dead, "emf_10ma_v", "antenna ramp, limiter never conducts")
+
+# VBR of the limiter stand-in rises by 50 mV/us from 2.0 V.
+step = run("antenna_step.sp", ".include antenna.inc", "limiter_standin.spice")
+near(step, "step_peak_v", 2.5, 0.002, "antenna step")
+near(step, "edge_peak_v", 4.3, 0.002, "antenna step")
+
+# ---- antenna side: envelope analysis ---------------------------------------
+spec = importlib.util.spec_from_file_location("antenna", ROOT / "benches/antenna.py")
+antenna = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(antenna)
+
+
+def second_order(time, start, size, damping, frequency=1e6):
+    """Step response of known damping from START, with carrier ripple on top."""
+    tau = np.clip(time - start, 0, None)
+    omega = 2 * math.pi * frequency
+    damped = omega * math.sqrt(1 - damping ** 2)
+    shape = 1 - np.exp(-damping * omega * tau) * (np.cos(damped * tau)
+                                                 + damping / math.sqrt(1 - damping ** 2) * np.sin(damped * tau))
+    return size * shape + 0.2 * size * np.sin(2 * math.pi * antenna.CARRIER * time)
+
+
+# A damping of 0.42 overshoots by exp(-pi 0.42 / sqrt(1 - 0.42^2)) = 23.4 %,
+# and each later peak is that share of the one before. A damping of 0.2
+# gives 52.7 %. The carrier mean takes 0.9 % off a 1 MHz ringing.
+time = np.arange(0, 16e-6, 2e-9)
+for damping, share in [(0.42, 0.2336), (0.2, 0.5266)]:
+    for size in [1e-3, -1e-3]:
+        level = 10e-3 + second_order(time, 10e-6, size, damping)
+        mid, mean = antenna.carrier_mean(time, level)
+        overshoot, ratio = antenna.ringing(mid, mean, 10e-6, 16e-6)
+        report(abs(overshoot - 100 * share) < 1.0 and abs(ratio - share) < 0.02,
+               f"ringing, damping {damping}, step {size}: {overshoot:.2f} %, ratio {ratio:.3f} "
+               f"(expected {100 * share:.1f} %, {share:.3f})")
+# The carrier period is 36.87 samples of 2 ns, so a mean over a whole
+# number of samples would leave 0.35 % of the carrier. Over exactly one
+# period a 0.5 V carrier on 1.0 V averages to 1.0 V.
+mid, mean = antenna.carrier_mean(time, 1.0 + 0.5 * np.sin(2 * math.pi * antenna.CARRIER * time))
+report(np.abs(mean - 1.0).max() < 1e-4, f"carrier mean over a fractional period ({np.abs(mean - 1.0).max():.2e} V left)")
+report(abs(mid[0] - 0.5 / antenna.CARRIER) < 2e-9, f"carrier mean starts half a period in ({mid[0] * 1e9:.2f} ns)")
+raised(lambda: antenna.carrier_mean(time[:2], time[:2]), "carrier mean rejects two samples")
+raised(lambda: antenna.carrier_mean(time[:30], time[:30]), "carrier mean rejects a record shorter than a period")
+level = 10e-3 + 1e-3 * (1 - np.exp(-np.clip(time - 10e-6, 0, None) / 0.3e-6))
+mid, mean = antenna.carrier_mean(time, level)
+result = antenna.ringing(mid, mean, 10e-6, 16e-6)
+report(result == (0.0, 0.0), f"ringing of a first-order step is none ({result})")
+mid, mean = antenna.carrier_mean(time, np.full(len(time), 10e-3))
+raised(lambda: antenna.ringing(mid, mean, 10e-6, 16e-6), "ringing rejects a step that moves nothing")
+raised(lambda: antenna.ringing(mid, mean, 0, 16e-6), "ringing rejects a step with no level before it")
+report(abs(antenna.window_max(time, 1 - ((time - 0.5e-6) * 1e6) ** 2, 0, 1e-6) - 1) < 1e-6,
+       "window_max takes the largest sample in the window")
+raised(lambda: antenna.window_max(time, time, 20e-6, 30e-6), "window_max rejects an empty window")
+with tempfile.TemporaryDirectory() as folder:
+    garbled = Path(folder) / "envelope.txt"
+    garbled.write_text("time v(vbr)\n0 1\n")
+    raised(lambda: antenna.read_envelope(garbled), "envelope file with one column fails")
+    raised(lambda: antenna.read_envelope(Path(folder) / "missing.txt"), "missing envelope file fails")
 
 # ---- rail: the worse of two errors, in both orders -------------------------
 for first, second in [("10m", "-25m"), ("25m", "-10m"), ("-25m", "10m")]:

@@ -6,7 +6,7 @@
 * 2 us from 9 us, with 1 mV of carrier ripple, 30 mV less while MOD is high,
 * 0.2 V less in the field gap and 50 mV more when the field returns,
 * decaying with 2 us. VBR is 0.1 V above VRECT, and 0.9 V while MOD is high.
-* A 200 ohm modulator and 115 uV across the switch strap for 50 uA. The
+* A 200 ohm modulator and a fully on switch behind 10 kohm from VBR. The
 * modulator is eased in over about 20 ns so that the coil gives no kick.
 * Every figure of the bench can then be worked out by hand.
 .subckt tagfront LA LB MOD TCK TDI VBYP VDD ATB VSS
@@ -24,9 +24,11 @@ BPAD  VBYP VSS v = (time > 1u ? 2.5 * (1 - exp(-(time - 1u) / 2u)) : 0)
 BREF  VREF VSS v = (time > 3u ? 1.2 * (1 - exp(-(time - 3u) / 1u)) : 0)
 BOK   BGOKH VSS v = (time > 9u ? v(VBYP) : 0)
 RATB  ATB VSS 1meg
-XRB   VBYP tf_rblock_probe
+XRB   VBR VBYP tf_rblock_probe
 .ends tagfront
 
-.subckt tf_rblock_probe VBYP
-VSTRAP SWD VBYP 115u
+* 0.9 V across 10 kohm and a 100 um switch of about 94 ohm, 89.2 uA
+.subckt tf_rblock_probe VBR VBYP
+RSW  VBR SWS 10k
+XSW  VBYP 0 SWS VBR sg13_hv_pmos w=100u l=0.5u
 .ends tf_rblock_probe
