@@ -186,17 +186,17 @@ and block runs of the schematic.
      - The dip was 24 % at tt and 4 % at ss_cold because the limiter gave
        back the current that the modulator took.
      - serious
-     - A held drive with the shunt on the pins met the dip at every corner
-       but raised the rail error while modulating at tt (failure 1.4), so
-       the product still cuts the gain stage while MODH is high.
-     - ``field.dip_pct`` (row ``modulation_depth``), unmet.
+     - The shunt sits on the pins with its drive held while MODH is high,
+       and the modulator is 600 ohm (failures 1.4 and 1.5).
+     - ``field.dip_pct`` (row ``modulation_depth``); ``antenna.dip_pct``
+       (row ``antenna_dip``, 35 %) at three corners.
    * - 21
      - ``tf_rblock`` opened in most carrier cycles at 2 E_s and VBR spiked
        to 2.58 V over 1.93 V on VRECT.
      - serious
      - The comparator needs about 100 uA of reverse current (failure 2.2).
-     - row ``bridge_overshoot`` (``field.vbr_over_v``, 0.15 V) at three
-       corners.
+     - rows ``bridge_overshoot`` (``field.vbr_over_v``, 0.15 V) and
+       ``rblock_steady`` (``antenna.sep_v``) at three corners.
    * - 22
      - The rail overshot by 28 to 46 mV after the last MOD pulse while
        ``ldo_line`` showed 5.7 mV.
@@ -209,9 +209,9 @@ and block runs of the schematic.
      - The silicided straps existed only for benches, and the one in
        ``tf_rblock`` passed jmax in every start-up.
      - minor
-     - Not yet in the product. The antenna side of failure 1.4 had no straps
-       and read channel currents in its benches.
-     - The jmax warning in the field logs.
+     - The straps are gone, and the benches read the channel currents of the
+       switch and the shunt as device vectors.
+     - ``limiter``, ``field_strong``, ``antenna`` and ``field.bridge_ua``.
    * - 24
      - Releasing GATE on RDYH would deadlock, since RDYH needs the rail.
      - serious
@@ -222,32 +222,34 @@ and block runs of the schematic.
      - A slow release cannot hold the shunt through a 1.18 us dip, since it
        runs in weak or moderate inversion.
      - serious
-     - A hold that opens the gain stage's load was tried (failure 1.4). The
-       product cuts the gain stage from ground instead.
-     - ``field.dip_pct``, unmet.
+     - A switch holds the shunt's drive from the rising edge of MODH to
+       about 0.5 us after it falls (failures 1.4 and 1.5).
+     - ``antenna.hold_mv`` (printed) and ``field.dip_pct``.
    * - 26
      - Opened directly by MOD, ``tf_rblock`` would leave VBR to charge to
        the pin peak at the MOD edges in a strong field.
      - serious
-     - Not yet in the product, where MODH still opens the switch. Opening by
-       the comparator alone let C_store drain into the tank at each MOD edge
-       (failure 1.4).
-     - Not yet: a row on peak VBR at the MOD edges in the 10 mA field.
+     - Departure from the plan: MODH opens the switch. Opening by the
+       comparator alone let C_store drain into the tank at each MOD edge
+       (failure 1.4). With the shunt on the pins VBR cannot charge above the
+       held pin peak, and it stays at 2.62 to 3.22 V (failure 1.5).
+     - row ``limiter_mod_edge`` (``antenna.edge_vbr_v``, 3.5 V) at three
+       corners.
    * - 27
      - A field step to the 10 mA field charges C_store at 13 V/us and VBR
        reaches 3.9 to 4.3 V.
      - serious
      - A 3 pF feed-forward capacitor from VBR into the gain stage.
-     - rows ``limiter_step`` and ``limiter_step_closed`` (current steps of
-       1 to 10 mA). A field step to the 10 mA field: not yet.
+     - rows ``limiter_step`` and ``limiter_step_closed``, now a field step
+       from zero to the 10 mA field on the antenna bench (3.00 to 3.40 V).
    * - 28
      - The limiter loop has no ac operating point and its margin can be 3 to
        21 degrees.
      - serious
-     - Envelope steps of +/-10 % at the 1 mA and 10 mA fields with MOD low
-       were built with the antenna side of failure 1.4, which overshot by 37
-       to 49 %.
-     - Not yet in the product (pending ``limiter-loop``).
+     - Envelope steps of +/-10 % at the 1 mA and 10 mA fields with MOD low.
+       The loop was damped (failure 1.6) and overshoots by 12.5 to 13.5 %.
+     - rows ``limiter_overshoot`` (23 %) and ``limiter_ringing`` (0.23),
+       the values of a second-order loop with 45 degrees of margin.
    * - 29
      - Fewer npn and a current ratio from unit resistors need more care with
        mismatch.

@@ -33,7 +33,7 @@ block and kept in the order in which they were met.
    it falls. A hand run of the same burst deck up to 42 us, on the
    schematic at tt, then holds the rail within 13.4 mV while modulating.
 
-1.4 Shunt on the pins with a held drive (not taken)
+1.4 Shunt on the pins with a held drive (first try)
    A limiter with its shunt on LA and LB, a held drive while MODH is high,
    a dV/dt feed-forward behind a 13 kohm and 0.5 pF filter, a blocking
    switch opened only by its comparator and a 600 ohm modulator met the dip
@@ -48,8 +48,56 @@ block and kept in the order in which they were met.
    waited for reverse current, and VRECT fell from 1.87 to 1.59 V into the
    modulated tank before it opened, then to 1.34 V over the half-period.
    Arming the comparator with MODH for a 19 mV forward threshold raised the
-   error at ff_hot to 300 mV. The present limiter and switch stay in the
-   product until the rail holds at every corner with the new antenna side.
+   error at ff_hot to 300 mV. The limiter and switch of 1.3 stayed in the
+   product until 1.5.
+
+1.5 Switch opened by MODH, feed-forward cut while modulating
+   The switch gate is now REV or MODH, so MODH opens the switch at its
+   rising edge and C_store no longer drains into the tank. With the shunt on
+   the pins and its drive held, VBR cannot charge above the held pin peak,
+   and the largest carrier-mean VBR at the MOD edges in the 10 mA field is
+   2.94, 3.22 and 2.62 V (tt, ss_cold, ff_hot). With that change alone, at
+   ff_hot the dip was -5.3 % and VRECT fell to 0.80 V on the antenna bench:
+   VBR followed the dip to 0.95 V while the switch was open and jumped back
+   when MOD fell, and the feed-forward took the jump for a field step and
+   held VLIM at 0.96 V. The feed-forward is now cut from the rising edge of
+   MODH to about 0.5 us after it falls. A first cut gated by HOLDB kept it
+   off at power-up, since HOLDB rises at only 1.25 V/us, and the field step
+   reached 3.51 V at ss_cold. HOLD has the opposite sense and stays low at
+   power-up (3.26 V on the same deck). The whole circuit at tt then holds
+   the rail within 6.4 mV while modulating, with a 43.2 % dip.
+
+1.6 Limiter loop ringing
+   The loop rang at 4 to 5 MHz, where half a carrier period of delay costs
+   about 60 degrees. The 0.5 pF filter capacitor bypassed the gain stage's
+   degeneration at high frequency (3 pF gave 37 % overshoot), and a 0.5 pF
+   capacitor on VLIM put the drive pole near 1 MHz. Without it, with 0.1 pF
+   in the filter and 100 kohm in place of 150 kohm, the envelope steps
+   overshoot by 12.5 to 13.5 % with a second-peak ratio of 0.165 at most.
+   Three slips in the measurement were found on the way: a MOD edge inside
+   the window read as a second peak of 0.96, a carrier mean over a whole
+   number of samples instead of one period left ripple, and reltol 1e-3
+   left noise of 2 % of a 1 mA step.
+
+1.7 Bridge stress at 10 mA (open)
+   With the shunt on the pins the bridge gates still see 3.71 to 4.62 V and
+   the pins go 0.38 to 0.39 V below ground. At 10 mA C_store pushes about
+   12 mA back through the closed switch and the bridge PMOS into the rising
+   pin at each crossing, VRECT ripples by 0.18 V at tt, and the pin rises
+   0.5 V above VBR. A series shunt pair between LA and LB (4.47 V at
+   ss_cold), half the bridge PMOS (4.28 V at tt), four times the VBR
+   capacitor (4.12 V at tt) and twice the bridge NMOS (4.07 V at tt) did
+   not bring the gates below 3.3 V. An 80 um bridge NMOS holds the pins at
+   0.28 V below ground but opens VBR to 0.153 V above VRECT at ff_hot.
+
+1.8 Antenna ringing in the gap (open)
+   The antenna is still at 18 % of its amplitude 2 us into the 10 us gap at
+   tt. The EMF falls over its 1 us edge, and the tank then rings down with
+   only R_Q and the coil loading it, since the rectifier no longer
+   conducts. Dampers fed from the feed-forward node and from a slower node
+   gave 18.7 and 19.0 %. R_Q of 4.2 kohm meets the row on the antenna side
+   (4.1, 5.06 and 2.2 %), but moves the working Q from 10 to about 8, below
+   the specification's coil loading, so it was not taken.
 
 2 Rectifier and tank
 --------------------
