@@ -69,6 +69,10 @@ def window_max(time, value, start, stop):
     return float(value[chosen].max())
 
 
+def window_min(time, value, start, stop):
+    return -window_max(time, -np.asarray(value), start, stop)
+
+
 def ringing(time, value, start, stop):
     """Overshoot in percent of the step, and the second peak over the first.
 
@@ -143,6 +147,8 @@ def envelope_figures(folder, results, with_step):
         results["step_vbr_v"] = window_max(mid, vbr_mean, *FIELD_STEP)
         results["step_vrect_v"] = window_max(time, vrect, *FIELD_STEP)
         results["edge_vbr_v"] = window_max(mid, vbr_mean, *MOD_WINDOW)
+        mid_rect, vrect_mean = carrier_mean(time, vrect)
+        results["edge_vrect_min_v"] = window_min(mid_rect, vrect_mean, *MOD_WINDOW)
     mid, shunt_mean = carrier_mean(time, shunt)
     for start, stop in ENVELOPE:
         overshoot, ratio = ringing(mid, shunt_mean, start, stop)

@@ -264,3 +264,92 @@ and block runs of the schematic.
      - Two falling ramps give the lag, and the fine one decays with 120 us.
      - ``field.sens_lag_pct`` (printed, 1.1 to 1.3 %) and the recorded run
        times.
+
+The circuits that depart from the revised plan were then given to a reviewer
+who had no part in them, with only the specification, the plan and the
+changed netlists (tf_rblock, tf_limiter, tf_modulator, tf_rect, tf_tank,
+tf_storage, tf_testbuf, tf_lvlshift and the top level). The reviewer built
+block decks of the antenna side with a 3.2 uH coil, the real level shifter
+on MOD and a 220 uA sink on VRECT, and compared the switch with a copy that
+only the comparator opens. The table gives what that round showed. Figures
+are from the reviewer's own decks, not from the project's benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - Switch opened by MODH (finding 26). At EMF 4 V (about 11 mA of shunt
+       current) with MOD running, the bare rectified wave on VBR peaks at
+       3.94 V at ss -20 C against 3.57 V with the comparator-only switch,
+       and the bridge PMOS sees 4.25 V from source to gate. At ff 85 C the
+       held shunt takes 16.8 mA for 0.5 us after each falling MOD edge and
+       VRECT falls to 1.39 V in every MOD period (1.71 V with the
+       comparator-only switch). At 2 E_s the departure holds the rail within
+       6 to 14 mV while modulating, where the comparator-only switch let
+       C_store drain into the tank (96.8 mV at tt).
+     - serious
+     - Open. The switch stays opened by MODH, because the specification's
+       rows are met with it.
+     - row ``limiter_mod_vrect`` (``antenna.edge_vrect_min_v``, at least
+       1.6 V) at three corners; ``strong_gate``. The carrier mean of VBR in
+       the same field is row ``limiter_mod_edge``; its instantaneous peak
+       is not a row.
+   * - 32
+     - On a field step from zero to EMF 4 V at ss -20 C with MOD low, the
+       comparator opens and closes the switch in every carrier cycle for
+       about 3 us, and VBR rides at 4.3 V instantaneous.
+     - serious
+     - Open.
+     - rows ``limiter_step`` and ``limiter_step_closed`` read the carrier
+       mean of VBR and VRECT (3.40 V at ss_cold); the instantaneous peak is
+       not a row.
+   * - 33
+     - Feed-forward cut while MODH is high (second departure). The cut is
+       released at power-up as claimed. A field that returns from a 10 us
+       gap during MOD high at ss -20 C takes VRECT to 3.486 V, 14 mV under
+       3.5 V; a step from EMF 0.6 to 4 V in a MOD-high phase gives 3.459 V.
+     - minor
+     - None.
+     - ``limiter_step_closed`` covers the step with MOD low only.
+   * - 34
+     - Test buffer offset (third departure). Forty samples give 0.60 mV of
+       sigma at three corners (budget 0.5 mV), and 50 us after selection the
+       bus settles within 0.12 mV. With the bias current 20 % low the
+       settling error is 0.52 mV, and 30 % low 8.2 mV.
+     - minor
+     - None. The bias comes from the bandgap, whose mismatch is in the
+       whole-circuit samples.
+     - rows ``test_mismatch`` (20 samples at tt, worst 1.10 mV) and
+       ``test_reference`` at three corners and 2.5 and 3.5 V.
+   * - 35
+     - Capacitor from OUTB to VRECT in the level shifter (fourth departure).
+       On VRECT ramps of 0.27 us to 100 us at five corners MODH stays under
+       10.5 mV and OUTB lags VRECT by 0.12 V at most (0.68 V without it).
+       The falling edge of OUTB takes 16 to 18 ns instead of 9 to 10 ns.
+     - none
+     - None.
+     - row ``powerup_gates`` at three corners and six crossings.
+   * - 36
+     - In a 10 us field gap with MOD low and 20 uA of load, VRECT falls from
+       2.5 to 1.09 V at ff 85 C, about 110 uA back through the closed
+       switch and the bridge, since the comparator opens only near 100 uA of
+       reverse current.
+     - minor
+     - None. At 200 uA of load the rail leaves regulation in the gap in any
+       case, and the recovery is timed.
+     - ``field.return_us`` and row ``return_peak``.
+   * - 37
+     - The 10 mA field differs by a factor of four between the mean
+       magnitude of each shunt device's current and the net current in the
+       limiter's ground.
+     - minor
+     - None. The antenna bench sums the forward channel current of both
+       shunt devices and averages it over 0.5 us windows, which is the
+       plan's mean magnitude.
+     - ``antenna.emf_10ma_v`` (printed).

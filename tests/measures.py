@@ -265,6 +265,11 @@ raised(lambda: antenna.ringing(mid, mean, 0, 16e-6), "ringing rejects a step wit
 report(abs(antenna.window_max(time, 1 - ((time - 0.5e-6) * 1e6) ** 2, 0, 1e-6) - 1) < 1e-6,
        "window_max takes the largest sample in the window")
 raised(lambda: antenna.window_max(time, time, 20e-6, 30e-6), "window_max rejects an empty window")
+report(abs(antenna.window_min(time, 1 + ((time - 0.5e-6) * 1e6) ** 2, 0, 1e-6) - 1) < 1e-6,
+       "window_min takes the smallest sample in the window")
+report(abs(antenna.window_min(time, 2 - time * 1e5, 0, 1e-6) - (2 - 1e-6 * 1e5)) < 1e-3,
+       "window_min of a falling line is its value at the window's end")
+raised(lambda: antenna.window_min(time, time, 20e-6, 30e-6), "window_min rejects an empty window")
 with tempfile.TemporaryDirectory() as folder:
     garbled = Path(folder) / "envelope.txt"
     garbled.write_text("time v(vbr)\n0 1\n")
