@@ -32,6 +32,10 @@ XRBF  IBBUF IBBUF 0 0 sg13_hv_nmos w=2u l=2u
 XRPR  IBPOR IBPOR 0 0 sg13_hv_nmos w=1u l=2u
 XRRB  IBRB  IBRB  0 0 sg13_hv_nmos w=1u l=2u
 
+* The start-up latch leaves the all-off state as a second operating point,
+* so the nodesets pick the running one that the power-up reaches, and a
+* reference away from 1.2 V prints no figure.
+.nodeset v(vref)=1.2 v(xbg.vcore)=1.2
 .option method=gear reltol=1e-4
 .save v(amp) v(drive) v(vref)
 
@@ -39,6 +43,10 @@ XRRB  IBRB  IBRB  0 0 sg13_hv_nmos w=1u l=2u
 op
 let vref_op = v(vref)
 echo "vref_op_v = $&vref_op"
+if vref_op < 1.1 | vref_op > 1.3
+  echo "measures_missing = 1"
+  quit
+end
 ac dec 40 10 1g
 let loop = -v(amp)/v(drive)
 let mag_db = db(loop)

@@ -267,6 +267,20 @@ dead = run("bg_vref.sp", ".include ../cells/tf_bandgap.spice", "bg_vref_standin.
 absent(dead, "vref_mv", "bg_vref, reference never up")
 absent(dead, "err_mv", "bg_vref, reference never up")
 
+# ---- bandgap loop: the phase margin of two known loops ---------------------
+# A gain of 1000 with poles at 1 kHz and 1 MHz crosses 0 dB at 786 kHz with
+# 51.9 degrees of margin, and with the second pole at 300 kHz at 508 kHz
+# with 30.7 degrees.
+for pole2, ugf, margin in (("1meg", 786.2, 51.9), ("300k", 508.3, 30.7)):
+    loop = run("bg_loop.sp", ".include ../cells/tf_bandgap.spice", "bg_loop_standin.spice",
+               f".param gain=1000 pole1=1k pole2={pole2} level=1.2\n")
+    near(loop, "pm_deg", margin, 0.5, f"bg_loop, second pole at {pole2}")
+    near(loop, "ugf_khz", ugf, 10, f"bg_loop, second pole at {pole2}")
+stuck = run("bg_loop.sp", ".include ../cells/tf_bandgap.spice", "bg_loop_standin.spice",
+            ".param gain=1000 pole1=1k pole2=1meg level=0.6\n")
+absent(stuck, "pm_deg", "bg_loop, reference in its low state")
+near(stuck, "measures_missing", 1, 0, "bg_loop, reference in its low state")
+
 
 print(f"{passed} passed, {failed} failed")
 sys.exit(1 if failed else 0)

@@ -128,5 +128,5 @@ tests run in CI.
 | benches/    | ngspice decks, one per bench                                  |
 | signoff/    | sign-off configuration, locked limits and the pending list    |
 | tests/      | tests, stand-ins with known answers, planted faults           |
-| tools/      | gm/ID sweeps, bandgap generator, records, layout rule checks  |
+| tools/      | gm/ID sweeps, records, layout rule checks                     |
 | doc/        | design review, design failures, records, gm/ID curves         |
