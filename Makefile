@@ -6,15 +6,30 @@ CORNER ?= tt
 
 include rtl/rtl.mk
 
-.PHONY: all gmid test field signoff bench-time crossings clean
+.PHONY: all gmid layout rules picture test field signoff bench-time crossings clean
 
-all: rtl gmid
+all: rtl gmid layout
 
 # ---- gm/ID tables ----------------------------------------------------------
 gmid: build/gmid/sg13_hv_nmos_tt.csv
 
 build/gmid/sg13_hv_nmos_tt.csv: tools/gmid.py
 	$(PYTHON) tools/gmid.py build/gmid --plot doc/gmid.png
+
+# ---- drawn core ------------------------------------------------------------
+PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
+CORE_CELLS     := tf_ldo_pass tf_ldo_ea tf_bandgap
+CORE_GDS       := $(CORE_CELLS:%=build/gds/%.gds)
+
+layout: $(CORE_GDS)
+
+$(CORE_GDS) &: layout/draw_core.py
+	$(PYTHON_KLAYOUT) layout/draw_core.py build/gds
+
+rules: layout
+	@status=0; for gds in $(CORE_GDS); do \
+	    echo "---- $$gds"; $(PYTHON_KLAYOUT) tools/rules.py $$gds || status=1; \
+	done; exit $$status
 
 # ---- tests -----------------------------------------------------------------
 test: rtl

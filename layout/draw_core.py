@@ -1,0 +1,563 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# draw_core.py    layout of the bandgap and the regulator core
+# ----------------------------------------------------------------------------
+import math
+import os
+import sys
+from pathlib import Path
+
+import gdstk
+
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
+sys.path[:0] = [str(KIT), str(KIT / "pycell4klayout-api/source/python")]
+import pya                 # noqa: E402
+import sg13g2_pycell_lib   # noqa: E402,F401
+
+NPN_LIBRARY = KIT.parents[2] / "libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"
+
+# ---- layers ----------------------------------------------------------------
+ACTIV, GATPOLY, CONT, PSD, NWELL, TGO = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (44, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
+TEXT_PURPOSE, PIN_PURPOSE = 25, 2
+
+# ---- drawing rules (um) ----------------------------------------------------
+GRID   = 0.005
+CUT    = 0.19     # Via1 to Via4
+PAD    = 0.30     # metal around one cut, and strap width
+PITCH  = 0.80     # channel track pitch
+RING   = 0.60     # guard ring width
+SEGMENT_GAP = 2.0  # resistor segment pitch
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+# ============================================================================
+# kit devices
+# ============================================================================
+_devices = {}
+
+
+def _shapes(layout, cell):
+    """Polygons of a kit cell by (layer, datatype), text and pin purposes left out."""
+    found = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if info.datatype == PIN_PURPOSE or (info.layer, info.datatype) == (63, 0):
+            continue
+        polygons = []
+        shapes = cell.begin_shapes_rec(index)
+        while not shapes.at_end():
+            shape = shapes.shape()
+            if shape.is_box() or shape.is_polygon() or shape.is_path():
+                polygon = shape.dpolygon.transformed(shapes.dtrans())
+                polygons.append([(point.x, point.y) for point in polygon.each_point_hull()])
+            shapes.next()
+        if polygons:
+            found[(info.layer, info.datatype)] = polygons
+    return found
+
+
+def kit_npn():
+    """The kit's npn13G2 cell with its subcells, kept whole.
+
+    KLayout's deck finds the transistor by the cell's texts (npn13G2, E), so
+    the cell is placed by reference rather than flattened without them.
+    """
+    if "npn13G2" not in _devices:
+        library = gdstk.read_gds(str(NPN_LIBRARY))
+        _devices["npn13G2"] = next(cell for cell in library.cells if cell.name == "npn13G2")
+    return _devices["npn13G2"]
+
+
+def kit_device(name, **params):
+    """A PCell of the kit, made once for each set of parameters."""
+    key = (name, tuple(sorted(params.items())))
+    if key not in _devices:
+        layout = pya.Layout()
+        cell = layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
+        if cell is None:
+            raise RuntimeError(f"the kit has no device {name} {params}")
+        _devices[key] = _shapes(layout, cell)
+    return _devices[key]
+
+
+def boxes(shapes, layer):
+    """Bounding boxes of one layer, left to right."""
+    result = []
+    for points in shapes.get(layer, []):
+        xs = [p[0] for p in points]
+        ys = [p[1] for p in points]
+        result.append((min(xs), min(ys), max(xs), max(ys)))
+    return sorted(result)
+
+
+# ============================================================================
+# drawing
+# ============================================================================
+class Drawing:
+    """One cell: devices placed by hand, and wires to horizontal Metal3 tracks."""
+
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+        self.tracks = {}       # net: track y
+        self.reach = {}        # net: [x min, x max] of its track
+        self.channel = 0.0
+
+    # ---- primitives --------------------------------------------------------
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+    def place(self, shapes, x, y, mirror=False):
+        sign = -1 if mirror else 1
+        for (layer, datatype), polygons in shapes.items():
+            for points in polygons:
+                moved = [(snap(x + sign * px), snap(y + py)) for px, py in points]
+                self.cell.add(gdstk.Polygon(moved, layer=layer, datatype=datatype))
+
+    def via(self, level, x, y, size=(PAD, PAD)):
+        """One cut between Metal(level) and Metal(level + 1), with its pads."""
+        half = CUT / 2
+        self.box(VIA[level], x - half, y - half, x + half, y + half)
+        for metal in (level, level + 1):
+            self.box(METAL[metal], x - size[0] / 2, y - size[1] / 2, x + size[0] / 2, y + size[1] / 2)
+
+    def contacts(self, x0, y0, x1, y1):
+        """A row or array of contacts filling a box, 0.07 um inside it."""
+        pitch = 0.34
+        nx = max(1, int((x1 - x0 - 0.14 - 0.16) / pitch) + 1)
+        ny = max(1, int((y1 - y0 - 0.14 - 0.16) / pitch) + 1)
+        sx = (x0 + x1) / 2 - ((nx - 1) * pitch) / 2
+        sy = (y0 + y1) / 2 - ((ny - 1) * pitch) / 2
+        for i in range(nx):
+            for j in range(ny):
+                cx, cy = snap(sx + i * pitch), snap(sy + j * pitch)
+                self.box(CONT, cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
+
+    # ---- channel -----------------------------------------------------------
+    def open_channel(self, y, nets):
+        self.channel = y
+        for index, net in enumerate(nets):
+            self.tracks[net] = y + PITCH / 2 + index * PITCH
+        return y + len(nets) * PITCH
+
+    def _touch(self, net, x):
+        low, high = self.reach.get(net, (x, x))
+        self.reach[net] = (min(low, x), max(high, x))
+
+    def strap(self, net, x, y):
+        """Metal2 from a Via1 at (x, y) up to the net's track."""
+        track = self.tracks[net]
+        self.via(1, x, y)
+        self.box(METAL[2], x - PAD / 2, y - PAD / 2, x + PAD / 2, track + PAD / 2)
+        self.via(2, x, track)
+        self._touch(net, x)
+
+    def drop(self, net, x, y):
+        """Metal4 from a Via4 at (x, y) down to the net's track."""
+        track = self.tracks[net]
+        self.via(4, x, y)
+        self.box(METAL[4], x - PAD / 2, track - PAD / 2, x + PAD / 2, y + PAD / 2)
+        self.via(3, x, track)
+        self._touch(net, x)
+
+    def finish(self, ports):
+        for net, y in self.tracks.items():
+            low, high = self.reach[net]
+            self.box(METAL[3], low - 0.6, y - PAD / 2, high + 0.6, y + PAD / 2)
+        for net in ports:
+            x, y = self.reach[net][0] - 0.3, self.tracks[net]
+            self.box((METAL[3][0], PIN_PURPOSE), x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+            self.cell.add(gdstk.Label(net, (x, y), layer=METAL[3][0], texttype=TEXT_PURPOSE))
+
+    # ---- devices -----------------------------------------------------------
+    def mos(self, model, x, y, w, l, ng, drain, gate, source):
+        """A MOS of the kit with its gate bar on top, source bar below, drain on Metal2.
+
+        Returns the x span of the device with its straps.
+        """
+        pcell = "pmosHV" if model == "pmos" else "nmosHV"
+        shapes = kit_device(pcell, w=f"{w}u", l=f"{l}u", ng=ng)
+        self.place(shapes, x, y)
+        stripes = boxes(shapes, METAL[1])
+        gates = boxes(shapes, GATPOLY)
+        height = stripes[0][3]
+        left = stripes[0][0] - 0.07
+        right = stripes[-1][2] + 0.07
+
+        # gate bar
+        g0, g1 = x + gates[0][0], x + gates[-1][2]
+        top = y + height + 0.18
+        self.box(GATPOLY, g0, top, g1, top + 0.30)
+        self.contacts(g0, top, g1, top + 0.30)
+        self.box(METAL[1], g0, top + 0.02, g1, top + 0.28)
+        self.strap(gate, (g0 + g1) / 2, top + 0.15)
+
+        # source bar
+        for index in range(0, len(stripes), 2):
+            sx0, sx1 = x + stripes[index][0], x + stripes[index][2]
+            self.box(METAL[1], sx0, y - 0.65, sx1, y)
+        self.box(METAL[1], x + left - 0.95, y - 0.65, x + stripes[-1 - (len(stripes) + 1) % 2][2], y - 0.35)
+        self.strap(source, x + left - 0.8, y - 0.5)
+
+        # drain bar
+        middle = y + height / 2
+        for index in range(1, len(stripes), 2):
+            self.via(1, x + (stripes[index][0] + stripes[index][2]) / 2, middle)
+        first = x + (stripes[1][0] + stripes[1][2]) / 2
+        self.box(METAL[2], first - PAD / 2, middle - PAD / 2, x + right + 0.95, middle + PAD / 2)
+        self.strap(drain, x + right + 0.8, middle)
+        return x + left - 1.2, x + right + 1.2
+
+    def resistor(self, model, x, y, w, l, segments, a, b):
+        """Equal straight segments in series, joined by Metal1 at alternate ends.
+
+        Returns the x after the last segment.
+        """
+        length = snap(l / segments)
+        shapes = kit_device(model, w=f"{w}u", l=f"{length}u", b=0)
+        heads = boxes(shapes, METAL[1])
+        low, high = heads[0] if heads[0][1] < 0 else heads[1], heads[1] if heads[0][1] < 0 else heads[0]
+        for index in range(segments):
+            self.place(shapes, x + index * SEGMENT_GAP, y)
+            if index:
+                head = high if index % 2 else low
+                self.box(METAL[1], x + (index - 1) * SEGMENT_GAP + head[0], y + head[1],
+                         x + index * SEGMENT_GAP + head[2], y + head[3])
+        # The first end is brought out to the left, clear of the last end's strap.
+        centre = (low[0] + low[2]) / 2
+        self.box(METAL[1], x - 0.8, y + low[1], x + low[2], y + low[3])
+        self.strap(a, x - 0.65, y + (low[1] + low[3]) / 2)
+        end = high if segments % 2 else low
+        self.strap(b, x + (segments - 1) * SEGMENT_GAP + centre, y + (end[1] + end[3]) / 2)
+        return x + segments * SEGMENT_GAP
+
+    def cap(self, x, y, w, l, top, bottom):
+        """A MIM capacitor above the channel, both plates dropped to their tracks."""
+        shapes = kit_device("cmim", w=f"{w}u", l=f"{l}u")
+        self.place(shapes, x, y)
+        self.drop(bottom, x + 0.6, y - 0.3)
+
+        # top plate through an island of Metal5 below the bottom plate
+        tab = x + w - 2.5
+        self.box(METAL[6], tab, y - 3.6, tab + 1.64, y + 1.0)
+        self.box(METAL[5], tab, y - 3.6, tab + 1.64, y - 2.0)
+        centre = tab + 0.82
+        self.box(VIA[5], centre - 0.21, y - 2.76, centre + 0.21, y - 2.34)
+        self.drop(top, centre, y - 3.3)
+        return x + w + 0.6
+
+    def ring(self, x0, y0, x1, y1, net, kind, strap_x=None):
+        """Guard ring of substrate (p) or well (n) ties, its inner edge on the box."""
+        outer = (x0 - RING, y0 - RING, x1 + RING, y1 + RING)
+        sides = [(outer[0], outer[1], outer[2], y0), (outer[0], y1, outer[2], outer[3]),
+                 (outer[0], y0, x0, y1), (x1, y0, outer[2], y1)]
+        for index, side in enumerate(sides):
+            self.box(ACTIV, *side)
+            self.box(METAL[1], *side)
+            sx0, sy0, sx1, sy1 = side
+            if kind == "p":
+                self.box(PSD, sx0 - 0.1, sy0 - 0.1, sx1 + 0.1, sy1 + 0.1)
+            if index >= 2:
+                sy0, sy1 = sy0 + 0.3, sy1 - 0.3
+            self.contacts(sx0, sy0, sx1, sy1)
+        if kind == "n":
+            self.box(NWELL, outer[0] - 0.7, outer[1] - 0.7, outer[2] + 0.7, outer[3] + 0.7)
+        self.strap(net, outer[0] + RING / 2 if strap_x is None else strap_x, y1 + RING / 2)
+
+
+# ============================================================================
+# cells
+# ============================================================================
+def mos_row(drawing, x, devices, ring_net, kind):
+    """MOS devices side by side in one guard ring, with thick oxide over all.
+
+    Each device is (model, drain, gate, source, w, l, ng). Returns the ring's
+    outer right edge.
+    """
+    start = x
+    height = 0.0
+    for model, drain, gate, source, w, l, ng in devices:
+        low, high = drawing.mos(model, x + 1.2, 0.0, w, l, ng, drain, gate, source)
+        height = max(height, w / ng)
+        x = high + 0.4
+    inner = (start - 0.6, -1.6, x + 0.2, height + 1.2)
+    drawing.ring(*inner, ring_net, kind)
+    outer = (inner[0] - RING, inner[1] - RING, inner[2] + RING, inner[3] + RING)
+    drawing.box(TGO, outer[0] - 0.8, outer[1] - 0.8, outer[2] + 0.8, outer[3] + 0.8)
+    return outer[2]
+
+
+def resistor_row(drawing, x, resistors, height):
+    """rppd or rhigh segments in one substrate ring. Each is (model, a, b, w, l, segments)."""
+    start = x
+    for model, a, b, w, l, segments in resistors:
+        x = drawing.resistor(model, x, 0.0, w, l, segments, a, b)
+    inner = (start - 1.2, -1.6, x - SEGMENT_GAP + 1.7, height + 1.2)
+    drawing.ring(*inner, "VSS", "p")
+    return inner[2] + RING
+
+
+def tf_ldo_pass():
+    drawing = Drawing("tf_ldo_pass")
+    nets = ["VSS", "VRECT", "VDD", "GATE", "BGOKH", "CMP", "CZ", "CT"]
+    top = drawing.open_channel(40.0 + 3.5, nets)
+
+    # pass device, dropout clamp and hold in one well on VRECT
+    x = mos_row(drawing, 1.0, [("pmos", "VDD", "GATE", "VRECT", 120, 0.5, 12),
+                               ("pmos", "GATE", "GATE", "VDD", 160, 0.5, 16),
+                               ("pmos", "GATE", "BGOKH", "VRECT", 2, 0.5, 1)], "VRECT", "n")
+
+    # zero, tracking and bleeder resistors
+    resistor_row(drawing, x + 3.0, [("rppd", "CZ", "CMP", 0.5, 40, 1),
+                                    ("rppd", "CT", "VRECT", 0.5, 320, 8),
+                                    ("rppd", "VDD", "VSS", 0.5, 290, 8)], 40.0)
+
+    # Miller and tracking capacitors above the channel
+    y = top + 4.5
+    x = drawing.cap(1.0, y, 58, 58, "VDD", "CZ")
+    drawing.cap(x + 3.0, y, 50, 50, "GATE", "CT")
+
+    drawing.finish(["VRECT", "GATE", "CMP", "VDD", "BGOKH", "VSS"])
+    return drawing
+
+
+def tf_ldo_ea():
+    drawing = Drawing("tf_ldo_ea")
+    nets = ["VSS", "VRECT", "VREF", "FB", "IBEA", "CMP", "GATE", "TAIL", "RT",
+            "VPB", "VCN", "CMPA", "DA", "VRF"]
+    top = drawing.open_channel(35.0 + 3.5, nets)
+
+    # The input pair is split into single fingers in the order A B B A, with
+    # a dummy at each end, so that a gradient along the row cancels.
+    pair = 10, 10, 1
+    dummy = ("nmos", "VSS", "VSS", "VSS") + pair
+    nmos = [("nmos", "IBEA", "IBEA", "VSS", 4, 4, 1),
+            ("nmos", "TAIL", "IBEA", "VSS", 8, 4, 2),
+            ("nmos", "RT", "IBEA", "VSS", 2, 4, 1),
+            ("nmos", "VPB", "IBEA", "VSS", 1, 4, 1),
+            ("nmos", "VRECT", "VREF", "RT", 5, 10, 1),
+            ("nmos", "VCN", "VCN", "RT", 1, 6, 1),
+            dummy,
+            ("nmos", "CMPA", "FB", "TAIL") + pair,
+            ("nmos", "CMP", "VRF", "TAIL") + pair,
+            ("nmos", "CMP", "VRF", "TAIL") + pair,
+            ("nmos", "CMPA", "FB", "TAIL") + pair,
+            dummy,
+            ("nmos", "DA", "VCN", "CMPA", 10, 1, 1),
+            ("nmos", "GATE", "VCN", "CMP", 10, 1, 1),
+            ("nmos", "CMPA", "IBEA", "VSS", 2, 20, 1),
+            ("nmos", "CMP", "IBEA", "VSS", 2, 20, 1)]
+    x = mos_row(drawing, 1.0, nmos, "VSS", "p")
+
+    # bias diodes and the load, in one well on VRECT
+    pmos = [("pmos", "VPB", "VPB", "VRECT", 2, 4, 1),
+            ("pmos", "VCN", "VPB", "VRECT", 2, 4, 1),
+            ("pmos", "DA", "DA", "VRECT", 8, 8, 2),
+            ("pmos", "GATE", "DA", "VRECT", 8, 8, 2)]
+    x = mos_row(drawing, x + 5.0, pmos, "VRECT", "n")
+
+    # reference filter
+    resistor_row(drawing, x + 3.0, [("rhigh", "VREF", "VRF", 0.5, 35, 1)], 35.0)
+
+    # filter and dummy compensation capacitors above the channel
+    y = top + 4.5
+    x = drawing.cap(1.0, y, 73, 73, "VRF", "VSS")
+    drawing.cap(x + 3.0, y, 58, 58, "CMPA", "VSS")
+
+    drawing.finish(["VRECT", "VREF", "FB", "IBEA", "CMP", "GATE", "VSS"])
+    return drawing
+
+
+def read_subckt(path, name):
+    """Device lines of one subcircuit: (instance, nodes, model, parameters in um)."""
+    devices, inside = [], False
+    for line in Path(path).read_text().splitlines():
+        words = line.split(";")[0].split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1] == name
+            ports = words[2:]
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+        if not inside or not words[0].upper().startswith("X"):
+            continue
+        nodes = [word for word in words[1:] if "=" not in word]
+        params = {}
+        for word in words[1:]:
+            if "=" in word:
+                key, value = word.split("=")
+                try:
+                    params[key.lower()] = float(value[:-1] if value.endswith("u") else value)
+                except ValueError:
+                    params[key.lower()] = value
+        devices.append((words[0], nodes[:-1], nodes[-1], params))
+    return devices
+
+
+def centroid_order(groups):
+    """Units of several groups in one row, each group spread evenly along it."""
+    units = [((index + 0.5) / len(items), name, item)
+             for name, items in groups.items() for index, item in enumerate(items)]
+    return [item for _, _, item in sorted(units, key=lambda unit: unit[0])]
+
+
+def row_pattern(columns, count):
+    """Letters of one array row, count A placed symmetrically about its middle."""
+    middle = (columns - 1) / 2
+    places = {int(middle)} if count % 2 else set()
+    for pair in range(count // 2):
+        offset = round((pair + 1) * (middle + 0.5) / (count // 2 + 0.5))
+        places |= {int(middle - offset), int(middle + offset)}
+    return "".join("A" if column in places else "B" for column in range(columns))
+
+
+def npn_array(drawing, x, units, columns):
+    """npn13G2 units in a common-centroid array with a ring of dummies.
+
+    units is a list of (collector-base net, emitter net, group letter). Each
+    row is laid out from the letters of one pattern, so that every group's
+    centroid falls on the array's centre.
+    """
+    npn = kit_npn()
+    pitch_x, pitch_y = 7.2, 7.6
+    by_group = {}
+    for unit in units:
+        by_group.setdefault(unit[2], []).append(unit)
+    rows, rest = divmod(len(units), columns)
+    per_row, spare = divmod(len(by_group["A"]), max(rows, 1))
+    if rest or spare:
+        raise SystemExit(f"draw_core: {len(units)} npn do not fill rows of {columns} "
+                         f"with an equal share of group A")
+    pattern = row_pattern(columns, per_row)
+    nets = {"QX": -1.14, "VSS": -0.4, "VPTAT": 0.4, "QA": 1.13}
+    for row in range(-1, rows + 1):
+        for column in range(-1, columns + 1):
+            cx = x + (column + 1) * pitch_x + 3.6
+            cy = (row + 1) * pitch_y + 3.4
+            drawing.cell.add(gdstk.Reference(npn, (cx, cy)))
+            drawing.box(METAL[1], cx - 0.925, cy - 1.1, cx - 0.765, cy + 1.1)
+            edge = row in (-1, rows) or column in (-1, columns)
+            if edge:
+                # dummy: collector, base and emitter all on VSS
+                drawing.via(1, cx, cy + 1.13, size=(0.29, 0.2))
+                drawing.box(METAL[2], cx - 0.15, cy + 0.5, cx + 0.15, cy + 1.23)
+                drawing.via(2, cx, cy + nets["VSS"])
+                continue
+            # The Metal2 pad grows away from the emitter to reach its least area.
+            collector, emitter, _ = by_group[pattern[column]].pop()
+            base_y = cy + nets[collector]
+            outward = 0.4 if base_y > cy else -0.4
+            drawing.via(1, cx, base_y, size=(0.29, 0.2))
+            drawing.box(METAL[2], cx - 0.15, base_y - 0.1, cx + 0.15, base_y + outward)
+            drawing.via(2, cx, base_y, size=(0.29, 0.2))
+            drawing.via(2, cx, cy + nets[emitter])
+    # row buses out to Metal2 trunks on the right
+    right = x + (columns + 2) * pitch_x + 1.5
+    trunks = {net: right + 2.0 + index * 0.8 for index, net in enumerate(nets)}
+    for row in range(-1, rows + 1):
+        cy = (row + 1) * pitch_y + 3.4
+        for net, offset in nets.items():
+            drawing.box(METAL[3], x + 0.5, cy + offset - 0.15, trunks[net] + 0.15, cy + offset + 0.15)
+            drawing.via(2, trunks[net], cy + offset)
+    bottom = 3.4 + min(nets.values())
+    for net, tx in trunks.items():
+        track = drawing.tracks[net]
+        drawing.box(METAL[2], tx - PAD / 2, bottom - PAD / 2, tx + PAD / 2, track + PAD / 2)
+        drawing.via(2, tx, track)
+        drawing._touch(net, tx)
+    height = (rows + 2) * pitch_y
+    drawing.ring(x - 0.5, -1.0, right + 0.5, height + 0.5, "VSS", "p")
+    return trunks["QA"] + 2.0
+
+
+def tf_bandgap(path="cells/tf_bandgap.spice"):
+    drawing = Drawing("tf_bandgap")
+    devices = read_subckt(path, "tf_bandgap_loop")
+    rename = {"DRIVE": "AMP"}
+    for index, (name, nodes, model, params) in enumerate(devices):
+        devices[index] = (name, [rename.get(node, node) for node in nodes], model, params)
+
+    npn = [(nodes[0], nodes[2], "A" if nodes[0] == "QA" else "B")
+           for name, nodes, model, params in devices if model == "npn13G2"]
+    resistors = [(name, nodes, params) for name, nodes, model, params in devices if model == "rppd"]
+    caps = [(nodes, params) for name, nodes, model, params in devices if model == "cap_cmim"]
+    mos = [(name, nodes, model, params) for name, nodes, model, params in devices if "mos" in model]
+
+    nets = ["VSS", "VRECT", "VREF", "VPTAT", "IBEA", "IBPOR", "IBRB", "IBBUF", "QA", "QX"]
+    for name, nodes, *rest in devices:
+        nets += [node for node in nodes if node not in nets]
+    array = (len(npn) // 9 + 2) * 7.6 + 1.0
+    height = max(max(params["l"] for name, nodes, params in resistors) / 4 + 3.0, array)
+    top = drawing.open_channel(height + 3.5, nets)
+
+    # npn groups
+    x = npn_array(drawing, 1.0, npn, 9)
+
+    # Matched units are interleaved along one row, each split into four
+    # equal segments so that the row stays short.
+    groups = {}
+    for name, nodes, params in resistors:
+        groups.setdefault(name.split("_")[0], []).append((nodes, params))
+    start = x + 3.0
+    x = start
+    for nodes, params in centroid_order(groups):
+        x = drawing.resistor("rppd", x, 0.0, params["w"], params["l"], 4, nodes[0], nodes[1]) + 1.0
+    inner = (start - 1.2, -1.6, x - SEGMENT_GAP + 0.7, height - 1.5)
+    drawing.ring(*inner, "VSS", "p")
+    x = inner[2] + RING
+
+    # amplifier pair, fingers in A B B A order in their own well on TAIL
+    pair = [(name, nodes, model, params) for name, nodes, model, params in mos if nodes[3] == "TAIL"]
+    fingers = {}
+    for name, nodes, model, params in pair:
+        fingers[name] = [("pmos", nodes[0], nodes[1], nodes[2], params["w"] / params["ng"], params["l"], 1)
+                         ] * int(params["ng"])
+    first, second = fingers.values()
+    order = []
+    for index in range(len(first) // 2):
+        order += [first.pop(), second.pop(), second.pop(), first.pop()]
+    dummy = ("pmos", "TAIL", "TAIL", "TAIL") + order[0][4:]
+    x = mos_row(drawing, x + 5.0, [dummy] + order + [dummy], "TAIL", "n")
+
+    # gate line, mirrors and start-up
+    for kind, bulk, ring in (("pmos", "VRECT", "n"), ("nmos", "VSS", "p")):
+        row = [(kind, nodes[0], nodes[1], nodes[2], params["w"], params["l"], int(params.get("ng", 1)))
+               for name, nodes, model, params in mos if model.endswith(kind) and nodes[3] == bulk]
+        x = mos_row(drawing, x + 5.0, row, bulk, ring)
+
+    # capacitors above the channel
+    x, y = 1.0, top + 4.5
+    for (plate, bottom), params in caps:
+        x = drawing.cap(x, y, params["w"], params["l"], plate, bottom) + 3.0
+
+    drawing.finish(["VRECT", "VREF", "VPTAT", "IBEA", "IBPOR", "IBRB", "IBBUF", "VSS"])
+    return drawing
+
+
+CELLS = {"tf_ldo_pass": tf_ldo_pass, "tf_ldo_ea": tf_ldo_ea, "tf_bandgap": tf_bandgap}
+
+
+def main():
+    folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
+    folder.mkdir(parents=True, exist_ok=True)
+    names = sys.argv[2:] or list(CELLS)
+    for name in names:
+        drawing = CELLS[name]()
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(drawing.cell, *drawing.cell.dependencies(True))
+        library.write_gds(folder / f"{name}.gds")
+        x0, y0 = drawing.cell.bounding_box()[0]
+        x1, y1 = drawing.cell.bounding_box()[1]
+        print(f"{name}: {x1 - x0:.1f} x {y1 - y0:.1f} um")
+
+
+if __name__ == "__main__":
+    main()
