@@ -23,13 +23,18 @@ CORE_GDS       := $(CORE_CELLS:%=build/gds/%.gds)
 
 layout: $(CORE_GDS)
 
-$(CORE_GDS) &: layout/draw_core.py
+$(CORE_GDS) &: layout/draw_core.py $(CORE_CELLS:%=cells/%.spice)
 	$(PYTHON_KLAYOUT) layout/draw_core.py build/gds
 
 rules: layout
 	@status=0; for gds in $(CORE_GDS); do \
 	    echo "---- $$gds"; $(PYTHON_KLAYOUT) tools/rules.py $$gds || status=1; \
 	done; exit $$status
+
+picture: doc/core.png
+
+doc/core.png: layout/picture.py $(CORE_GDS)
+	$(PYTHON_KLAYOUT) layout/picture.py $@ $(CORE_GDS)
 
 # ---- tests -----------------------------------------------------------------
 test: rtl

@@ -1,4 +1,7 @@
+pass_drop: pass device drop at 220 uA with the gate near ground
+* ----------------------------------------------------------------------------
 * pass_drop.sp    pass device drop at 220 uA, gate near ground
+* ----------------------------------------------------------------------------
 .param vdd=2.0
 
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
@@ -25,7 +28,13 @@ XPASS  VRECT GATE CMP VDD BGOKH 0 tf_ldo_pass
 
 .control
 op
-let drop = (v(vrect) - v(vdd)) * 1000
-echo "drop_mv = $&drop"
+* A pass device that does not conduct leaves the rail near ground or below;
+* print no figure then.
+if v(vdd) < 0.1
+  echo "rail_dead = 1"
+else
+  let drop = (v(vrect) - v(vdd)) * 1000
+  echo "drop_mv = $&drop"
+end
 .endc
 .end

@@ -267,6 +267,22 @@ dead = run("bg_vref.sp", ".include ../cells/tf_bandgap.spice", "bg_vref_standin.
 absent(dead, "vref_mv", "bg_vref, reference never up")
 absent(dead, "err_mv", "bg_vref, reference never up")
 
+# ---- pass device drop: two resistances and a device that never conducts ----
+for rpass, drop in ((1000, 220.0), (500, 110.0)):
+    figures = run("pass_drop.sp", ".include ../cells/tf_ldo_pass.spice", "pass_drop_standin.spice",
+                  f".param rpass={rpass}\n")
+    near(figures, "drop_mv", drop, 0.01, f"pass_drop, {rpass} ohm")
+dead = run("pass_drop.sp", ".include ../cells/tf_ldo_pass.spice", "pass_drop_standin_open.spice")
+absent(dead, "drop_mv", "pass_drop, pass device open")
+
+# ---- error amplifier offset: both signs and a stuck output -----------------
+for offset in (0.002, -0.003):
+    figures = run("ea_offset.sp", ".include ../cells/tf_ldo_ea.spice", "ea_offset_standin.spice",
+                  f".param offset={offset}\n")
+    near(figures, "offset_mv", offset * 1000, 0.02, f"ea_offset, offset {offset * 1000:g} mV")
+dead = run("ea_offset.sp", ".include ../cells/tf_ldo_ea.spice", "ea_offset_standin_stuck.spice")
+absent(dead, "offset_mv", "ea_offset, output stuck at VRECT")
+
 
 print(f"{passed} passed, {failed} failed")
 sys.exit(1 if failed else 0)
