@@ -34,7 +34,7 @@ rules: layout
 picture: doc/core.png
 
 doc/core.png: layout/picture.py $(CORE_GDS)
-	$(PYTHON_KLAYOUT) layout/picture.py $@ $(CORE_GDS)
+	$(PYTHON_KLAYOUT) layout/picture.py $@ build/gds/tf_bandgap.gds build/gds/tf_ldo_ea.gds build/gds/tf_ldo_pass.gds
 
 # ---- tests -----------------------------------------------------------------
 test: rtl

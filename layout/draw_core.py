@@ -28,7 +28,6 @@ CUT    = 0.19     # Via1 to Via4
 PAD    = 0.30     # metal around one cut, and strap width
 PITCH  = 0.80     # channel track pitch
 RING   = 0.60     # guard ring width
-SEGMENT_GAP = 2.0  # resistor segment pitch
 
 
 def snap(value):
@@ -105,7 +104,9 @@ class Drawing:
         self.cell = gdstk.Cell(name)
         self.tracks = {}       # net: track y
         self.reach = {}        # net: [x min, x max] of its track
-        self.channel = 0.0
+        self.channel = (0.0, 0.0)
+        self.crossing = None   # local y where a flipped band's straps turn to Metal4
+        self.columns = []      # x of Metal4 in the channel
 
     # ---- primitives --------------------------------------------------------
     def box(self, layer, x0, y0, x1, y1):
@@ -141,10 +142,30 @@ class Drawing:
 
     # ---- channel -----------------------------------------------------------
     def open_channel(self, y, nets):
-        self.channel = y
         for index, net in enumerate(nets):
             self.tracks[net] = y + PITCH / 2 + index * PITCH
-        return y + len(nets) * PITCH
+        self.channel = (y, y + len(nets) * PITCH)
+        return self.channel[1]
+
+    def flipped(self, base):
+        """A band drawn upside down above the channel, its local y = 0 at base.
+
+        Its straps turn to Metal4 just above the channel, so that they never
+        meet the Metal2 straps coming up from the band below.
+        """
+        band = Drawing(self.cell.name + "_upper")
+        band.tracks = {net: base - y for net, y in self.tracks.items()}
+        band.reach = self.reach
+        band.columns = self.columns
+        band.crossing = base - self.channel[1] - 1.0
+        self.cell.add(gdstk.Reference(band.cell, (0, base), x_reflection=True))
+        return band
+
+    def clear(self, x, step=0.1):
+        """The nearest x from x on, in the direction of step, with no Metal4 of the channel close by."""
+        while any(abs(x - column) < 0.7 for column in self.columns):
+            x += step
+        return snap(x)
 
     def _touch(self, net, x):
         low, high = self.reach.get(net, (x, x))
@@ -154,8 +175,17 @@ class Drawing:
         """Metal2 from a Via1 at (x, y) up to the net's track."""
         track = self.tracks[net]
         self.via(1, x, y)
-        self.box(METAL[2], x - PAD / 2, y - PAD / 2, x + PAD / 2, track + PAD / 2)
-        self.via(2, x, track)
+        if self.crossing is None:
+            self.box(METAL[2], x - PAD / 2, y - PAD / 2, x + PAD / 2, track + PAD / 2)
+            self.via(2, x, track)
+        else:
+            self.box(METAL[2], x - PAD / 2, y - PAD / 2, x + PAD / 2, self.crossing + PAD / 2)
+            self.via(2, x, self.crossing)
+            self.via(3, x, self.crossing)
+            self.box(METAL[3], x - PAD / 2, self.crossing - PAD / 2, x + PAD / 2, self.crossing - PAD / 2 - 0.25)
+            self.box(METAL[4], x - PAD / 2, self.crossing - PAD / 2, x + PAD / 2, track + PAD / 2)
+            self.via(3, x, track)
+            self.columns.append(x)
         self._touch(net, x)
 
     def drop(self, net, x, y):
@@ -217,34 +247,35 @@ class Drawing:
     def resistor(self, model, x, y, w, l, segments, a, b):
         """Equal straight segments in series, joined by Metal1 at alternate ends.
 
-        Returns the x after the last segment.
+        Returns the right edge of the last segment's body.
         """
+        pitch = snap(w + 0.9)
         length = snap(l / segments)
         shapes = kit_device(model, w=f"{w}u", l=f"{length}u", b=0)
         heads = boxes(shapes, METAL[1])
         low, high = heads[0] if heads[0][1] < 0 else heads[1], heads[1] if heads[0][1] < 0 else heads[0]
         for index in range(segments):
-            self.place(shapes, x + index * SEGMENT_GAP, y)
+            self.place(shapes, x + index * pitch, y)
             if index:
                 head = high if index % 2 else low
-                self.box(METAL[1], x + (index - 1) * SEGMENT_GAP + head[0], y + head[1],
-                         x + index * SEGMENT_GAP + head[2], y + head[3])
+                self.box(METAL[1], x + (index - 1) * pitch + head[0], y + head[1],
+                         x + index * pitch + head[2], y + head[3])
         # The first end is brought out to the left, clear of the last end's strap.
         centre = (low[0] + low[2]) / 2
         self.box(METAL[1], x - 0.8, y + low[1], x + low[2], y + low[3])
         self.strap(a, x - 0.65, y + (low[1] + low[3]) / 2)
         end = high if segments % 2 else low
-        self.strap(b, x + (segments - 1) * SEGMENT_GAP + centre, y + (end[1] + end[3]) / 2)
-        return x + segments * SEGMENT_GAP
+        self.strap(b, x + (segments - 1) * pitch + centre, y + (end[1] + end[3]) / 2)
+        return x + (segments - 1) * pitch + w
 
     def cap(self, x, y, w, l, top, bottom):
         """A MIM capacitor above the channel, both plates dropped to their tracks."""
         shapes = kit_device("cmim", w=f"{w}u", l=f"{l}u")
         self.place(shapes, x, y)
-        self.drop(bottom, x + 0.6, y - 0.3)
+        self.drop(bottom, self.clear(x + 0.6), y - 0.3)
 
         # top plate through an island of Metal5 below the bottom plate
-        tab = x + w - 2.5
+        tab = self.clear(x + w - 1.68, -0.1) - 0.82
         self.box(METAL[6], tab, y - 3.6, tab + 1.64, y + 1.0)
         self.box(METAL[5], tab, y - 3.6, tab + 1.64, y - 2.0)
         centre = tab + 0.82
@@ -297,8 +328,9 @@ def resistor_row(drawing, x, resistors, height):
     """rppd or rhigh segments in one substrate ring. Each is (model, a, b, w, l, segments)."""
     start = x
     for model, a, b, w, l, segments in resistors:
-        x = drawing.resistor(model, x, 0.0, w, l, segments, a, b)
-    inner = (start - 1.2, -1.6, x - SEGMENT_GAP + 1.7, height + 1.2)
+        right = drawing.resistor(model, x, 0.0, w, l, segments, a, b)
+        x = right + 2.1
+    inner = (start - 1.2, -1.6, right + 1.2, height + 1.2)
     drawing.ring(*inner, "VSS", "p")
     return inner[2] + RING
 
@@ -509,8 +541,9 @@ def tf_bandgap(path="cells/tf_bandgap.spice"):
     start = x + 3.0
     x = start
     for nodes, params in centroid_order(groups):
-        x = drawing.resistor("rppd", x, 0.0, params["w"], params["l"], 4, nodes[0], nodes[1]) + 1.0
-    inner = (start - 1.2, -1.6, x - SEGMENT_GAP + 0.7, height - 1.5)
+        right = drawing.resistor("rppd", x, 0.0, params["w"], params["l"], 4, nodes[0], nodes[1])
+        x = right + 2.1
+    inner = (start - 1.2, -1.6, right + 1.2, height - 1.5)
     drawing.ring(*inner, "VSS", "p")
     x = inner[2] + RING
 
@@ -525,16 +558,23 @@ def tf_bandgap(path="cells/tf_bandgap.spice"):
     for index in range(len(first) // 2):
         order += [first.pop(), second.pop(), second.pop(), first.pop()]
     dummy = ("pmos", "TAIL", "TAIL", "TAIL") + order[0][4:]
-    x = mos_row(drawing, x + 5.0, [dummy] + order + [dummy], "TAIL", "n")
+    mos_row(drawing, x + 5.0, [dummy] + order + [dummy], "TAIL", "n")
 
-    # gate line, mirrors and start-up
+    # gate line, mirrors and start-up, upside down above the channel
+    rows = []
     for kind, bulk, ring in (("pmos", "VRECT", "n"), ("nmos", "VSS", "p")):
-        row = [(kind, nodes[0], nodes[1], nodes[2], params["w"], params["l"], int(params.get("ng", 1)))
-               for name, nodes, model, params in mos if model.endswith(kind) and nodes[3] == bulk]
-        x = mos_row(drawing, x + 5.0, row, bulk, ring)
+        rows.append(([(kind, nodes[0], nodes[1], nodes[2], params["w"], params["l"], int(params.get("ng", 1)))
+                      for name, nodes, model, params in mos if model.endswith(kind) and nodes[3] == bulk],
+                     bulk, ring))
+    tallest = max(device[4] / device[6] for row, bulk, ring in rows for device in row)
+    base = top + 1.0 + 1.0 + tallest + 3.0
+    upper = drawing.flipped(base)
+    x = 1.0
+    for row, bulk, ring in rows:
+        x = mos_row(upper, x, row, bulk, ring) + 5.0
 
-    # capacitors above the channel
-    x, y = 1.0, top + 4.5
+    # capacitors above the upper band
+    x, y = 1.0, base + 3.5 + 4.5
     for (plate, bottom), params in caps:
         x = drawing.cap(x, y, params["w"], params["l"], plate, bottom) + 3.0
 
