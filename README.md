@@ -116,10 +116,54 @@ sign-off configuration, and every status in the table is the one that
 `tools/rules.py GDS` measures two of the kit's rules on a drawn layout: every
 part of N+ Activ outside NWell within 20 um of a substrate tie (LU.b), and
 the space beside wide lines on Metal1 to Metal5 and TopMetal2. It runs under
-the Python that has the klayout module. No layout is drawn yet, so only its
-tests run in CI.
+the Python that has the klayout module.
 
-## 4 Files
+## 4 Drawn core
+
+The bandgap, the error amplifier and the pass device are drawn by
+`layout/draw_core.py`, a gdstk script run under the Python that has the
+klayout module. MOS devices, resistors and MIM capacitors are the kit's
+PCells, made one at a time, and every npn13G2 is the kit's own cell from
+`sg13g2_pr.gds`. Devices stand in rows, each row in its own guard ring
+(substrate ties for NMOS and resistors, a well ring for PMOS), and every
+terminal is taken on Metal2 to a horizontal Metal3 track of its net in one
+channel above the rows. Capacitors sit above the channel and reach their
+tracks on Metal4. The bandgap has a second band of rows drawn upside down
+above the channel, whose straps cross into it on Metal4. The bandgap is drawn
+from its netlist as it stands, so a change of its units needs no change of
+the script.
+
+Matching is arranged as follows.
+
+| Group                           | Arrangement                                                    |
+|---------------------------------|----------------------------------------------------------------|
+| npn13G2 groups of the bandgap   | common-centroid array of nine columns, every row the same symmetric pattern, one ring of dummies |
+| XMIF and XMIR of tf_ldo_ea      | single fingers in A B B A order, a dummy at each end           |
+| bandgap amplifier pair          | single fingers in A B B A order, a dummy at each end, own well on TAIL |
+| rppd units of the bandgap       | interleaved along one row, each group spread evenly over it   |
+
+The layout is built and checked by these targets.
+
+    make layout     # build/gds/tf_bandgap.gds, tf_ldo_ea.gds, tf_ldo_pass.gds
+    make rules      # tools/rules.py on each of them, fails on a violation
+    make picture    # doc/core.png
+
+Each drawn cell also has a sign-off configuration of its own,
+`signoff/CELL.toml` of kind analog, which runs the kit's DRC, LVS and
+extraction and one bench on the extracted cell at tt, ss_cold and ff_hot.
+The table gives the results of `signoff run` on each. The bandgap was drawn
+and checked from the hand-written netlist with 72 npn13G2 and 36 rppd units.
+
+| Cell        | Size (um)      | Area (um2) | Wiring (fF) | Row            | Worst              | Limit     |
+|-------------|----------------|------------|-------------|----------------|--------------------|-----------|
+| tf_ldo_pass | 114.2 x 116.0  | 13247      | 267         | pass_dropout   | 163.2 mV, ff_hot   | <= 350 mV |
+| tf_ldo_ea   | 262.7 x 130.8  | 34366      | 439         | ea_offset      | 0.982 mV sigma, ss_cold | <= 1 mV |
+| tf_bandgap  | 490.6 x 267.6  | 131295     | 4632        | bandgap_vref   | 5.9 mV, ff_hot     | <= 17 mV  |
+
+The layout fault `tests/faults/layout_missing_tie.patch` drops the guard
+ring of every NMOS row, and `make rules` then fails on LU.b.
+
+## 5 Files
 
 | Folder      | Contents                                                      |
 |-------------|---------------------------------------------------------------|
@@ -128,5 +172,6 @@ tests run in CI.
 | benches/    | ngspice decks, one per bench                                  |
 | signoff/    | sign-off configuration, locked limits and the pending list    |
 | tests/      | tests, stand-ins with known answers, planted faults           |
+| layout/     | the script that draws the core, and its picture               |
 | tools/      | gm/ID sweeps, bandgap generator, records, layout rule checks  |
-| doc/        | design review, design failures, records, gm/ID curves         |
+| doc/        | design review, design failures, records, gm/ID curves, core picture |
