@@ -2,7 +2,6 @@
 # ----------------------------------------------------------------------------
 # draw_core.py    layout of the bandgap and the regulator core
 # ----------------------------------------------------------------------------
-import math
 import os
 import sys
 from pathlib import Path
@@ -41,7 +40,11 @@ _devices = {}
 
 
 def _shapes(layout, cell):
-    """Polygons of a kit cell by (layer, datatype), text and pin purposes left out."""
+    """Polygons of a kit cell by (layer, datatype), text and pin purposes left out.
+
+    Magic reads texts on TEXT (63/0) as net names, so a PCell's own labels
+    would rename or join nets of the cell that holds it.
+    """
     found = {}
     for index in layout.layer_indexes():
         info = layout.get_info(index)
@@ -114,11 +117,10 @@ class Drawing:
         y0, y1 = sorted((snap(y0), snap(y1)))
         self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
 
-    def place(self, shapes, x, y, mirror=False):
-        sign = -1 if mirror else 1
+    def place(self, shapes, x, y):
         for (layer, datatype), polygons in shapes.items():
             for points in polygons:
-                moved = [(snap(x + sign * px), snap(y + py)) for px, py in points]
+                moved = [(snap(x + px), snap(y + py)) for px, py in points]
                 self.cell.add(gdstk.Polygon(moved, layer=layer, datatype=datatype))
 
     def via(self, level, x, y, size=(PAD, PAD)):
@@ -167,7 +169,7 @@ class Drawing:
             x += step
         return snap(x)
 
-    def _touch(self, net, x):
+    def touch(self, net, x):
         low, high = self.reach.get(net, (x, x))
         self.reach[net] = (min(low, x), max(high, x))
 
@@ -186,7 +188,7 @@ class Drawing:
             self.box(METAL[4], x - PAD / 2, self.crossing - PAD / 2, x + PAD / 2, track + PAD / 2)
             self.via(3, x, track)
             self.columns.append(x)
-        self._touch(net, x)
+        self.touch(net, x)
 
     def drop(self, net, x, y):
         """Metal4 from a Via4 at (x, y) down to the net's track."""
@@ -194,7 +196,7 @@ class Drawing:
         self.via(4, x, y)
         self.box(METAL[4], x - PAD / 2, track - PAD / 2, x + PAD / 2, y + PAD / 2)
         self.via(3, x, track)
-        self._touch(net, x)
+        self.touch(net, x)
 
     def finish(self, ports):
         for net, y in self.tracks.items():
@@ -407,15 +409,15 @@ def tf_ldo_ea():
 
 
 def read_subckt(path, name):
-    """Device lines of one subcircuit: (instance, nodes, model, parameters in um)."""
-    devices, inside = [], False
+    """Ports and device lines of one subcircuit, each device as (instance, nodes, model, parameters in um)."""
+    ports, devices, inside = [], [], False
     for line in Path(path).read_text().splitlines():
         words = line.split(";")[0].split("$")[0].split()
         if not words or words[0].startswith("*"):
             continue
         if words[0].lower() == ".subckt":
             inside = words[1] == name
-            ports = words[2:]
+            ports = words[2:] if inside else ports
             continue
         if words[0].lower() == ".ends":
             inside = False
@@ -431,7 +433,7 @@ def read_subckt(path, name):
                 except ValueError:
                     params[key.lower()] = value
         devices.append((words[0], nodes[:-1], nodes[-1], params))
-    return devices
+    return ports, devices
 
 
 def centroid_order(groups):
@@ -469,7 +471,10 @@ def npn_array(drawing, x, units, columns):
         raise SystemExit(f"draw_core: {len(units)} npn do not fill rows of {columns} "
                          f"with an equal share of group A")
     pattern = row_pattern(columns, per_row)
-    nets = {"QX": -1.14, "VSS": -0.4, "VPTAT": 0.4, "QA": 1.13}
+    (collector_a, emitter_a, _), (collector_b, emitter_b, _) = by_group["A"][0], by_group["B"][0]
+    if emitter_a != "VSS":
+        raise SystemExit("draw_core: the dummies share the emitter bus of group A, which must be VSS")
+    nets = {collector_b: -1.14, "VSS": -0.4, emitter_b: 0.4, collector_a: 1.13}
     for row in range(-1, rows + 1):
         for column in range(-1, columns + 1):
             cx = x + (column + 1) * pitch_x + 3.6
@@ -504,7 +509,7 @@ def npn_array(drawing, x, units, columns):
         track = drawing.tracks[net]
         drawing.box(METAL[2], tx - PAD / 2, bottom - PAD / 2, tx + PAD / 2, track + PAD / 2)
         drawing.via(2, tx, track)
-        drawing._touch(net, tx)
+        drawing.touch(net, tx)
     height = (rows + 2) * pitch_y
     drawing.ring(x - 0.5, -1.0, right + 0.5, height + 0.5, "VSS", "p")
     return trunks["QA"] + 2.0
@@ -512,16 +517,25 @@ def npn_array(drawing, x, units, columns):
 
 def tf_bandgap(path="cells/tf_bandgap.spice"):
     drawing = Drawing("tf_bandgap")
-    devices = read_subckt(path, "tf_bandgap_loop")
-    rename = {"DRIVE": "AMP"}
-    for index, (name, nodes, model, params) in enumerate(devices):
-        devices[index] = (name, [rename.get(node, node) for node in nodes], model, params)
+
+    # The loop cell is drawn flat, its ports renamed to the nets of the top.
+    ports, wrapper = read_subckt(path, "tf_bandgap")
+    inner, devices = read_subckt(path, "tf_bandgap_loop")
+    outer = next(nodes for name, nodes, model, params in wrapper if model == "tf_bandgap_loop")
+    rename = dict(zip(inner, outer))
+    devices = [(name, [rename.get(node, node) for node in nodes], model, params)
+               for name, nodes, model, params in devices]
 
     npn = [(nodes[0], nodes[2], "A" if nodes[0] == "QA" else "B")
            for name, nodes, model, params in devices if model == "npn13G2"]
     resistors = [(name, nodes, params) for name, nodes, model, params in devices if model == "rppd"]
     caps = [(nodes, params) for name, nodes, model, params in devices if model == "cap_cmim"]
     mos = [(name, nodes, model, params) for name, nodes, model, params in devices if "mos" in model]
+    rows = [("pmos", "TAIL", "n"), ("pmos", "VRECT", "n"), ("nmos", "VSS", "p")]
+    placed = len(npn) + len(resistors) + len(caps) + sum(
+        1 for name, nodes, model, params in mos if (model[-4:], nodes[3]) in {row[:2] for row in rows})
+    if placed != len(devices):
+        raise SystemExit(f"draw_core: {len(devices) - placed} bandgap devices have no place in the layout")
 
     nets = ["VSS", "VRECT", "VREF", "VPTAT", "IBEA", "IBPOR", "IBRB", "IBBUF", "QA", "QX"]
     for name, nodes, *rest in devices:
@@ -554,6 +568,8 @@ def tf_bandgap(path="cells/tf_bandgap.spice"):
         fingers[name] = [("pmos", nodes[0], nodes[1], nodes[2], params["w"] / params["ng"], params["l"], 1)
                          ] * int(params["ng"])
     first, second = fingers.values()
+    if len(pair) != 2 or len(first) != len(second) or len(first) % 2:
+        raise SystemExit("draw_core: the bandgap pair must be two devices of one even finger count")
     order = []
     for index in range(len(first) // 2):
         order += [first.pop(), second.pop(), second.pop(), first.pop()]
@@ -561,16 +577,16 @@ def tf_bandgap(path="cells/tf_bandgap.spice"):
     mos_row(drawing, x + 5.0, [dummy] + order + [dummy], "TAIL", "n")
 
     # gate line, mirrors and start-up, upside down above the channel
-    rows = []
-    for kind, bulk, ring in (("pmos", "VRECT", "n"), ("nmos", "VSS", "p")):
-        rows.append(([(kind, nodes[0], nodes[1], nodes[2], params["w"], params["l"], int(params.get("ng", 1)))
+    bands = []
+    for kind, bulk, ring in rows[1:]:
+        bands.append(([(kind, nodes[0], nodes[1], nodes[2], params["w"], params["l"], int(params.get("ng", 1)))
                       for name, nodes, model, params in mos if model.endswith(kind) and nodes[3] == bulk],
                      bulk, ring))
-    tallest = max(device[4] / device[6] for row, bulk, ring in rows for device in row)
+    tallest = max(device[4] / device[6] for row, bulk, ring in bands for device in row)
     base = top + 1.0 + 1.0 + tallest + 3.0
     upper = drawing.flipped(base)
     x = 1.0
-    for row, bulk, ring in rows:
+    for row, bulk, ring in bands:
         x = mos_row(upper, x, row, bulk, ring) + 5.0
 
     # capacitors above the upper band
@@ -578,7 +594,7 @@ def tf_bandgap(path="cells/tf_bandgap.spice"):
     for (plate, bottom), params in caps:
         x = drawing.cap(x, y, params["w"], params["l"], plate, bottom) + 3.0
 
-    drawing.finish(["VRECT", "VREF", "VPTAT", "IBEA", "IBPOR", "IBRB", "IBBUF", "VSS"])
+    drawing.finish(ports)
     return drawing
 
 
