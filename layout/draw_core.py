@@ -589,10 +589,15 @@ def tf_bandgap(path="cells/tf_bandgap.spice"):
     for row, bulk, ring in bands:
         x = mos_row(upper, x, row, bulk, ring) + 5.0
 
-    # capacitors above the upper band
-    x, y = 1.0, base + 3.5 + 4.5
+    # capacitors above the upper band, each over the devices of its signal nets
+    wanted = []
     for (plate, bottom), params in caps:
-        x = drawing.cap(x, y, params["w"], params["l"], plate, bottom) + 3.0
+        signals = [net for net in (plate, bottom) if net not in ("VRECT", "VSS")] or [plate]
+        centre = sum(sum(drawing.reach[net]) / 2 for net in signals) / len(signals)
+        wanted.append((centre - params["w"] / 2, plate, bottom, params))
+    x, y = 1.0, base + 3.5 + 4.5
+    for left, plate, bottom, params in sorted(wanted, key=lambda cap: cap[0]):
+        x = drawing.cap(max(x, left), y, params["w"], params["l"], plate, bottom) + 3.0
 
     drawing.finish(ports)
     return drawing

@@ -158,7 +158,7 @@ and checked from the hand-written netlist with 72 npn13G2 and 36 rppd units.
 |-------------|----------------|------------|-------------|----------------|--------------------|-----------|
 | tf_ldo_pass | 114.2 x 116.0  | 13247      | 267         | pass_dropout   | 163.2 mV, ff_hot   | <= 350 mV |
 | tf_ldo_ea   | 262.7 x 130.8  | 34366      | 439         | ea_offset      | 0.982 mV sigma, ss_cold | <= 1 mV |
-| tf_bandgap  | 490.6 x 267.6  | 131295     | 4632        | bandgap_vref   | 5.9 mV, ff_hot     | <= 17 mV  |
+| tf_bandgap  | 490.6 x 267.6  | 131295     | 4566        | bandgap_vref   | 5.9 mV, ff_hot     | <= 17 mV  |
 
 The layout fault `tests/faults/layout_missing_tie.patch` drops the guard
 ring of every NMOS row, and `make rules` then fails on LU.b.
