@@ -340,7 +340,7 @@ def resistor_row(drawing, x, resistors, height):
 def tf_ldo_pass():
     drawing = Drawing("tf_ldo_pass")
     nets = ["VSS", "VRECT", "VDD", "GATE", "BGOKH", "CMP", "CZ", "CT"]
-    top = drawing.open_channel(40.0 + 3.5, nets)
+    top = drawing.open_channel(20.0 + 3.5, nets)
 
     # pass device, dropout clamp and hold in one well on VRECT
     x = mos_row(drawing, 1.0, [("pmos", "VDD", "GATE", "VRECT", 120, 0.5, 12),
@@ -348,9 +348,9 @@ def tf_ldo_pass():
                                ("pmos", "GATE", "BGOKH", "VRECT", 2, 0.5, 1)], "VRECT", "n")
 
     # zero, tracking and bleeder resistors
-    resistor_row(drawing, x + 3.0, [("rppd", "CZ", "CMP", 0.5, 40, 1),
-                                    ("rppd", "CT", "VRECT", 0.5, 320, 8),
-                                    ("rppd", "VDD", "VSS", 0.5, 290, 8)], 40.0)
+    resistor_row(drawing, x + 3.0, [("rppd", "CZ", "CMP", 0.5, 40, 2),
+                                    ("rppd", "CT", "VRECT", 0.5, 320, 16),
+                                    ("rppd", "VDD", "VSS", 0.5, 290, 15)], 20.0)
 
     # Miller and tracking capacitors above the channel
     y = top + 4.5
@@ -365,7 +365,7 @@ def tf_ldo_ea():
     drawing = Drawing("tf_ldo_ea")
     nets = ["VSS", "VRECT", "VREF", "FB", "IBEA", "CMP", "GATE", "TAIL", "RT",
             "VPB", "VCN", "CMPA", "DA", "VRF"]
-    top = drawing.open_channel(35.0 + 3.5, nets)
+    top = drawing.open_channel(17.5 + 3.5, nets)
 
     # The input pair is split into single fingers in the order A B B A, with
     # a dummy at each end, so that a gradient along the row cancels.
@@ -397,7 +397,7 @@ def tf_ldo_ea():
     x = mos_row(drawing, x + 5.0, pmos, "VRECT", "n")
 
     # reference filter
-    resistor_row(drawing, x + 3.0, [("rhigh", "VREF", "VRF", 0.5, 35, 1)], 35.0)
+    resistor_row(drawing, x + 3.0, [("rhigh", "VREF", "VRF", 0.5, 35, 2)], 17.5)
 
     # filter and dummy compensation capacitors above the channel
     y = top + 4.5
