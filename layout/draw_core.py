@@ -339,7 +339,8 @@ def resistor_row(drawing, x, resistors, height):
 
 def tf_ldo_pass():
     drawing = Drawing("tf_ldo_pass")
-    nets = ["VSS", "VRECT", "VDD", "GATE", "BGOKH", "CMP", "CZ", "CT"]
+    # GATE lies between VRECT and CT, which it must follow, and away from VDD.
+    nets = ["VSS", "VDD", "CZ", "CMP", "BGOKH", "VRECT", "GATE", "CT"]
     top = drawing.open_channel(20.0 + 3.5, nets)
 
     # pass device, dropout clamp and hold in one well on VRECT
@@ -363,8 +364,11 @@ def tf_ldo_pass():
 
 def tf_ldo_ea():
     drawing = Drawing("tf_ldo_ea")
-    nets = ["VSS", "VRECT", "VREF", "FB", "IBEA", "CMP", "GATE", "TAIL", "RT",
-            "VPB", "VCN", "CMPA", "DA", "VRF"]
+    # The cascode bias VCN is a weak node, so its track lies against VSS and
+    # away from VPB, which moves with VRECT. GATE lies against VRECT, which it
+    # must follow.
+    nets = ["VCN", "VSS", "VREF", "FB", "IBEA", "CMP", "TAIL", "RT", "CMPA", "DA",
+            "VRF", "VPB", "VRECT", "GATE"]
     top = drawing.open_channel(17.5 + 3.5, nets)
 
     # The input pair is split into single fingers in the order A B B A, with
