@@ -223,7 +223,11 @@ class Drawing:
         right = stripes[-1][2] + 0.07
 
         # gate bar
+        # A long single gate is contacted over its middle micron only, to keep
+        # poly off the well beside its channel.
         g0, g1 = x + gates[0][0], x + gates[-1][2]
+        if ng == 1 and l > 1.0:
+            g0, g1 = (g0 + g1) / 2 - 0.5, (g0 + g1) / 2 + 0.5
         top = y + height + 0.18
         self.box(GATPOLY, g0, top, g1, top + 0.30)
         self.contacts(g0, top, g1, top + 0.30)
@@ -307,7 +311,7 @@ class Drawing:
 # ============================================================================
 # cells
 # ============================================================================
-def mos_row(drawing, x, devices, ring_net, kind):
+def mos_row(drawing, x, devices, ring_net, kind, y=0.0):
     """MOS devices side by side in one guard ring, with thick oxide over all.
 
     Each device is (model, drain, gate, source, w, l, ng). Returns the ring's
@@ -316,10 +320,10 @@ def mos_row(drawing, x, devices, ring_net, kind):
     start = x
     height = 0.0
     for model, drain, gate, source, w, l, ng in devices:
-        low, high = drawing.mos(model, x + 1.2, 0.0, w, l, ng, drain, gate, source)
+        low, high = drawing.mos(model, x + 1.2, y, w, l, ng, drain, gate, source)
         height = max(height, w / ng)
         x = high + 0.4
-    inner = (start - 0.6, -1.6, x + 0.2, height + 1.2)
+    inner = (start - 0.6, y - 1.6, x + 0.2, y + height + 1.2)
     drawing.ring(*inner, ring_net, kind)
     outer = (inner[0] - RING, inner[1] - RING, inner[2] + RING, inner[3] + RING)
     drawing.box(TGO, outer[0] - 0.8, outer[1] - 0.8, outer[2] + 0.8, outer[3] + 0.8)
@@ -541,9 +545,13 @@ def tf_bandgap(path="cells/tf_bandgap.spice"):
     if placed != len(devices):
         raise SystemExit(f"draw_core: {len(devices) - placed} bandgap devices have no place in the layout")
 
-    nets = ["VSS", "VRECT", "VREF", "VPTAT", "IBEA", "IBPOR", "IBRB", "IBBUF", "QA", "QX"]
+    # The VRECT track has only GATE beside it, which follows VRECT through its
+    # capacitor, and VREF lies against VSS. A VRECT track beside VREF and the
+    # start-up latch coupled the VRECT sawtooth into both.
+    nets = ["VREF", "VSS"]
     for name, nodes, *rest in devices:
-        nets += [node for node in nodes if node not in nets]
+        nets += [node for node in nodes if node not in nets + ["GATE", "VRECT"]]
+    nets += ["GATE", "VRECT"]
     array = (len(npn) // 9 + 2) * 7.6 + 1.0
     height = max(max(params["l"] for name, nodes, params in resistors) / 4 + 3.0, array)
     top = drawing.open_channel(height + 3.5, nets)
@@ -578,7 +586,8 @@ def tf_bandgap(path="cells/tf_bandgap.spice"):
     for index in range(len(first) // 2):
         order += [first.pop(), second.pop(), second.pop(), first.pop()]
     dummy = ("pmos", "TAIL", "TAIL", "TAIL") + order[0][4:]
-    mos_row(drawing, x + 5.0, [dummy] + order + [dummy], "TAIL", "n")
+    # The row stands at the top of the band, so that its straps stay short.
+    mos_row(drawing, x + 5.0, [dummy] + order + [dummy], "TAIL", "n", height - order[0][4] - 3.0)
 
     # gate line, mirrors and start-up, upside down above the channel
     bands = []
@@ -591,7 +600,7 @@ def tf_bandgap(path="cells/tf_bandgap.spice"):
     upper = drawing.flipped(base)
     x = 1.0
     for row, bulk, ring in bands:
-        x = mos_row(upper, x, row, bulk, ring) + 5.0
+        x = mos_row(upper, x, row, bulk, ring, tallest - max(device[4] / device[6] for device in row)) + 5.0
 
     # capacitors above the upper band, each over the devices of its signal nets
     wanted = []

@@ -157,8 +157,8 @@ and checked from the hand-written netlist with 72 npn13G2 and 36 rppd units.
 | Cell        | Size (um)      | Area (um2) | Wiring (fF) | Row            | Worst              | Limit     |
 |-------------|----------------|------------|-------------|----------------|--------------------|-----------|
 | tf_ldo_pass | 114.2 x 96.0   | 10963      | 259         | pass_dropout   | 163.2 mV, ff_hot   | <= 350 mV |
-| tf_ldo_ea   | 264.1 x 113.3  | 29927      | 391         | ea_offset      | 0.985 mV sigma, ss_cold | <= 1 mV |
-| tf_bandgap  | 490.6 x 267.6  | 131295     | 4566        | bandgap_vref   | 5.9 mV, ff_hot     | <= 17 mV  |
+| tf_ldo_ea   | 264.1 x 113.3  | 29927      | 383         | ea_offset      | 0.985 mV sigma, ss_cold | <= 1 mV |
+| tf_bandgap  | 490.6 x 266.9  | 130952     | 3766        | bandgap_vref   | 5.9 mV, ff_hot     | <= 17 mV  |
 
 The layout fault `tests/faults/layout_missing_tie.patch` drops the guard
 ring of every NMOS row, and `make rules` then fails on LU.b.
