@@ -151,14 +151,14 @@ The layout is built and checked by these targets.
 Each drawn cell also has a sign-off configuration of its own,
 `signoff/CELL.toml` of kind analog, which runs the kit's DRC, LVS and
 extraction and one bench on the extracted cell at tt, ss_cold and ff_hot.
-The table gives the results of `signoff run` on each. The bandgap was drawn
-and checked from the hand-written netlist with 72 npn13G2 and 36 rppd units.
+The table gives the results of `signoff run` on each. The bandgap figures
+are those of the hand-written netlist with 72 npn13G2 and 40 rppd units.
 
 | Cell        | Size (um)      | Area (um2) | Wiring (fF) | Row            | Worst              | Limit     |
 |-------------|----------------|------------|-------------|----------------|--------------------|-----------|
 | tf_ldo_pass | 114.2 x 96.0   | 10963      | 259         | pass_dropout   | 163.2 mV, ff_hot   | <= 350 mV |
 | tf_ldo_ea   | 264.1 x 113.3  | 29927      | 383         | ea_offset      | 0.985 mV sigma, ss_cold | <= 1 mV |
-| tf_bandgap  | 490.6 x 266.9  | 130952     | 3766        | bandgap_vref   | 5.9 mV, ff_hot     | <= 17 mV  |
+| tf_bandgap  | 516.6 x 225.5  | 116476     | 4113        | bandgap_vref   | 14.0 mV, ss_cold   | <= 17 mV  |
 
 The layout fault `tests/faults/layout_missing_tie.patch` drops the guard
 ring of every NMOS row, and `make rules` then fails on LU.b.
