@@ -168,8 +168,8 @@ and block runs of the schematic.
        analysis in one deck voids the co-simulated run.
      - serious
      - ``field`` is a command bench of three decks, each one transient, with
-       ``xtrtol`` 7 and the gear method (failure 6.8). The bandgap is still the
-       generated one with 216 npn (failure 4.11).
+       ``xtrtol`` 7 and the gear method (failure 6.8). The bandgap is
+       hand-written with 72 npn and 40 rppd (failure 4.12).
      - ``make bench-time`` (doc/bench_time.rst) with the wall time of each
        field run and of CI.
    * - 19
@@ -177,8 +177,9 @@ and block runs of the schematic.
        at 3.5 V cold at crossings, and BGOKH, a fixed sink against a pull-up
        that grows with VRECT, rises 40 us late at ss_cold from 3.5 V.
      - serious
-     - BGOKH is now a ratio of two bandgap currents. The start-up is not
-       rewritten yet.
+     - BGOKH is now a ratio of two bandgap currents. The start-up
+       precharges AMP and GATE from a flattened kick and ends on the
+       gate-line current (failure 4.12).
      - ``bg_start`` rows ``bandgap_startup``, ``bandgap_peak`` and
        ``bandgap_ready`` at 1.6 and 3.5 V; ``rail_accuracy`` and
        ``test_reference`` at ss_cold 3.5 V.
@@ -254,8 +255,8 @@ and block runs of the schematic.
      - Fewer npn and a current ratio from unit resistors need more care with
        mismatch.
      - minor
-     - A hand-written bandgap with 72 npn met sigma 5.2 to 6.1 mV but did not
-       start cleanly in the whole circuit (failure 4.11).
+     - The hand-written bandgap with 72 npn gives a sigma of 6.4 to 7.5 mV,
+       over the budget (failure 4.13, open).
      - row ``bandgap_mismatch`` (sigma 6.5 mV, 30 samples, three corners) on
        ``bg_vref``.
    * - 30

@@ -293,7 +293,7 @@ block and kept in the order in which they were met.
    so test mode was never entered and the bus was 1.18 V off. The cause was
    that of 4.9.
 
-4.11 Hand-written bandgap within 72 npn (not taken)
+4.11 Hand-written bandgap within 72 npn (first try)
    A hand-written bandgap with 72 active npn13G2 (24 in group A, 48 in
    group B) and 36 rppd, a current ratio of 32 from interleaved equal units,
    met its loop (56 degrees), line (5.4 to 8.2 mV through the sawtooth) and
@@ -302,8 +302,44 @@ block and kept in the order in which they were met.
    node at about 1.5 Mohm and its compensation form a doublet of 2 to 4 us,
    and on 1 us ramps to 3.5 V VREF followed VRECT to 3.4 V, since every
    clamped precharge and tail boost tried (about fifteen variants) scaled
-   with VRECT. The generated bandgap stays in the product until a
-   hand-written one starts within 10 us without that peak.
+   with VRECT. The generated bandgap stayed in the product until 4.12.
+
+4.12 Hand-written bandgap with a flattened kick
+   The bandgap is now hand-written with 72 npn13G2 and 40 equal rppd
+   units, and the generator is gone. Its start-up failed in five ways.
+
+   - The amplifier tail is copied from the gate line, so GATE (about 1 pF)
+     had to fall 0.9 V on 20 to 100 nA. AMP and GATE are now precharged
+     through replicas to near their final levels.
+   - A kick from a PMOS stack grew 8:1 from 1.6 to 3.5 V and VREF peaked at
+     1.5 to 2.8 V. The kick now comes from one rppd unit less a PMOS-stack
+     copy, and changes by less than 2:1.
+   - An NMOS switch on GATE never conducted at 3.5 V, since body effect
+     lifted its threshold above its drive. The extra gate-line diodes are
+     switched at their sources by PMOS.
+   - AMP was kicked at the hand-over by whichever of source and sink opened
+     first. Both now follow one START edge in order.
+   - On a 1 ms ramp at tt and at ff 1.6 V the core stayed at a VREF of 0.06
+     to 0.17 V after an early end of the start. A re-arm from a gate-line
+     copy against VCORE restarts the kick.
+
+   The R2 node at about 1.6 Mohm formed a doublet with its capacitor, which
+   was swept from 0.06 to 1.4 pF (0.43 pF and a 1.5 pF Miller capacitor give
+   no slow tail and 53 to 61 degrees). The loop has no gain left at
+   423.75 kHz, so VREF moved 12.9 to 15.1 mV through the sawtooth, and an RC
+   filter outside the loop brings it to 6.9 to 7.8 mV. ``bg_loop`` needed
+   nodesets, because a start-up that turns fully off leaves an all-off
+   solution. On its own benches the bandgap starts in 4.96 to 7.22 us and
+   peaks at 1.244 V at most.
+
+4.13 Bandgap mismatch over its budget (open)
+   Thirty samples of the hand-written bandgap give a VREF sigma of 6.90,
+   6.42 and 7.45 mV at tt, ss_cold and ff_hot, against 6.5 mV. A pair of
+   twice the area (200 by 4 um) gave 6.44, 5.89 and 7.05 mV. A pair of four
+   times the area with a load mirror of four times the area gave 25.1 mV at
+   ff_hot, because the second stage is a copy of the load and no longer
+   matched it. The product keeps the first sizes, which the drawn core
+   holds, and the row stays open with 6.42 mV at ss_cold as its best.
 
 5 Controller and co-simulation
 ------------------------------
@@ -407,3 +443,62 @@ block and kept in the order in which they were met.
    gear, which took 46.1 s against 26.4 s for trap on the timing run of
    6.6 (both with trtol 1), so the field run is slower.
 
+
+7 Drawn core
+------------
+
+7.1 Shorted single-segment resistor
+   Both wires of a one-segment resistor landed at the same x, which joined
+   CZ and CMP in tf_ldo_pass. The first end is now brought out to the left.
+
+7.2 Resistor segments not merged in LVS
+   The Metal1 joints started at the bottom end, so the first segment was
+   shorted. The joints now start at the top end.
+
+7.3 Well and thick-oxide spacing
+   DRC NW.e1 failed where the well was drawn 0.5 um around the well ties
+   inside thick oxide, which needs 0.62 um (now 0.7 um). TGO.e failed
+   between rows, which are now 5 um apart.
+
+7.4 Flattened npn refused
+   The kit's npn13G2 cell failed nSDB.e once flattened, because KLayout's
+   DRC finds the transistor by the cell's texts. The cell is now placed
+   whole, by reference.
+
+7.5 Resistor ring and pitch
+   The resistor ring came too close to the heads of the longest segments
+   (Sal.e, CntB.e, pSD.b) and left an LVS open, so it is now placed from the
+   longest segment. Metal2 and Metal3 minimum area failed on single via
+   pads, which were grown. pSD.b and EXTB.b failed for 1 um units at a
+   1.4 um pitch, and the pitch is now the width plus 0.9 um.
+
+7.6 Offset bench on a transient operating point
+   In ``ea_offset`` a closed loop at ss_cold fell back to a transient
+   operating point in 27 of 90 runs. A sweep of FB to the working gate
+   level replaced it.
+
+7.7 Track coupling in the regulator
+   Extraction doubled the ``ldo_line`` error (15.5 to 32.6 mV at tt),
+   through VCN beside VPB and GATE beside VSS and VDD. Shorter resistor
+   segments and a new track order, with GATE beside VRECT and the cascode
+   bias beside VSS, bring it to 26.3 mV.
+
+7.8 VRECT coupling in the bandgap
+   On a draft of the bandgap, the extracted VREF moved 247 mV through the
+   VRECT sawtooth, because the VRECT track lay beside VREF and the start-up
+   nets. A new track order, short contacts on long gates and rows standing
+   at the channel side of their band bring it to 46 mV, against 7.5 mV on
+   the schematic. About 31 fF remains between VRECT and a start-up node.
+
+7.9 Extracted bandgap too slow for the whole-circuit benches (open)
+   With the three drawn cells extracted in every bench, one ``rail`` run at
+   tt and 1.6 V took 6.4 minutes against 41 s on the schematic, on one
+   core beside other runs. With only the bandgap extracted it took 4.3
+   minutes, and with only the regulator cells 50 s. The extracted bandgap
+   holds 160 rppd instances (each of the 40 units drawn as four series
+   segments), 110 npn13G2 (the 38 dummies of the array are extracted as
+   devices) and 1802 capacitors. A whole sign-off run with the rail's 180
+   mismatch runs would take hours, so the whole-circuit benches stay on the
+   schematic and the drawn cells are judged in their own configurations.
+   Drawing each rppd unit as one segment and leaving the dummies out of the
+   extraction are the next steps.
