@@ -444,6 +444,14 @@ block and kept in the order in which they were met.
    6.6 (both with trtol 1), so the field run is slower.
 
 
+6.9 Time step failure in the burst with the hand-written bandgap
+   In the clean-clone CI run of commit 10e8d31 the burst deck stopped at
+   5.8 us at tt with "timestep too small" in a group A npn13G2 of the
+   bandgap, and the field run was voided. The same deck cut at 9 us ran
+   through with gmin at 1e-11 or with the trapezoidal method, and failed
+   again with maxord 2. The burst deck now sets gmin to 1e-11. Like 6.8, this
+   is a marginal step, and the deck was not run at every corner with it.
+
 7 Drawn core
 ------------
 

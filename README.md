@@ -34,47 +34,34 @@ LA, LB, MOD, TCK, TDI, VBYP, VDD, ATB and VSS.
 
 ## 2 Results
 
-The table gives each row of the specification at the typical corner, with
-the worst value at ss_cold and ff_hot where the row is unmet there. Every
-figure comes from the schematic (no layout is extracted yet), from one
-`bash .ci/run` in a clean clone of commit 65329fd. Its `signoff run
-signoff/tagfront.toml` ended SIGNOFF FAIL, because the row `return_peak`
-(1.2613 V at ff_hot, limit 1.26 V) was not yet on `signoff/pending`. Later
-commits add that row to `signoff/pending` and change this file, and CI has
-not been run on them. `signoff/pending` holds every row that is not met,
-with its best figures.
+The figures below come from the schematic, from one `bash .ci/run` in a
+clean clone of commit 10e8d31 (3098 s), except where a hand run is named. That
+run ended SIGNOFF FAIL for `signoff/tagfront.toml`, because the burst deck of
+the field bench stopped on a time step at tt (failure 6.9 of
+doc/failures.rst), which voided every field row at tt, and because
+`bg_loop` printed no margin at ff_hot and 1.6 V. The three drawn-cell
+configurations ended SIGNOFF PASS. The later commit sets gmin in the burst
+deck, and lists the bandgap loop and the field start-up at ss_cold on
+`signoff/pending`. CI has not been run on it. The tt field figures are from a
+hand run of the burst deck of that CI run with gmin 1e-11.
 
-| Row                  | Figure                  | Limit        | tt value | From       | State   |
-|----------------------|-------------------------|--------------|----------|------------|---------|
-| rail_accuracy        | rail.err_mv             | <= 60 mV     | 2.4      | schematic  | met (6.6 at ss_cold, 3.5 V) |
-| rail_mismatch        | rail.err_mv, 30 samples | <= 60 mV     | 9.9      | schematic  | met (18.5 worst) |
-| sensitivity          | field.vant_sens_v       | <= 2.4 V     | 1.83     | schematic  | met (1.89 worst) |
-| startup              | field.t_settle_us       | <= 20 us     | 17.8     | schematic  | pending (25.2 at ff_hot) |
-| modulation_depth     | field.dip_pct           | >= 30 %      | 17.9     | schematic  | pending (7.1 at ff_hot) |
-| modulation_rail      | field.mod_rail_err_mv   | <= 60 mV     | 27.2     | schematic  | pending (175 at ff_hot) |
-| ripple (stretch)     | field.ripple_mv         | <= 10 mV     | 1.9      | schematic  | printed (9.3 at ff_hot) |
-| limiter_clamp        | limiter.vrect_10ma_v    | <= 3.5 V     | 2.64     | schematic  | met (2.92 at ss_cold) |
-| limiter_leak         | limiter.i_2v0_ua        | <= 5 uA      | 0.34     | schematic  | met (0.59 at ff_hot) |
-| test_reference       | testmode.vref_err_mv    | <= 2 mV      | 0.04     | schematic  | pending (6.0 at ss_cold, 2.5 V) |
-| test_mismatch        | testmode.vref_err_mv    | <= 2 mV      | 2.1      | schematic  | pending (two of 40 values) |
-| quiescent            | iq.i_ua                 | < 30 uA      | 18.2     | schematic  | met |
-| function_tt          | field.rail_err_mv       | <= 60 mV     | 27.2     | schematic  | met |
-| function             | field.rail_err_mv       | <= 60 mV     | 27.2     | schematic  | pending (175 at ff_hot) |
-| ldo_stability        | ldo_loop.pm_deg         | >= 45 deg    | 65.9     | schematic  | met (61.0 at ff_hot) |
-| bandgap_stability    | bg_loop.pm_deg          | >= 45 deg    | 70.3     | schematic  | met (69.8 at ss_cold) |
-| testbuf_stability    | testbuf_loop.pm_deg     | >= 45 deg    | 87.8     | schematic  | met (70.8 at ff_hot) |
-| bandgap_startup      | bg_start.t_us           | <= 10 us     | 7.82     | schematic  | pending (18.7 at ss_cold) |
-| logic_bench          | logic.failures          | 0            | 0        | Icarus     | met |
-| logic_reset          | logic.unknowns          | 0            | 0        | Icarus     | met |
-| model_startup        | model.t_err_pct         | <= 15 %      | none     | model      | pending, no model yet |
-| flow rows            | flow.*                  | see limits   | none     | flow       | pending, no flow yet |
+| Row                | Limit      | tt      | ss_cold | ff_hot  | State                    |
+|--------------------|------------|---------|---------|---------|--------------------------|
+| sensitivity        | <= 2.4 V   | 1.825   | see log | 1.889   | met where run            |
+| startup            | <= 20 us   | 15.4    | 21.2    | 11.1    | pending (ss_cold)        |
+| modulation_depth   | >= 30 %    | 43.0    | 39.5    | 40.8    | met                      |
+| modulation_rail    | <= 60 mV   | 17.5    | 18.7    | 9.4     | met                      |
+| return_peak        | <= 1.26 V  | 1.201   | 1.123   | 1.205   | met; at ss_cold the rail is not back within 2 % by the end of the deck |
+| gap_ring           | <= 5 %     | 18.0    | 26.5    | 13.1    | pending                  |
+| bandgap_startup    | <= 10 us   | 4.96    | 7.22    | 5.89    | met                      |
+| bandgap_line       | <= 10 mV   | 7.38    | 6.92    | 7.79    | met                      |
+| bandgap_mismatch   | <= 6.5 mV  | 6.90    | 6.42    | 7.44    | pending                  |
+| powerup_gates      | <= 1       | 0       | 0       | 0       | met                      |
 
-The field figures at tt come from a sensitivity EMF of 0.294 V, found on the
-fine ramp with a lag bound of 1.2 % (`field.sens_lag_pct`). In the same run
-the field bench, with the gear method, took 21.4 minutes at tt, 28.5 at
-ss_cold and 22.6 at ff_hot, each on one core beside the rest of the
-sign-off, and the whole `.ci/run` took 49 minutes. Both are above the
-budgets of 20 and 45 minutes.
+Every other row of the specification that is not on `signoff/pending` was
+met in that run. Each field run took 17 to 30 minutes on one core beside the
+rest of the sign-off (1028 s at ff_hot, 1798 s at ss_cold), above the
+20-minute budget, and the whole `.ci/run` took 52 minutes, above 45.
 
 ## 3 Use
 
@@ -111,7 +98,12 @@ Two records are made outside CI, because they take long or load the machine:
 
 The crossings are corners of `benches/crossings.toml`, which includes the
 sign-off configuration, and every status in the table is the one that
-`signoff sim` printed.
+`signoff sim` printed. The table in doc/crossings.rst comes from one run of
+commit 10e8d31, on the schematic. It lists what failed to run: `bg_loop`
+printed no margin at six of the eight crossings, the antenna bench has no
+sensitivity EMF at a crossing, and `powerup` stopped on a time step at
+sf_cold. The onset row is placed at ff_hot alone, so its misses at the
+crossings are not misses of the row.
 
 `tools/rules.py GDS` measures two of the kit's rules on a drawn layout: every
 part of N+ Activ outside NWell within 20 um of a substrate tie (LU.b), and
@@ -162,6 +154,12 @@ are those of the hand-written netlist with 72 npn13G2 and 40 rppd units.
 
 The layout fault `tests/faults/layout_missing_tie.patch` drops the guard
 ring of every NMOS row, and `make rules` then fails on LU.b.
+
+The whole-circuit benches of `signoff/tagfront.toml` still simulate these
+three cells as schematic. Extracted, the bandgap holds 160 rppd segments and
+110 npn13G2 with the dummies, and one `rail` run at tt took 6.4 minutes
+against 41 s on the schematic, which the 180 mismatch runs of the rail
+cannot afford (failure 7.9 of doc/failures.rst).
 
 ## 5 Files
 
