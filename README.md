@@ -47,7 +47,7 @@ hand run of the burst deck of that CI run with gmin 1e-11.
 
 | Row                | Limit      | tt      | ss_cold | ff_hot  | State                    |
 |--------------------|------------|---------|---------|---------|--------------------------|
-| sensitivity        | <= 2.4 V   | 1.825   | see log | 1.889   | met where run            |
+| sensitivity        | <= 2.4 V   | 1.840   | 1.766   | 1.907   | met (fine ramp)          |
 | startup            | <= 20 us   | 15.4    | 21.2    | 11.1    | pending (ss_cold)        |
 | modulation_depth   | >= 30 %    | 43.0    | 39.5    | 40.8    | met                      |
 | modulation_rail    | <= 60 mV   | 17.5    | 18.7    | 9.4     | met                      |
