@@ -6,9 +6,9 @@ CORNER ?= tt
 
 include rtl/rtl.mk
 
-.PHONY: all gmid layout rules picture test field signoff bench-time crossings clean
+.PHONY: all gmid layout fold rules picture test field signoff bench-time crossings clean
 
-all: rtl gmid layout
+all: rtl gmid layout fold
 
 # ---- gm/ID tables ----------------------------------------------------------
 gmid: build/gmid/sg13_hv_nmos_tt.csv
@@ -25,6 +25,16 @@ layout: $(CORE_GDS)
 
 $(CORE_GDS) &: layout/draw_core.py $(CORE_CELLS:%=cells/%.spice)
 	$(PYTHON_KLAYOUT) layout/draw_core.py build/gds
+
+# Each drawn cell is simulated through its extraction with the resistor
+# bodies folded out (tools/fold.py).
+CORE_FOLDED := $(CORE_CELLS:%=build/folded/%.spice)
+
+fold: $(CORE_FOLDED)
+
+build/folded/%.spice: build/gds/%.gds tools/fold.py signoff/%.toml
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) tools/fold.py build/extracted/$*.spice $@
 
 rules: layout
 	@status=0; for gds in $(CORE_GDS); do \

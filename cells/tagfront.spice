@@ -39,9 +39,9 @@ XBUF   TBIN ATB TESTH TESTB IBBUF VBYP VSS       tf_testbuf
 
 * wire loads
 * Estimated routing capacitance of the long nets, 5 fF each before layout.
+* GATE and CMP run only between the drawn cells, whose extracted netlists
+* carry their wiring, so they have no estimate.
 CWREF  VREF  VSS 5f
-CWGATE GATE  VSS 5f
-CWCMP  CMP   VSS 5f
 CWRDY  RDYH  VSS 5f
 CWRST  RSTN  VSS 5f
 CWMOD  MODH  VSS 5f
