@@ -6,7 +6,7 @@ CORNER ?= tt
 
 include rtl/rtl.mk
 
-.PHONY: all gmid layout fold rules picture test field signoff bench-time crossings clean
+.PHONY: all gmid layout fold fold-check rules picture test field signoff bench-time crossings clean
 
 all: rtl gmid layout fold
 
@@ -61,6 +61,10 @@ signoff: all
 # bench-time runs the whole of CI once and writes doc/bench_time.rst.
 bench-time:
 	$(PYTHON) tools/bench_time.py
+
+# fold-check compares benches on Magic's netlist and the folded one.
+fold-check: all
+	$(PYTHON) tools/fold_check.py
 
 # crossings runs the short benches at the corner crossings and writes doc/crossings.rst.
 crossings: rtl

@@ -13,6 +13,10 @@ spec = importlib.util.spec_from_file_location("fold", ROOT / "tools/fold.py")
 fold = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(fold)
 
+spec = importlib.util.spec_from_file_location("fold_check", ROOT / "tools/fold_check.py")
+fold_check = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(fold_check)
+
 SMALL = (ROOT / "tests/cases/fold_small.spice").read_text()
 passed = 0
 failed = 0
@@ -96,6 +100,44 @@ with tempfile.TemporaryDirectory() as folder:
     run = subprocess.run([sys.executable, str(ROOT / "tools/fold.py"), str(Path(folder) / "none.spice"),
                           str(target)], capture_output=True, text=True)
     report(run.returncode != 0, "a missing netlist fails the command")
+
+# ---- comparison of the two netlists ----------------------------------------
+PRINTED = """rail tt vdd=1.6: rail_0=1.2082, err_mv=8.22, pad_drop_mv=0.182
+rail tt vdd=3.5: rail_0=1.2079, err_mv=7.938, pad_drop_mv=0.185
+rail tt vdd=1.6 mismatch: err_mv=1.377..26.824(sigma 8.13)
+row rail_accuracy, met: 8.22 mV (at most 60) at tt vdd=1.6"""
+cases = fold_check.figures(PRINTED, "rail")
+report(sorted(cases) == ["tt vdd=1.6", "tt vdd=3.5"] and cases["tt vdd=3.5"]["err_mv"] == 7.938,
+       "printed cases read, mismatch summary left out")
+shifted = fold_check.figures(PRINTED.replace("8.22", "8.37"), "rail")
+rows = fold_check.compare(cases, shifted, "err_mv", 0.1, "abs")
+report([row[4] for row in rows] == [False, True] and abs(rows[0][3] - 0.15) < 1e-9,
+       "0.15 mV off fails a 0.1 mV bound")
+rows = fold_check.compare(shifted, cases, "err_mv", 0.1, "abs")
+report([row[4] for row in rows] == [False, True] and abs(rows[0][3] + 0.15) < 1e-9,
+       "the same difference fails in the other order")
+rows = fold_check.compare(cases, fold_check.figures(PRINTED.replace("7.938", "8.4"), "rail"),
+                          "err_mv", 0.05, "rel")
+report([row[4] for row in rows] == [True, False], "5.8 % off fails a 5 % bound only where it is over")
+
+
+def check_raises(call, label):
+    try:
+        call()
+    except fold_check.CheckError:
+        report(True, label)
+        return
+    report(False, label + " (nothing raised)")
+
+
+rows = fold_check.compare(cases, fold_check.figures(PRINTED.replace("7.938", "8.3"), "rail"),
+                          "err_mv", 0.05, "rel")
+report(all(row[4] for row in rows), "4.6 % off meets a 5 % bound")
+check_raises(lambda: fold_check.compare(cases, fold_check.figures(PRINTED.replace("err_mv=7.938, ", ""), "rail"),
+                                        "err_mv", 0.1, "abs"), "a figure missing on one netlist")
+check_raises(lambda: fold_check.compare(cases, fold_check.figures(PRINTED.splitlines()[0], "rail"),
+                                        "err_mv", 0.1, "abs"), "a case missing on one netlist")
+check_raises(lambda: fold_check.compare({}, {}, "err_mv", 0.1, "abs"), "no case printed at all")
 
 print(f"{passed} passed, {failed} failed")
 sys.exit(1 if failed else 0)
