@@ -39,7 +39,7 @@ def rejected(text, label):
     report(False, label + " (nothing raised)")
 
 
-# ---- a complete log with a second fine ramp --------------------------------
+# ---- a complete field log with two ramp decks ------------------------------
 LOG = """ramp_coarse: wall time 301 s
 ramp_coarse: rail_strong 1.201, emf_sens_v 0.2699
 ramp_fine_1: wall time 250 s
@@ -52,19 +52,41 @@ with tempfile.TemporaryDirectory() as folder:
     log = Path(folder) / "command.log"
     log.write_text(LOG)
     times = bench_time.field_times(log)
-expected = {"coarse": 301, "fine": 490, "burst": 412, "total": 1204}
+expected = {"ramps": 791, "burst": 412, "total": 1204}
 report(times == expected, f"field times {times} (expected {expected})")
 
-text = bench_time.table({corner: expected for corner in bench_time.CORNERS}, 2700, "abc1234")
-row = "tt                 301        490    412   1204"
-report(row in text and "2700 s (45.0 min)" in text and "abc1234" in text, "table holds the row and the CI time")
-
-# ---- missing and garbled logs ----------------------------------------------
+# ---- missing and garbled field logs ----------------------------------------
 rejected(None, "a missing log fails")
 rejected(LOG.replace("field: wall time 1204 s\n", ""), "a log without the total fails")
 rejected(LOG.replace("burst: wall time 412 s", "burst: wall time 4l2 s"), "a garbled burst time fails")
-rejected(LOG.replace("ramp_fine_1: wall time 250 s\nramp_fine_2: wall time 240 s\n", ""),
-         "a log without a fine ramp fails")
+rejected(LOG.replace("ramp_coarse: wall time 301 s\n", "").replace("ramp_fine_1: wall time 250 s\n", "")
+         .replace("ramp_fine_2: wall time 240 s\n", ""), "a log without a ramp fails")
+
+# ---- CPU time of each bench ------------------------------------------------
+RUNS = """34.50 /tmp/clone/build/signoff/tagfront/spec/rail/tt_vdd_1.6
+60.25 /tmp/clone/build/signoff/tagfront/spec/rail/ss_cold_vdd_3.5/sample_3
+700.00 /tmp/clone/build/signoff/tagfront/spec/field/tt/burst
+12.00 /tmp/clone/build/signoff/tf_bandgap/spec/bg_vref/tt
+3.00 /tmp/faultcopy/build/work/limiter
+"""
+seconds, runs = bench_time.bench_seconds(RUNS)
+report(abs(seconds[("tagfront", "rail")] - 94.75) < 1e-9 and runs[("tagfront", "rail")] == 2,
+       "two rail runs add up to 94.75 s")
+report(seconds[("tagfront", "field")] == 700.0 and seconds[("tf_bandgap", "bg_vref")] == 12.0,
+       "each configuration's bench kept apart")
+report(seconds[("other", "faults and hand runs")] == 3.0, "a run outside sign-off's folders is counted apart")
+text = bench_time.table("abc1234", 2700, 9000.0, seconds, runs,
+                        {corner: expected for corner in bench_time.CORNERS})
+report("tagfront     field             1         11.7" in text and "abc1234" in text
+       and "took 150.0 CPU minutes and 2700 s (45.0 min)" in text
+       and "tt           791    412   1204" in text, "table holds the benches, the totals and the field")
+report(text.index("field") < text.index("rail"), "the most expensive bench comes first")
+for label, bad in [("an empty run log fails", ""), ("a garbled run line fails", "3a.5 /x/build/signoff\n")]:
+    try:
+        bench_time.bench_seconds(bad)
+        report(False, label + " (nothing raised)")
+    except bench_time.TimeError:
+        report(True, label)
 
 # ---- crossings: rows as signoff sim prints them ----------------------------
 SIM = """limiter ff_hot_1v6: leak=-5.9e-07, i_2v0_ua=0.59

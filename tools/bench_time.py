@@ -1,25 +1,43 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# bench_time.py    wall times of the field bench and of CI
+# bench_time.py    CPU time of each bench and of CI
 # ----------------------------------------------------------------------------
-"""Run CI and record how long it and each field run took.
+"""Run CI once and record its wall and CPU time, bench by bench.
 
-The field bench prints its own wall times on stderr, which sign-off keeps in
-each corner's command.log. With --ci-seconds the run is not repeated and the
-logs of the last run in the build folder are read.
+Every ngspice run of CI goes through a small stand-in on PATH that runs the
+real ngspice and appends the run's CPU seconds and folder to a log; the
+folder names the configuration and the bench. The field bench also prints
+the wall time of each of its decks, which sign-off keeps in each corner's
+command.log.
 """
 import argparse
 import os
 import re
+import resource
+import shutil
 import subprocess
 import sys
 import time
+from collections import defaultdict
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_cold", "ff_hot"]
-DECK = re.compile(r"^(ramp_coarse|ramp_fine_\d|burst): wall time (\d+) s$")
-TOTAL = re.compile(r"^field: wall time (\d+) s$")
+DECK = re.compile(r"^(\w+): wall time (\d+) s$")
+RUN = re.compile(r"^(\d+(?:\.\d+)?) (\S.*)$")
+PLACE = re.compile(r"build/signoff/([^/]+)/spec/([^/]+)(?:/|$)")
+
+STAND_IN = """#!{python}
+import os, resource, signal, subprocess, sys
+child = subprocess.Popen([{real!r}] + sys.argv[1:])
+for number in (signal.SIGTERM, signal.SIGINT):
+    signal.signal(number, lambda signum, frame: child.send_signal(signum))
+code = child.wait()
+usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+with open({log!r}, "a") as log:
+    log.write(f"{{usage.ru_utime + usage.ru_stime:.2f}} {{os.getcwd()}}\\n")
+sys.exit(code)
+"""
 
 
 class TimeError(Exception):
@@ -30,67 +48,108 @@ def field_times(log):
     """Seconds of each deck and of the whole field run, from one command.log."""
     if not log.is_file():
         raise TimeError(f"{log} is missing")
-    decks = {}
-    total = None
+    decks, total = {}, None
     for line in log.read_text().splitlines():
-        line = line.strip()
-        if match := DECK.match(line):
-            decks[match.group(1)] = int(match.group(2))
-        elif match := TOTAL.match(line):
-            total = int(match.group(1))
-    if total is None or "ramp_coarse" not in decks or "burst" not in decks:
+        match = DECK.match(line.strip())
+        if not match:
+            continue
+        if match.group(1) == "field":
+            total = int(match.group(2))
+        else:
+            decks[match.group(1)] = decks.get(match.group(1), 0) + int(match.group(2))
+    if total is None or "burst" not in decks:
         raise TimeError(f"{log} holds no complete field run")
-    fine = sum(value for key, value in decks.items() if key.startswith("ramp_fine"))
-    if fine == 0:
-        raise TimeError(f"{log} holds no fine ramp")
-    return {"coarse": decks["ramp_coarse"], "fine": fine, "burst": decks["burst"], "total": total}
+    if not any(name.startswith("ramp") for name in decks):
+        raise TimeError(f"{log} holds no ramp deck")
+    ramps = sum(value for name, value in decks.items() if name.startswith("ramp"))
+    return {"ramps": ramps, "burst": decks["burst"], "total": total}
 
 
-def table(runs, ci_seconds, commit):
+def bench_seconds(text):
+    """CPU seconds and run count of every configuration and bench, from the stand-in's log."""
+    seconds, runs = defaultdict(float), defaultdict(int)
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        match = RUN.match(line.strip())
+        if not match:
+            raise TimeError(f"unreadable line in the run log: {line}")
+        place = PLACE.search(match.group(2))
+        key = (place.group(1), place.group(2)) if place else ("other", "faults and hand runs")
+        seconds[key] += float(match.group(1))
+        runs[key] += 1
+    if not seconds:
+        raise TimeError("the run log holds no ngspice run")
+    return dict(seconds), dict(runs)
+
+
+def table(commit, wall, cpu, seconds, runs, fields):
     lines = [
         "Bench run time",
         "==============",
         "",
-        f"Wall times of one CI run of commit {commit} on this machine ({os.cpu_count()} cores), written",
-        "by ``make bench-time`` (tools/bench_time.py). The field runs share the cores with the",
-        "rest of CI, so the times depend on the load.",
+        f"One CI run (``bash .ci/run``) of commit {commit} on this machine ({os.cpu_count()} cores),",
+        "recorded by ``make bench-time`` (tools/bench_time.py). The drawn cells are simulated",
+        "extracted. CPU times are the sum over every ngspice run of a bench, at every corner and",
+        "sample; the runs share the cores, so they depend on the load.",
         "",
-        "The table gives the field bench at each corner, in seconds.",
+        "The table gives the CPU time of each bench, most expensive first.",
         "",
-        "=========  ===========  =========  =====  =====",
-        "Corner     Coarse ramp  Fine ramp  Burst  Total",
-        "=========  ===========  =========  =====  =====",
+        "===========  ============  =====  ===========",
+        "Config       Bench          Runs   CPU minutes",
+        "===========  ============  =====  ===========",
     ]
+    for (config, bench), value in sorted(seconds.items(), key=lambda item: -item[1]):
+        lines.append(f"{config:<11}  {bench[:12]:<12}  {runs[(config, bench)]:>5}  {value / 60:>11.1f}")
+    ngspice = sum(seconds.values())
+    lines += ["===========  ============  =====  ===========", "",
+              f"All ngspice runs took {ngspice / 60:.1f} CPU minutes. The whole CI run, builds, layout",
+              f"checks and tests included, took {cpu / 60:.1f} CPU minutes and {wall} s "
+              f"({wall / 60:.1f} min) of wall time.", "",
+              "The field bench took these wall times at each corner, in seconds.", "",
+              "=========  =====  =====  =====",
+              "Corner     Ramps  Burst  Total",
+              "=========  =====  =====  ====="]
     for corner in CORNERS:
-        run = runs[corner]
-        lines.append(f"{corner:<9}  {run['coarse']:>11}  {run['fine']:>9}  {run['burst']:>5}  {run['total']:>5}")
-    lines += ["=========  ===========  =========  =====  =====", "",
-              f"The whole CI run took {ci_seconds} s ({ci_seconds / 60:.1f} min).", ""]
+        run = fields[corner]
+        lines.append(f"{corner:<9}  {run['ramps']:>5}  {run['burst']:>5}  {run['total']:>5}")
+    lines += ["=========  =====  =====  =====", ""]
     return "\n".join(lines)
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--ci-seconds", type=int, help="wall time of a CI run already made here")
-    parser.add_argument("--build", type=Path, default=ROOT / "build/signoff/tagfront/spec/field")
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--out", type=Path, default=ROOT / "doc/bench_time.rst")
     args = parser.parse_args()
 
-    seconds = args.ci_seconds
-    if seconds is None:
-        start = time.monotonic()
-        code = subprocess.run(["bash", ".ci/run"], cwd=ROOT).returncode
-        seconds = round(time.monotonic() - start)
-        if code != 0:
-            print(f"bench_time: .ci/run exited with {code} after {seconds} s", file=sys.stderr)
-    if seconds <= 0:
-        raise TimeError(f"CI time {seconds} s is not positive")
+    real = shutil.which("ngspice")
+    if real is None:
+        raise TimeError("ngspice is not on PATH")
+    folder = ROOT / "build/bench_time"
+    shutil.rmtree(folder, ignore_errors=True)
+    (folder / "bin").mkdir(parents=True)
+    log = folder / "ngspice_runs.log"
+    log.write_text("")
+    stand_in = folder / "bin/ngspice"
+    stand_in.write_text(STAND_IN.format(python=sys.executable, real=real, log=str(log)))
+    stand_in.chmod(0o755)
+    env = dict(os.environ, PATH=f"{folder / 'bin'}:{os.environ['PATH']}")
 
-    runs = {corner: field_times(args.build / corner / "command.log") for corner in CORNERS}
+    start = time.monotonic()
+    code = subprocess.run(["bash", ".ci/run"], cwd=ROOT, env=env).returncode
+    wall = round(time.monotonic() - start)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if code != 0:
+        print(f"bench_time: .ci/run exited with {code} after {wall} s", file=sys.stderr)
+
+    seconds, runs = bench_seconds(log.read_text())
+    fields = {corner: field_times(ROOT / "build/signoff/tagfront/spec/field" / corner / "command.log")
+              for corner in CORNERS}
     commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
                             capture_output=True, text=True).stdout.strip() or "unknown"
-    args.out.write_text(table(runs, seconds, commit))
+    args.out.write_text(table(commit, wall, usage.ru_utime + usage.ru_stime, seconds, runs, fields))
     print(args.out.read_text())
+    sys.exit(1 if code else 0)
 
 
 if __name__ == "__main__":
