@@ -6,7 +6,7 @@ CORNER ?= tt
 
 include rtl/rtl.mk
 
-.PHONY: all gmid layout fold rules picture test field signoff bench-time crossings clean
+.PHONY: all gmid layout fold rules picture test field signoff bench-time crossings step-check clean
 
 all: rtl gmid layout fold
 
@@ -65,6 +65,11 @@ bench-time:
 # crossings runs the short benches at the corner crossings and writes doc/crossings.rst.
 crossings: rtl
 	$(PYTHON) tools/crossings.py
+
+# step-check runs rail, testmode and bg_vref at each corner at the 10 ns
+# reference step and at the decks' own, and writes doc/step_check.rst.
+step-check: rtl fold
+	$(PYTHON) tools/step_check.py
 
 clean:
 	rm -rf build

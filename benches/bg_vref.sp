@@ -11,6 +11,15 @@ bg_vref: bandgap reference voltage at the corner supply
 .include ../cells/tf_bandgap.spice
 
 * ---------------------------------------------------------------------------
+* time steps and window
+* ---------------------------------------------------------------------------
+* tmax is the largest time step and tread the reading. tools/step_check.py
+* compares both against 10 ns and 40 us, the reference.
+.param tmax=10n tread=40u
+.csparam tmax={tmax}
+.csparam tread={tread}
+
+* ---------------------------------------------------------------------------
 * supply
 * ---------------------------------------------------------------------------
 * The supply ramps from zero, so the start-up latch is set as in the field.
@@ -35,15 +44,15 @@ XRRB  RRB   RRB   0 0 sg13_hv_nmos w=1u l=2u
 .save v(vref) v(vptat) i(vsup) i(vmea) i(vmbf) i(vmpr) i(vmrb)
 
 .control
-tran 10n 40u uic
+tran $&tmax $&tread 0 $&tmax uic
 let vref_v = -1
-meas tran vref_v  find v(vref)  at=40u
-meas tran vptat_v find v(vptat) at=40u
-meas tran isup    find i(vsup)  at=40u
-meas tran iea  find i(vmea) at=40u
-meas tran ibf  find i(vmbf) at=40u
-meas tran ipr  find i(vmpr) at=40u
-meas tran irb  find i(vmrb) at=40u
+meas tran vref_v  find v(vref)  at=$&tread
+meas tran vptat_v find v(vptat) at=$&tread
+meas tran isup    find i(vsup)  at=$&tread
+meas tran iea  find i(vmea) at=$&tread
+meas tran ibf  find i(vmbf) at=$&tread
+meas tran ipr  find i(vmpr) at=$&tread
+meas tran irb  find i(vmrb) at=$&tread
 * A reference that never started prints no figure.
 if vref_v < 0.6
   echo "reference_dead = 1"
