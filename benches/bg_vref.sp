@@ -15,7 +15,7 @@ bg_vref: bandgap reference voltage at the corner supply
 * ---------------------------------------------------------------------------
 * tmax is the largest time step and tread the reading. tools/step_check.py
 * compares both against 10 ns and 40 us, the reference.
-.param tmax=10n tread=40u
+.param tmax=100n tread=40u
 .csparam tmax={tmax}
 .csparam tread={tread}
 

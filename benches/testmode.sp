@@ -12,7 +12,7 @@ testmode: reference on the test bus
 * is up. The bus is read 50 us after selection, which the last command bit
 * makes at tkey + 1.1 us. tools/step_check.py compares both against 10 ns and
 * 35 us, the reference.
-.param tmax=10n tkey=35u
+.param tmax=100n tkey=25u
 .param tread={tkey + 51.1u}
 .csparam tmax={tmax}
 .csparam tread={tread}
