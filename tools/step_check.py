@@ -128,7 +128,7 @@ def table(results, commit, settings):
         "",
         rule,
         "  ".join(h.ljust(w) for h, w in zip(head, width)).rstrip(),
-        "  ".join(("" if i < 7 else "(s)").ljust(w) for i, w in enumerate(width)).rstrip(),
+        "  ".join(("(s)" if i in (7, 8) else "").ljust(w) for i, w in enumerate(width)).rstrip(),
         rule,
     ]
     for result in results:
