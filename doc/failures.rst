@@ -341,6 +341,14 @@ block and kept in the order in which they were met.
    matched it. The product keeps the first sizes, which the drawn core
    holds, and the row stays open with 6.42 mV at ss_cold as its best.
 
+4.14 Loop bench on a transient operating point at ff_hot (open)
+   At ff_hot and 1.6 V the operating point of ``bg_loop`` fails, and ngspice
+   falls back to a transient one with VREF at 0.555 V, the 1e9 H loop break
+   left open. The guard on VREF kept the margin from printing. The bench now
+   also runs ``benches/op_check.py``, which voids the run on "Transient op
+   started". At 3.5 V the same corner runs with VREF at 1.2016 V and 53.4
+   degrees. The cause in the cell is not found yet.
+
 5 Controller and co-simulation
 ------------------------------
 
@@ -451,6 +459,13 @@ block and kept in the order in which they were met.
    through with gmin at 1e-11 or with the trapezoidal method, and failed
    again with maxord 2. The burst deck now sets gmin to 1e-11. Like 6.8, this
    is a marginal step, and the deck was not run at every corner with it.
+
+6.10 Rail read before it had settled
+   With the load step of ``rail`` moved from 40 to 25 us, the rail read
+   1.2024 V over 20 to 25 us at tt and 1.6 V against 1.2082 V over 35 to
+   40 us, and err_mv fell from 8.22 to 7.65 mV. The rail still rises by
+   several millivolts after 20 us. The window stays as it was, and only the
+   largest time step is raised to 100 ns, which gives the 10 ns figures.
 
 7 Drawn core
 ------------

@@ -91,10 +91,28 @@ bench measurements):
 
 The whole sign-off, as CI runs it, is `bash .ci/run`.
 
-Two records are made outside CI, because they take long or load the machine:
+Three records are made outside CI, because they take long or load the machine:
 
     make bench-time    # runs .ci/run once, writes doc/bench_time.rst
     make crossings     # short benches at the corner crossings, writes doc/crossings.rst
+    make step-check    # rail, testmode and bg_vref against the 10 ns step, writes doc/step_check.rst
+
+The step check runs `rail`, `testmode` and `bg_vref` at each corner and
+supply twice, once with the largest time step of 10 ns and the window that
+the decks had before (set back through `--at`), and once as the decks stand,
+and fails when a figure moves by more than 0.1 mV, is missing, or a run
+fails. The decks run at a largest step of 100 ns, and `testmode` enters its
+key at 25 us instead of 35 us.
+
+The benches whose figures rest on an operating point run
+`benches/op_check.py` after each run. It fails the run when ngspice fell back
+to a transient operating point ("Transient op started" in run.log) or when
+the log is missing or empty. These are `ldo_loop`, `bg_loop` and
+`testbuf_loop` (ac), `pass_drop` (op), `ea_offset` (dc sweep), `limiter`
+(dc sweep for the onset), `powerup` (latches preset through .ic), and
+`ldo_line`, `ldo_gap` and `ldo_start`, whose transients start from the
+operating point of a powered regulator. The other benches start from zero
+supply or with uic.
 
 The crossings are corners of `benches/crossings.toml`, which includes the
 sign-off configuration, and every status in the table is the one that
