@@ -192,11 +192,11 @@ def main():
             for supply in bench["supplies"]:
                 jobs.append((bench, corner, supply, params))
 
+    commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
+                            capture_output=True, text=True).stdout.strip() or "unknown"
     start = time.monotonic()
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         results = list(pool.map(lambda job: check(job[0], job[1], job[2], args.build, job[3]), jobs))
-    commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
-                            capture_output=True, text=True).stdout.strip() or "unknown"
     text = table(results, commit, settings)
     args.out.parent.mkdir(parents=True, exist_ok=True)
     args.out.write_text(text)
