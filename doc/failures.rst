@@ -228,6 +228,11 @@ block and kept in the order in which they were met.
    0.63 mV, 56 degrees of phase margin at ff_hot, and 0.42 mV at ss_cold
    and 2.5 V. The sigma stays above the 0.5 mV budget.
 
+3.14 Gap peak at ss_cold with the extracted regulator (open)
+   With the drawn error amplifier and pass device extracted, ``ldo_gap``
+   peaked at 1.26001 V at no load at ss_cold, 10 uV over the 1.26 V row
+   (1.207 V at 200 uA). The cause was not analysed.
+
 4 Bandgap and power-on reset
 ----------------------------
 
