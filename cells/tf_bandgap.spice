@@ -45,44 +45,44 @@ XMIBRB2  IBRB  GATE VRECT VRECT sg13_hv_pmos w=1u l=4u ng=1
 * Every resistor is one rppd unit, W=0.5/L=425 (about 218 kohm).
 * VCORE = (1 + RX/RY) VBE_A + G dVBE with G near 4.7, so group A carries a
 * weight of 5.9 and group B 4.7.
-XRX     VCORE TOP   VSS rppd w=0.5u l=425u                        ; one unit, sets VCORE with R3
-XRY1    TOP   ry1   VSS rppd w=0.5u l=425u                        ; 6 units, VBE lift 1 + RX/RY
-XRY2    ry1   ry2   VSS rppd w=0.5u l=425u
-XRY3    ry2   ry3   VSS rppd w=0.5u l=425u
-XRY4    ry3   ry4   VSS rppd w=0.5u l=425u
-XRY5    ry4   ry5   VSS rppd w=0.5u l=425u
-XRY6    ry5   VSS   VSS rppd w=0.5u l=425u
+XRX     VCORE TOP   VSS rppd w=0.5u l=105.315u b=3 ps=0.7u                        ; one unit, sets VCORE with R3
+XRY1    TOP   ry1   VSS rppd w=0.5u l=105.315u b=3 ps=0.7u                        ; 6 units, VBE lift 1 + RX/RY
+XRY2    ry1   ry2   VSS rppd w=0.5u l=105.315u b=3 ps=0.7u
+XRY3    ry2   ry3   VSS rppd w=0.5u l=105.315u b=3 ps=0.7u
+XRY4    ry3   ry4   VSS rppd w=0.5u l=105.315u b=3 ps=0.7u
+XRY5    ry4   ry5   VSS rppd w=0.5u l=105.315u b=3 ps=0.7u
+XRY6    ry5   VSS   VSS rppd w=0.5u l=105.315u b=3 ps=0.7u
 
 * current ratio 32 from equal interleaved units, R2 / R1 = 16 / (1/2)
-XR1_1   TOP   QA    VSS rppd w=0.5u l=425u                        ; 2 units in parallel, 1.6 uA
-XR1_2   TOP   QA    VSS rppd w=0.5u l=425u
-XR2_1   TOP   r2_1  VSS rppd w=0.5u l=425u                        ; 16 units, 50 nA
-XR2_2   r2_1   r2_2   VSS rppd w=0.5u l=425u
-XR2_3   r2_2   r2_3   VSS rppd w=0.5u l=425u
-XR2_4   r2_3   r2_4   VSS rppd w=0.5u l=425u
-XR2_5   r2_4   r2_5   VSS rppd w=0.5u l=425u
-XR2_6   r2_5   r2_6   VSS rppd w=0.5u l=425u
-XR2_7   r2_6   r2_7   VSS rppd w=0.5u l=425u
-XR2_8   r2_7   r2_8   VSS rppd w=0.5u l=425u
-XR2_9   r2_8   r2_9   VSS rppd w=0.5u l=425u
-XR2_10  r2_9   r2_10  VSS rppd w=0.5u l=425u
-XR2_11  r2_10  r2_11  VSS rppd w=0.5u l=425u
-XR2_12  r2_11  r2_12  VSS rppd w=0.5u l=425u
-XR2_13  r2_12  r2_13  VSS rppd w=0.5u l=425u
-XR2_14  r2_13  r2_14  VSS rppd w=0.5u l=425u
-XR2_15  r2_14  r2_15  VSS rppd w=0.5u l=425u
-XR2_16  r2_15 QX    VSS rppd w=0.5u l=425u
-XR3_1   VPTAT r3_1  VSS rppd w=0.5u l=425u                        ; 11 units, carries dVBE
-XR3_2   r3_1   r3_2   VSS rppd w=0.5u l=425u
-XR3_3   r3_2   r3_3   VSS rppd w=0.5u l=425u
-XR3_4   r3_3   r3_4   VSS rppd w=0.5u l=425u
-XR3_5   r3_4   r3_5   VSS rppd w=0.5u l=425u
-XR3_6   r3_5   r3_6   VSS rppd w=0.5u l=425u
-XR3_7   r3_6   r3_7   VSS rppd w=0.5u l=425u
-XR3_8   r3_7   r3_8   VSS rppd w=0.5u l=425u
-XR3_9   r3_8   r3_9   VSS rppd w=0.5u l=425u
-XR3_10  r3_9   r3_10  VSS rppd w=0.5u l=425u
-XR3_11  r3_10 VSS   VSS rppd w=0.5u l=425u
+XR1_1   TOP   QA    VSS rppd w=0.5u l=105.315u b=3 ps=0.7u                        ; 2 units in parallel, 1.6 uA
+XR1_2   TOP   QA    VSS rppd w=0.5u l=105.315u b=3 ps=0.7u
+XR2_1   TOP   r2_1  VSS rppd w=0.5u l=105.315u b=3 ps=0.7u                        ; 16 units, 50 nA
+XR2_2   r2_1   r2_2   VSS rppd w=0.5u l=105.315u b=3 ps=0.7u
+XR2_3   r2_2   r2_3   VSS rppd w=0.5u l=105.315u b=3 ps=0.7u
+XR2_4   r2_3   r2_4   VSS rppd w=0.5u l=105.315u b=3 ps=0.7u
+XR2_5   r2_4   r2_5   VSS rppd w=0.5u l=105.315u b=3 ps=0.7u
+XR2_6   r2_5   r2_6   VSS rppd w=0.5u l=105.315u b=3 ps=0.7u
+XR2_7   r2_6   r2_7   VSS rppd w=0.5u l=105.315u b=3 ps=0.7u
+XR2_8   r2_7   r2_8   VSS rppd w=0.5u l=105.315u b=3 ps=0.7u
+XR2_9   r2_8   r2_9   VSS rppd w=0.5u l=105.315u b=3 ps=0.7u
+XR2_10  r2_9   r2_10  VSS rppd w=0.5u l=105.315u b=3 ps=0.7u
+XR2_11  r2_10  r2_11  VSS rppd w=0.5u l=105.315u b=3 ps=0.7u
+XR2_12  r2_11  r2_12  VSS rppd w=0.5u l=105.315u b=3 ps=0.7u
+XR2_13  r2_12  r2_13  VSS rppd w=0.5u l=105.315u b=3 ps=0.7u
+XR2_14  r2_13  r2_14  VSS rppd w=0.5u l=105.315u b=3 ps=0.7u
+XR2_15  r2_14  r2_15  VSS rppd w=0.5u l=105.315u b=3 ps=0.7u
+XR2_16  r2_15 QX    VSS rppd w=0.5u l=105.315u b=3 ps=0.7u
+XR3_1   VPTAT r3_1  VSS rppd w=0.5u l=105.315u b=3 ps=0.7u                        ; 11 units, carries dVBE
+XR3_2   r3_1   r3_2   VSS rppd w=0.5u l=105.315u b=3 ps=0.7u
+XR3_3   r3_2   r3_3   VSS rppd w=0.5u l=105.315u b=3 ps=0.7u
+XR3_4   r3_3   r3_4   VSS rppd w=0.5u l=105.315u b=3 ps=0.7u
+XR3_5   r3_4   r3_5   VSS rppd w=0.5u l=105.315u b=3 ps=0.7u
+XR3_6   r3_5   r3_6   VSS rppd w=0.5u l=105.315u b=3 ps=0.7u
+XR3_7   r3_6   r3_7   VSS rppd w=0.5u l=105.315u b=3 ps=0.7u
+XR3_8   r3_7   r3_8   VSS rppd w=0.5u l=105.315u b=3 ps=0.7u
+XR3_9   r3_8   r3_9   VSS rppd w=0.5u l=105.315u b=3 ps=0.7u
+XR3_10  r3_9   r3_10  VSS rppd w=0.5u l=105.315u b=3 ps=0.7u
+XR3_11  r3_10 VSS   VSS rppd w=0.5u l=105.315u b=3 ps=0.7u
 * XCF2 makes the R2 divider flat against the QX capacitance (pair gate and
 * group B). A larger value leaves a slow tail, a smaller one rings.
 XCF2    TOP   QX    cap_cmim w=17u l=17u                          ; 0.43 pF, no slow tail
@@ -178,7 +178,7 @@ XMLX    AMP   DA    VSS   VSS   sg13_hv_nmos w=4u l=20u ng=1
 * second stage into the gate-line diode
 XMS     GATE  DRIVE VSS   VSS   sg13_hv_nmos w=4u l=20u ng=1      ; copy of the load
 XCC     AMP   CZ    cap_cmim w=32u l=32u                          ; 1.5 pF dominant pole
-XRZ     CZ    VSS   VSS rppd w=0.5u l=425u                        ; 218 kohm zero
+XRZ     CZ    VSS   VSS rppd w=0.5u l=105.315u b=3 ps=0.7u                        ; 218 kohm zero
 * XCFF feeds the slope of VCORE into the load diode, so a fast rise of VCORE
 * pulls AMP down through the mirror. It damps the hand-over from the kick.
 XCFF    VCORE DA    cap_cmim w=12u l=12u                           ; 0.2 pF
@@ -210,10 +210,10 @@ XMJN    STOPB START VSS  VSS   sg13_hv_nmos w=1u l=1u ng=1
 * 1.6 to 3.5 V instead of 4:1.
 XMKU1   ku    STOPB VRECT VRECT sg13_hv_pmos w=1u l=4u ng=1      ; switch, two units
 XMKU2   ku    STOPB VRECT VRECT sg13_hv_pmos w=1u l=4u ng=1
-XRKU    ku    AMP   VSS rppd w=0.5u l=425u                       ; about 2 to 5 uA
+XRKU    ku    AMP   VSS rppd w=0.5u l=105.315u b=3 ps=0.7u                       ; about 2 to 5 uA
 XMKT1   kt    STOPB VRECT VRECT sg13_hv_pmos w=1u l=4u ng=1      ; switch, two units
 XMKT2   kt    STOPB VRECT VRECT sg13_hv_pmos w=1u l=4u ng=1
-XRKT    kt    TREF  VSS rppd w=0.5u l=425u                       ; copy of the AMP kick
+XRKT    kt    TREF  VSS rppd w=0.5u l=105.315u b=3 ps=0.7u                       ; copy of the AMP kick
 XMTD    TREF  TREF  VSS   VSS   sg13_hv_nmos w=16u l=2u ng=1     ; mirror input, W/L 8
 XMFP1   fp1   STOPB VRECT VRECT sg13_hv_pmos w=1u l=4u ng=1      ; 3 units in series
 XMFP2   fp2   STOPB fp1   VRECT sg13_hv_pmos w=1u l=4u ng=1
@@ -259,7 +259,7 @@ XMRA    SENSEB VREFB VSS  VSS   sg13_hv_nmos w=1u l=1u ng=1
 * ============================================================================
 * The filter sits outside the loop and takes the VRECT sawtooth at 423.75 kHz
 * off VREF, which the loop no longer corrects there.
-XRF     VCORE VREF  VSS rppd w=0.5u l=425u                       ; one unit
+XRF     VCORE VREF  VSS rppd w=0.5u l=105.315u b=3 ps=0.7u                       ; one unit
 XCFO    VREF  VSS   cap_cmim w=32u l=32u                         ; 1.5 pF, 0.33 us with XRF
 
 .ends tf_bandgap_loop

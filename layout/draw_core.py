@@ -27,6 +27,7 @@ CUT    = 0.19     # Via1 to Via4
 PAD    = 0.30     # metal around one cut, and strap width
 PITCH  = 0.80     # channel track pitch
 RING   = 0.60     # guard ring width
+BEND   = 0.70     # poly space at a resistor bend
 
 
 def snap(value):
@@ -250,29 +251,24 @@ class Drawing:
         self.strap(drain, x + right + 0.8, middle)
         return x + left - 1.2, x + right + 1.2
 
-    def resistor(self, model, x, y, w, l, segments, a, b):
-        """Equal straight segments in series, joined by Metal1 at alternate ends.
+    def resistor(self, model, x, y, w, l, bends, a, b):
+        """One kit resistor of bends + 1 stripes of length l, both ends at the bottom.
 
-        Returns the right edge of the last segment's body.
+        Returns the right edge of the last stripe.
         """
-        pitch = snap(w + 0.9)
-        length = snap(l / segments)
-        shapes = kit_device(model, w=f"{w}u", l=f"{length}u", b=0)
-        heads = boxes(shapes, METAL[1])
-        low, high = heads[0] if heads[0][1] < 0 else heads[1], heads[1] if heads[0][1] < 0 else heads[0]
-        for index in range(segments):
-            self.place(shapes, x + index * pitch, y)
-            if index:
-                head = high if index % 2 else low
-                self.box(METAL[1], x + (index - 1) * pitch + head[0], y + head[1],
-                         x + index * pitch + head[2], y + head[3])
+        # The kit's PCell draws broken devices for an even bend count at a
+        # poly space of 0.4 um or more, and fills pSD notches wrongly below 0.67 um.
+        if bends % 2 == 0:
+            raise SystemExit(f"draw_core: {model} with {bends} bends needs an odd bend count")
+        shapes = kit_device(model, w=f"{w}u", l=f"{l}u", b=bends, ps=f"{BEND}u")
+        self.place(shapes, x, y)
+        first, last = boxes(shapes, METAL[1])
+
         # The first end is brought out to the left, clear of the last end's strap.
-        centre = (low[0] + low[2]) / 2
-        self.box(METAL[1], x - 0.8, y + low[1], x + low[2], y + low[3])
-        self.strap(a, x - 0.65, y + (low[1] + low[3]) / 2)
-        end = high if segments % 2 else low
-        self.strap(b, x + (segments - 1) * pitch + centre, y + (end[1] + end[3]) / 2)
-        return x + (segments - 1) * pitch + w
+        self.box(METAL[1], x - 0.8, y + first[1], x + first[2], y + first[3])
+        self.strap(a, x - 0.65, y + (first[1] + first[3]) / 2)
+        self.strap(b, x + (last[0] + last[2]) / 2, y + (last[1] + last[3]) / 2)
+        return x + last[2] - 0.02
 
     def cap(self, x, y, w, l, top, bottom):
         """A MIM capacitor above the channel, both plates dropped to their tracks."""
@@ -331,10 +327,10 @@ def mos_row(drawing, x, devices, ring_net, kind, y=0.0):
 
 
 def resistor_row(drawing, x, resistors, height):
-    """rppd or rhigh segments in one substrate ring. Each is (model, a, b, w, l, segments)."""
+    """rppd or rhigh units in one substrate ring. Each is (model, a, b, w, l, bends)."""
     start = x
-    for model, a, b, w, l, segments in resistors:
-        right = drawing.resistor(model, x, 0.0, w, l, segments, a, b)
+    for model, a, b, w, l, bends in resistors:
+        right = drawing.resistor(model, x, 0.0, w, l, bends, a, b)
         x = right + 2.1
     inner = (start - 1.2, -1.6, right + 1.2, height + 1.2)
     drawing.ring(*inner, "VSS", "p")
@@ -353,9 +349,9 @@ def tf_ldo_pass():
                                ("pmos", "GATE", "BGOKH", "VRECT", 2, 0.5, 1)], "VRECT", "n")
 
     # zero, tracking and bleeder resistors
-    resistor_row(drawing, x + 3.0, [("rppd", "CZ", "CMP", 0.5, 40, 2),
-                                    ("rppd", "CT", "VRECT", 0.5, 320, 16),
-                                    ("rppd", "VDD", "VSS", 0.5, 290, 15)], 20.0)
+    resistor_row(drawing, x + 3.0, [("rppd", "CZ", "CMP", 0.5, 19.375, 1),
+                                    ("rppd", "CT", "VRECT", 0.5, 18.83, 15),
+                                    ("rppd", "VDD", "VSS", 0.5, 16.955, 15)], 20.0)
 
     # Miller and tracking capacitors above the channel
     y = top + 4.5
@@ -405,7 +401,7 @@ def tf_ldo_ea():
     x = mos_row(drawing, x + 5.0, pmos, "VRECT", "n")
 
     # reference filter
-    resistor_row(drawing, x + 3.0, [("rhigh", "VREF", "VRF", 0.5, 35, 2)], 17.5)
+    resistor_row(drawing, x + 3.0, [("rhigh", "VREF", "VRF", 0.5, 16.9, 1)], 17.5)
 
     # filter and dummy compensation capacitors above the channel
     y = top + 4.5
@@ -553,21 +549,23 @@ def tf_bandgap(path="cells/tf_bandgap.spice"):
         nets += [node for node in nodes if node not in nets + ["GATE", "VRECT"]]
     nets += ["GATE", "VRECT"]
     array = (len(npn) // 9 + 2) * 7.6 + 1.0
-    height = max(max(params["l"] for name, nodes, params in resistors) / 4 + 3.0, array)
+    height = max(max(params["l"] for name, nodes, params in resistors) + 3.0, array)
     top = drawing.open_channel(height + 3.5, nets)
 
     # npn groups
     x = npn_array(drawing, 1.0, npn, 9)
 
-    # Matched units are interleaved along one row, each split into four
-    # equal segments so that the row stays short.
+    # Matched units are interleaved along one row, each folded so that the
+    # row stays short.
     groups = {}
     for name, nodes, params in resistors:
         groups.setdefault(name.split("_")[0], []).append((nodes, params))
     start = x + 3.0
     x = start
     for nodes, params in centroid_order(groups):
-        right = drawing.resistor("rppd", x, 0.0, params["w"], params["l"], 4, nodes[0], nodes[1])
+        if params.get("ps") != BEND:
+            raise SystemExit(f"draw_core: the bandgap's rppd units must have ps={BEND}u")
+        right = drawing.resistor("rppd", x, 0.0, params["w"], params["l"], int(params.get("b", 0)), nodes[0], nodes[1])
         x = right + 2.1
     inner = (start - 1.2, -1.6, right + 1.2, height - 1.5)
     drawing.ring(*inner, "VSS", "p")
