@@ -7,7 +7,7 @@
 * The reference moves with VRECT at the subcarrier while the tag modulates.
 * The low-pass keeps most of that from the loop, which would otherwise pass
 * it to the rail, and is short beside the slew-limited start-up.
-XRF    VREF VRF  VSS rhigh w=0.5u l=16.9u b=1 ps=0.7u        $ 115 kohm, 0.9 us with XCF, drawn folded, 35 um long with the bend
+XRF    VREF VRF  VSS rhigh w=0.5u l=35u  b=0                 $ 115 kohm, 0.9 us with XCF
 XCF    VRF  VSS  cap_cmim w=73u l=73u                        $ 8 pF, large beside the gate of XMIR
 
 * bias mirror
