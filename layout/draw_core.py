@@ -111,6 +111,8 @@ class Drawing:
         self.channel = (0.0, 0.0)
         self.crossing = None   # local y where a flipped band's straps turn to Metal4
         self.columns = []      # x of Metal4 in the channel
+        self.shields = []      # (net, y) of shield tracks
+        self.buses = {}        # net: [y, x min, x max] of a Metal3 bus inside a row
 
     # ---- primitives --------------------------------------------------------
     def box(self, layer, x0, y0, x1, y1):
@@ -145,8 +147,13 @@ class Drawing:
 
     # ---- channel -----------------------------------------------------------
     def open_channel(self, y, nets):
+        """One track for each net from y up. An entry (net,) is a shield track of that net."""
         for index, net in enumerate(nets):
-            self.tracks[net] = y + PITCH / 2 + index * PITCH
+            level = y + PITCH / 2 + index * PITCH
+            if isinstance(net, tuple):
+                self.shields.append((net[0], level))
+            else:
+                self.tracks[net] = level
         self.channel = (y, y + len(nets) * PITCH)
         return self.channel[1]
 
@@ -174,10 +181,17 @@ class Drawing:
         low, high = self.reach.get(net, (x, x))
         self.reach[net] = (min(low, x), max(high, x))
 
-    def strap(self, net, x, y):
-        """Metal2 from a Via1 at (x, y) up to the net's track."""
+    def strap(self, net, x, y, cut=True):
+        """Metal2 from a Via1 at (x, y) up to the net's track, or to its bus in the row."""
         track = self.tracks[net]
-        self.via(1, x, y)
+        if cut:
+            self.via(1, x, y)
+        if net in self.buses:
+            bus = self.buses[net]
+            self.box(METAL[2], x - PAD / 2, y - PAD / 2, x + PAD / 2, bus[0] + PAD / 2)
+            self.via(2, x, bus[0])
+            bus[1:] = min(bus[1], x), max(bus[2], x)
+            return
         if self.crossing is None:
             self.box(METAL[2], x - PAD / 2, y - PAD / 2, x + PAD / 2, track + PAD / 2)
             self.via(2, x, track)
@@ -191,6 +205,13 @@ class Drawing:
             self.columns.append(x)
         self.touch(net, x)
 
+    def close_bus(self, net, x):
+        """The bus of a net drawn on Metal3, and strapped once at x to the net's track."""
+        y, low, high = self.buses.pop(net)
+        self.box(METAL[3], min(low, x) - PAD / 2, y - PAD / 2, max(high, x) + PAD / 2, y + PAD / 2)
+        self.via(2, x, y)
+        self.strap(net, x, y, cut=False)
+
     def drop(self, net, x, y):
         """Metal4 from a Via4 at (x, y) down to the net's track."""
         track = self.tracks[net]
@@ -200,6 +221,17 @@ class Drawing:
         self.touch(net, x)
 
     def finish(self, ports):
+        # shields over the whole channel, tied to their net's track on Metal4 at the left end
+        low = min(reach[0] for reach in self.reach.values())
+        high = max(reach[1] for reach in self.reach.values())
+        for net, y in self.shields:
+            x = self.clear(low)
+            self.box(METAL[3], low - 0.6, y - PAD / 2, high + 0.6, y + PAD / 2)
+            self.via(3, x, y)
+            self.via(3, x, self.tracks[net])
+            self.box(METAL[4], x - PAD / 2, y, x + PAD / 2, self.tracks[net])
+            self.touch(net, x)
+
         for net, y in self.tracks.items():
             low, high = self.reach[net]
             self.box(METAL[3], low - 0.6, y - PAD / 2, high + 0.6, y + PAD / 2)
@@ -554,13 +586,14 @@ def tf_bandgap(path="cells/tf_bandgap.spice"):
     if placed != len(devices):
         raise SystemExit(f"draw_core: {len(devices) - placed} bandgap devices have no place in the layout")
 
-    # The VRECT track has only GATE beside it, which follows VRECT through its
-    # capacitor, and VREF lies against VSS. A VRECT track beside VREF and the
-    # start-up latch coupled the VRECT sawtooth into both.
+    # GATE lies between the VRECT track and a VRECT shield, over Metal2 on
+    # VRECT, and a VSS shield keeps the VRECT shield off the start-up nets.
+    # VREF lies against VSS. A VRECT track beside VREF and the start-up latch
+    # coupled the VRECT sawtooth into both.
     nets = ["VREF", "VSS"]
     for name, nodes, *rest in devices:
         nets += [node for node in nodes if node not in nets + ["GATE", "VRECT"]]
-    nets += ["GATE", "VRECT"]
+    nets += [("VSS",), ("VRECT",), "GATE", "VRECT"]
     array = (len(npn) // 9 + 2) * 7.6 + 1.0
     height = max(max(params["l"] for name, nodes, params in resistors) + 3.0, array)
     top = drawing.open_channel(height + 3.5, nets)
@@ -601,17 +634,28 @@ def tf_bandgap(path="cells/tf_bandgap.spice"):
     mos_row(drawing, x + 5.0, [dummy] + order + [dummy], "TAIL", "n", height - order[0][4] - 3.0)
 
     # gate line, mirrors and start-up, upside down above the channel
+    # The devices on GATE close ranks where the two rows meet, to keep GATE short.
     bands = []
     for kind, bulk, ring in rows[1:]:
-        bands.append(([(kind, nodes[0], nodes[1], nodes[2], params["w"], params["l"], int(params.get("ng", 1)))
-                      for name, nodes, model, params in mos if model.endswith(kind) and nodes[3] == bulk],
-                     bulk, ring))
+        row = [(kind, nodes[0], nodes[1], nodes[2], params["w"], params["l"], int(params.get("ng", 1)))
+               for name, nodes, model, params in mos if model.endswith(kind) and nodes[3] == bulk]
+        row.sort(key=lambda device: ("GATE" in device[1:3]) != (bulk == "VSS"))
+        bands.append((row, bulk, ring))
     tallest = max(device[4] / device[6] for row, bulk, ring in bands for device in row)
     base = top + 1.0 + 1.0 + tallest + 3.0
     upper = drawing.flipped(base)
     x = 1.0
     for row, bulk, ring in bands:
-        x = mos_row(upper, x, row, bulk, ring, tallest - max(device[4] / device[6] for device in row)) + 5.0
+        # GATE must follow VRECT, and every femtofarad from it to another net
+        # moved VREF by about 0.6 mV through the VRECT sawtooth. In the VRECT
+        # row its gates and drains join a Metal3 bus over the well, inside
+        # the ring, which is strapped once to the channel.
+        if bulk == "VRECT":
+            upper.buses["GATE"] = [tallest + 0.85, x, x]
+        right = mos_row(upper, x, row, bulk, ring, tallest - max(device[4] / device[6] for device in row))
+        if bulk == "VRECT":
+            upper.close_bus("GATE", right - RING - 0.3)
+        x = right + 5.0
 
     # capacitors above the upper band, each over the devices of its signal nets
     wanted = []
@@ -624,6 +668,14 @@ def tf_bandgap(path="cells/tf_bandgap.spice"):
         x = drawing.cap(max(x, left), y, params["w"], params["l"], plate, bottom) + 3.0
 
     drawing.finish(ports)
+
+    # Metal2 on VRECT under the GATE track and its VRECT shield
+    shield = next(y for net, y in drawing.shields if net == "VRECT")
+    low = min(reach[0] for reach in drawing.reach.values()) - 0.6
+    high = max(reach[1] for reach in drawing.reach.values()) + 0.6
+    drawing.box(METAL[2], low, shield - PAD / 2, high, drawing.tracks["VRECT"] + PAD / 2)
+    for index in range(int((high - low) / 20.0) + 1):
+        drawing.via(2, min(low + 0.5 + index * 20.0, high - 0.5), shield)
     return drawing
 
 
