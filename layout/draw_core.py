@@ -142,7 +142,7 @@ class Drawing:
         sy = (y0 + y1) / 2 - ((ny - 1) * pitch) / 2
         for i in range(nx):
             for j in range(ny):
-                cx, cy = snap(sx + i * pitch), snap(sy + j * pitch)
+                cx, cy = snap(sx) + i * pitch, snap(sy) + j * pitch
                 self.box(CONT, cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
 
     # ---- channel -----------------------------------------------------------
