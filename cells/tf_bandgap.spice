@@ -42,7 +42,9 @@ XMIBRB2  IBRB  GATE VRECT VRECT sg13_hv_pmos w=1u l=4u ng=1
 * ============================================================================
 * core
 * ============================================================================
-* Every resistor is one rppd unit, W=0.5/L=425 (about 218 kohm).
+* Every resistor is one rppd unit, W=0.5/L=425 (about 218 kohm). It is drawn
+* as four stripes with three bends (b=3, ps=0.7u), and l is the stripe length
+* that the model adds back up to 425 um with the bends, as the layout reports it.
 * VCORE = (1 + RX/RY) VBE_A + G dVBE with G near 4.7, so group A carries a
 * weight of 5.9 and group B 4.7.
 XRX     VCORE TOP   VSS rppd w=0.5u l=105.315u b=3 ps=0.7u                        ; one unit, sets VCORE with R3

@@ -510,3 +510,43 @@ block and kept in the order in which they were met.
    schematic and the drawn cells are judged in their own configurations.
    Drawing each rppd unit as one segment and leaving the dummies out of the
    extraction are the next steps.
+
+7.10 Folded reference resistor of the error amplifier
+   Drawn as one rhigh with one bend, the reference resistor of ``tf_ldo_ea``
+   made ``ea_offset`` read 1.032 mV sigma at ss_cold (30 samples), against
+   0.985 mV with two straight segments. The bench is a DC sweep and no
+   current flows in that resistor, so only the order in which the extracted
+   cell draws its mismatch samples changed. The amplifier has no margin on
+   this row, and the resistor stays two straight segments. The rppd units of
+   the bandgap and the three resistors of the pass device are folded, and the
+   bandgap now extracts as 40 rppd instead of 160.
+
+7.11 VREF moved by the VRECT sawtooth through GATE (first try)
+   With the units folded, ``bg_line`` on the extracted bandgap still gave
+   44.0 mV at tt against 7.4 mV on the schematic. Removing groups of Magic's
+   coupling capacitors from the netlist showed the cause. Without every
+   capacitor from GATE to a net other than VRECT (39.7 fF, of which 23 fF to
+   VSS) the excursion was 7.9 mV, without those from VRECT to other nets it
+   hardly moved, and each femtofarad from GATE to a net that does not follow
+   VRECT cost about 0.6 mV. GATE must follow VRECT, and such a capacitor draws
+   a current that the loop must make up. A VRECT shield below the GATE track
+   and a VSS shield below that removed 11 fF from GATE to VREFB and brought
+   the excursion to 30.5 mV (direct ngspice run of signoff's tt deck).
+
+7.12 GATE bus in the VRECT row (second try)
+   The gates on GATE in the upper VRECT row were joined by a Metal3 bus inside
+   the ring instead of one strap each to the channel, and the GATE track got
+   Metal2 on VRECT below it. The excursion fell only to 27.4 mV at tt. Magic
+   gives every metal edge over the well a share of its fringe to the
+   substrate (about 0.02 fF per um of a Metal3 line, 0.01 on Metal1), and
+   the 35 devices on GATE, each with its strap and via pads, still carried
+   about 10 fF to VSS. Metal1 on VRECT under the bus took nothing off.
+
+7.13 GATE devices grouped (third try, open)
+   The devices on GATE were placed together where the two upper rows meet,
+   which cut the GATE track from 481 to 34 um. Extracted, ``bg_line`` gave
+   26.9, 24.5 and 29.2 mV at tt, ss_cold and ff_hot, against a limit of
+   10 mV. GATE still holds 17 fF to VSS and 11 fF to other nets, and the
+   wiring alone cannot bring that below the 3.5 fF that the row needs. The
+   remedy lies in the circuit, where GATE must take such a load with a far
+   smaller error, and the extracted bandgap misses bandgap_line until then.

@@ -125,6 +125,17 @@ above the channel, whose straps cross into it on Metal4. The bandgap is drawn
 from its netlist as it stands, so a change of its units needs no change of
 the script.
 
+Each rppd unit of the bandgap and each resistor of the pass device is one
+kit device folded into stripes, with an odd number of bends at a poly space
+of 0.7 um. Its netlist gives the stripe length with b and ps, and the model
+adds the stripes and bends up to the length that the unit had when drawn
+straight. The reference resistor of the error amplifier stays two straight
+segments (failure 7.10 of doc/failures.rst). In the bandgap, GATE runs in
+the channel between the VRECT track and a VRECT shield, over Metal2 on
+VRECT, with a VSS shield below them. The devices on GATE stand together
+where the two upper rows meet, and in the VRECT row their gates join a
+Metal3 bus inside the ring.
+
 Matching is arranged as follows.
 
 | Group                           | Arrangement                                                    |
@@ -132,7 +143,7 @@ Matching is arranged as follows.
 | npn13G2 groups of the bandgap   | common-centroid array of nine columns, every row the same symmetric pattern, one ring of dummies |
 | XMIF and XMIR of tf_ldo_ea      | single fingers in A B B A order, a dummy at each end           |
 | bandgap amplifier pair          | single fingers in A B B A order, a dummy at each end, own well on TAIL |
-| rppd units of the bandgap       | interleaved along one row, each group spread evenly over it   |
+| rppd units of the bandgap       | interleaved along one row, each group spread evenly over it, each unit folded into four stripes |
 
 The layout is built and checked by these targets.
 
@@ -143,23 +154,35 @@ The layout is built and checked by these targets.
 Each drawn cell also has a sign-off configuration of its own,
 `signoff/CELL.toml` of kind analog, which runs the kit's DRC, LVS and
 extraction and one bench on the extracted cell at tt, ss_cold and ff_hot.
-The table gives the results of `signoff run` on each. The bandgap figures
-are those of the hand-written netlist with 72 npn13G2 and 40 rppd units.
+The table gives the results of `signoff run` on each as drawn now, from the
+extracted cell (Magic's netlist). The bandgap figures are those of the
+hand-written netlist with 72 npn13G2 and 40 rppd units, which Magic extracts
+as 40 rppd devices.
 
 | Cell        | Size (um)      | Area (um2) | Wiring (fF) | Row            | Worst              | Limit     |
 |-------------|----------------|------------|-------------|----------------|--------------------|-----------|
-| tf_ldo_pass | 114.2 x 96.0   | 10963      | 259         | pass_dropout   | 163.2 mV, ff_hot   | <= 350 mV |
+| tf_ldo_pass | 114.2 x 96.0   | 10963      | 240         | pass_dropout   | 163.3 mV, ff_hot   | <= 350 mV |
 | tf_ldo_ea   | 264.1 x 113.3  | 29927      | 383         | ea_offset      | 0.985 mV sigma, ss_cold | <= 1 mV |
-| tf_bandgap  | 516.6 x 225.5  | 116476     | 4113        | bandgap_vref   | 14.0 mV, ss_cold   | <= 17 mV  |
+| tf_bandgap  | 516.6 x 226.1  | 116820     | 3991        | bandgap_vref   | 14.0 mV, ss_cold   | <= 17 mV  |
 
 The layout fault `tests/faults/layout_missing_tie.patch` drops the guard
 ring of every NMOS row, and `make rules` then fails on LU.b.
 
 The whole-circuit benches of `signoff/tagfront.toml` still simulate these
-three cells as schematic. Extracted, the bandgap holds 160 rppd segments and
-110 npn13G2 with the dummies, and one `rail` run at tt took 6.4 minutes
-against 41 s on the schematic, which the 180 mismatch runs of the rail
-cannot afford (failure 7.9 of doc/failures.rst).
+three cells as schematic. With 160 rppd segments in the extracted bandgap,
+one `rail` run at tt took 6.4 minutes against 41 s on the schematic
+(failure 7.9 of doc/failures.rst). The bandgap now extracts as 40 rppd and
+110 npn13G2 with the dummies, and `rail` has not been timed on it since.
+
+The extracted bandgap misses the bandgap_line row, through the capacitance
+of GATE to nets other than VRECT (failures 7.11 to 7.13). `bg_line` gave
+these VREF excursions, each from one `signoff sim` with the bandgap's layout
+key added to `signoff/tagfront.toml` for the run.
+
+| Netlist                | tt       | ss_cold  | ff_hot   | Limit    |
+|------------------------|----------|----------|----------|----------|
+| schematic              | 7.38 mV  |          |          | <= 10 mV |
+| Magic's extraction     | 26.86 mV | 24.47 mV | 29.22 mV | <= 10 mV |
 
 ## 5 Files
 
