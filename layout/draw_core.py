@@ -594,6 +594,11 @@ def tf_bandgap(path="cells/tf_bandgap.spice"):
     for name, nodes, *rest in devices:
         nets += [node for node in nodes if node not in nets + ["GATE", "VRECT"]]
     nets += [("VSS",), ("VRECT",), "GATE", "VRECT"]
+
+    # The kick nodes float into AMP and TREF once the kick is off, so a VSS
+    # shield keeps STOPB, which swings with VRECT, off their tracks.
+    index = nets.index("ku")
+    nets[index:index] = [("VSS",)]
     array = (len(npn) // 9 + 2) * 7.6 + 1.0
     height = max(max(params["l"] for name, nodes, params in resistors) + 3.0, array)
     top = drawing.open_channel(height + 3.5, nets)
