@@ -2,7 +2,7 @@
 # ----------------------------------------------------------------------------
 # field.py    whole front end in the reader field
 # ----------------------------------------------------------------------------
-"""Sensitivity ramps and the field burst, each in a deck of its own.
+"""Sensitivity ramps in one deck and the field burst in another.
 
 Every deck runs one transient, because a second analysis in one ngspice
 session restarts the co-simulated controller. Run by sign-off as a command
@@ -21,12 +21,14 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
 # ---- ramp plan -------------------------------------------------------------
 E_HIGH      = 0.6      # V, EMF at which every corner regulates
+HOLD        = 26e-6    # s, hold at E_HIGH while the rail starts
 COARSE_TAU  = 25e-6    # s, decay time of the coarse ramp
 FINE_TAU    = 120e-6   # s, decay time of the fine ramp
-FINE_TOP    = 1.15     # fine ramp starts this far above the coarse point
+TOP         = 1.22     # fine ramp starts this far above the EMF at the trip
 RAISE       = 1.15     # top raised by this when the rail drops out early
 ATTEMPTS    = 3
-HOLD        = 26e-6    # s, hold at E_HIGH while the rail starts
+RISE        = 1e-6     # s, back to E_HIGH after the trip
+HIGH        = 3e-6     # s, at E_HIGH while the rail recovers
 DROP        = 2e-6     # s, fall from E_HIGH to the top of the fine ramp
 FLAT        = 4e-6     # s, hold at the top before the fine ramp
 COARSE_END  = 0.25     # coarse ramp runs down to this share of E_HIGH at most
@@ -72,13 +74,6 @@ def lag_bound_pct(lag, tau_ramp):
     if lag <= 0 or tau_ramp <= 0:
         raise BenchError(f"lag {lag} or ramp time constant {tau_ramp} not positive")
     return lag / tau_ramp * 100
-
-
-def fine_top(coarse_emf, high=E_HIGH):
-    """First EMF of the fine ramp, above the coarse point and at most HIGH."""
-    if coarse_emf <= 0:
-        raise BenchError(f"coarse sensitivity EMF {coarse_emf} not positive")
-    return min(high, FINE_TOP * coarse_emf)
 
 
 def need(values, name, deck):
@@ -141,38 +136,33 @@ def simulate(name, params, label):
 
 # ---- sequence --------------------------------------------------------------
 def sensitivity():
-    """Sensitivity EMF and antenna peak from a coarse and a fine falling ramp."""
-    coarse = simulate("field_ramp.sp", {
-        "e_hi": E_HIGH, "e_top": E_HIGH, "t_hold": HOLD, "t_drop": 1e-9, "t_flat": 0,
-        "tau_ramp": COARSE_TAU, "t_end": HOLD + COARSE_TAU * math.log(1 / COARSE_END),
-    }, "ramp_coarse")
-    coarse_emf = need(coarse, "emf_sens_v", "coarse ramp")
-    top = fine_top(coarse_emf)
-    stress = need(coarse, "stress_v", "coarse ramp")
-
+    """Sensitivity EMF and antenna peak from a coarse and a fine falling ramp in one deck."""
+    top = TOP
+    t_end = (HOLD + COARSE_TAU * math.log(1 / COARSE_END) + RISE + HIGH + DROP + FLAT
+             + FINE_TAU * math.log(1 / FINE_END))
     for attempt in range(1, ATTEMPTS + 1):
-        start = HOLD + DROP + FLAT
-        fine = simulate("field_ramp.sp", {
-            "e_hi": E_HIGH, "e_top": top, "t_hold": HOLD, "t_drop": DROP, "t_flat": FLAT,
-            "tau_ramp": FINE_TAU, "t_end": start + FINE_TAU * math.log(1 / FINE_END),
-        }, f"ramp_fine_{attempt}")
-        stress = max(stress, need(fine, "stress_v", "fine ramp"))
-        if need(fine, "t_sens_us", "fine ramp") > need(fine, "t_ramp_us", "fine ramp"):
+        ramp = simulate("field_ramp.sp", {
+            "e_hi": E_HIGH, "t_hold": HOLD, "tau_coarse": COARSE_TAU, "top": top,
+            "t_rise": RISE, "t_high": HIGH, "t_drop": DROP, "t_flat": FLAT,
+            "tau_fine": FINE_TAU, "t_end": t_end,
+        }, f"ramp_{attempt}")
+        coarse_emf = need(ramp, "emf_coarse_v", "ramp deck")
+        if need(ramp, "t_sens_us", "ramp deck") > need(ramp, "t_ramp_us", "ramp deck"):
             break
-        if top >= E_HIGH:
-            raise BenchError(f"rail leaves regulation at the top of the fine ramp, {top:.4g} V")
-        top = min(E_HIGH, top * RAISE)
+        if need(ramp, "e_top", "ramp deck") >= E_HIGH:
+            raise BenchError(f"rail leaves regulation at the top of the fine ramp, {ramp['e_top']:.4g} V")
+        top *= RAISE
     else:
         raise BenchError(f"fine ramp started below the sensitivity point {ATTEMPTS} times")
 
-    fine_emf = need(fine, "emf_sens_v", "fine ramp")
+    fine_emf = need(ramp, "emf_sens_v", "ramp deck")
     lag = ramp_lag(coarse_emf, COARSE_TAU, fine_emf, FINE_TAU)
     return {
         "emf_sens_v": fine_emf,
-        "vant_sens_v": need(fine, "vant_sens_v", "fine ramp"),
+        "vant_sens_v": need(ramp, "vant_sens_v", "ramp deck"),
         "sens_lag_us": lag * 1e6,
         "sens_lag_pct": lag_bound_pct(lag, FINE_TAU),
-        "stress_v": stress,
+        "stress_v": need(ramp, "stress_v", "ramp deck"),
     }
 
 

@@ -7,8 +7,9 @@ field_burst: field burst at twice the sensitivity EMF
 .param vdd=2.0 vio=1.2
 .param emf=0.5
 * A gmin of 1e-11 gets the burst past a time step that stalled in a group A
-* npn of the bandgap at 5.8 us at tt.
-.option method=gear reltol=1e-3 abstol=1e-10 gmin=1e-11
+* npn of the bandgap at 5.8 us at tt. The trapezoidal method keeps the tank's
+* amplitude, which gear damps numerically, and takes 30 % less time.
+.option method=trap reltol=1e-3 abstol=1e-10 gmin=1e-11
 
 * ---- reader field ----------------------------------------------------------
 * The field comes on at 1 us with a 1 us edge, goes off at 55 us for a 10 us

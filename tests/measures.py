@@ -81,28 +81,54 @@ def absent(figures, name, label):
 
 
 # ---- field: ramp deck ------------------------------------------------------
-# The rail leaves its band at 40.24 us, 14.24 us into a ramp that starts at
-# 0.3 V at 26 us and decays with 300 us, so the EMF is 0.3 exp(-14.24 / 300)
-# = 0.28609 V and the antenna 0.99923 of it across 10 kohm. The deck stops
-# once the rail is below 1.1 V.
-RAMP = ".param e_hi=0.6 e_top=0.3 t_hold=14u t_drop=2u t_flat=10u tau_ramp=300u t_end=60u"
-ramp = run("field_ramp.sp", ".include tagfront.inc", "field_ramp_standin.spice", RAMP + "\n",
-           drop=".param e_hi=")
+# The stand-in's rail follows the antenna amplitude through lags of 0.1 us and
+# 0.5 us and leaves its band where the lagged amplitude is 0.276 V, which is
+# an EMF of 0.276 / 0.99923 = 0.27621 V held still. A ramp that decays with
+# tau reads it low by (1 - 0.1 / tau)(1 - 0.5 / tau), so 0.26960 V on the
+# coarse ramp at 46.00 us and 0.27483 V on the fine one. The rail passes
+# 1.15 V at an EMF of 0.24428 V, so the fine ramp starts at 1.22 times that,
+# 0.29802 V, 10 us after the trip at 48.47 us, and reaches the point 9.65 us
+# later. The antenna is 0.99923 of the EMF across 10 kohm.
+RAMP = (".param e_hi=0.6 t_hold=26u tau_coarse=25u v_trip=1.15 top=1.22\n"
+        ".param t_rise=1u t_high=3u t_drop=2u t_flat=4u tau_fine=120u t_end=160u\n")
+RAMP_PARAMS = [".param e_hi=", ".param t_rise="]
+ramp = run("field_ramp.sp", ".include tagfront.inc", "field_ramp_standin.spice", RAMP, drop=RAMP_PARAMS)
 for name, expected, tolerance in [
     ("rail_strong", 1.2, 0.001),
-    ("t_sens_us", 40.24, 0.02),
-    ("t_ramp_us", 26.0, 0.001),
-    ("emf_sens_v", 0.28609, 0.0005),
-    ("vant_sens_v", 0.28587, 0.003),
+    ("t_coarse_us", 46.00, 0.03),
+    ("emf_coarse_v", 0.26960, 0.0003),
+    ("e_top", 0.29802, 0.0003),
+    ("t_ramp_us", 58.47, 0.03),
+    ("t_sens_us", 68.12, 0.05),
+    ("emf_sens_v", 0.27483, 0.0003),
+    ("vant_sens_v", 0.27499, 0.003),
     ("stress_v", 2.5, 0.01),
 ]:
     near(ramp, name, expected, tolerance, "field ramp")
-coarse = run("field_ramp.sp", ".include tagfront.inc", "field_ramp_standin.spice",
-             RAMP.replace("t_flat=10u", "t_flat=0") + "\n", drop=".param e_hi=")
-near(coarse, "t_ramp_us", 16.0, 0.001, "field ramp with no flat top")
+# Both lags together make 0.6 us, 0.5 % of the fine ramp.
+lag = field.ramp_lag(ramp.get("emf_coarse_v", 0), 25e-6, ramp.get("emf_sens_v", 0), 120e-6)
+report(abs(lag - 0.6e-6) < 0.03e-6, f"field ramp: lag from the two points = {lag} (expected 6e-07 +/- 3e-08)")
 
-dead = run("field_ramp.sp", ".include tagfront.inc", "field_ramp_standin_dead.spice", RAMP + "\n",
-           drop=".param e_hi=")
+# A fine top below the point makes the rail leave its band before the ramp.
+low = run("field_ramp.sp", ".include tagfront.inc", "field_ramp_standin.spice",
+          RAMP.replace("top=1.22", "top=0.9"), drop=RAMP_PARAMS)
+report(low.get("t_sens_us", 1e9) < low.get("t_ramp_us", 0),
+       f"field ramp, top below the point: t_sens_us {low.get('t_sens_us')} before t_ramp_us {low.get('t_ramp_us')}")
+
+# A rail at 1.16 V has its band below the trip, so the coarse point is not
+# taken, and a rail that does not come back after the trip gives no fine point.
+low_rail = run("field_ramp.sp", ".include tagfront.inc", "field_ramp_standin.spice",
+               RAMP + ".param standin_rail=1.16\n", drop=RAMP_PARAMS)
+absent(low_rail, "emf_coarse_v", "field ramp, band below the trip")
+absent(low_rail, "emf_sens_v", "field ramp, band below the trip")
+cut = run("field_ramp.sp", ".include tagfront.inc", "field_ramp_standin.spice",
+          RAMP + ".param standin_cut=50u\n", drop=RAMP_PARAMS)
+near(cut, "emf_coarse_v", 0.26960, 0.0003, "field ramp, rail lost after the trip")
+absent(cut, "t_sens_us", "field ramp, rail lost after the trip")
+absent(cut, "emf_sens_v", "field ramp, rail lost after the trip")
+
+dead = run("field_ramp.sp", ".include tagfront.inc", "field_ramp_standin_dead.spice", RAMP, drop=RAMP_PARAMS)
+absent(dead, "emf_coarse_v", "field ramp, rail never up")
 absent(dead, "t_sens_us", "field ramp, rail never up")
 absent(dead, "emf_sens_v", "field ramp, rail never up")
 
@@ -151,17 +177,51 @@ absent(dead, "store_us", "field burst, VRECT held at 2.5 V from the start")
 lag = field.ramp_lag(0.282, 25e-6, 0.29625, 120e-6)
 report(abs(lag - 1.5e-6) < 1e-12, f"ramp_lag from 0.282 V and 0.29625 V = {lag} (expected 1.5e-06)")
 report(abs(field.lag_bound_pct(1.5e-6, 120e-6) - 1.25) < 1e-9, "lag bound of 1.5 us on 120 us is 1.25 %")
-report(abs(field.fine_top(0.2) - 0.23) < 1e-9, "fine ramp starts 1.15 times above the coarse point")
-report(field.fine_top(0.58) == field.E_HIGH, "fine ramp starts no higher than E_HIGH")
 raised(lambda: field.ramp_lag(0.29625, 25e-6, 0.282, 120e-6), "ramp_lag rejects the points swapped")
 raised(lambda: field.ramp_lag(0.282, 120e-6, 0.29625, 25e-6), "ramp_lag rejects the ramps swapped")
 raised(lambda: field.ramp_lag(0.0, 25e-6, 0.29625, 120e-6), "ramp_lag rejects a missing point")
 raised(lambda: field.lag_bound_pct(-1e-6, 300e-6), "lag bound rejects a negative lag")
-raised(lambda: field.fine_top(0.0), "fine ramp rejects a zero coarse point")
 raised(lambda: field.figures("stress_v = 1.5\nError: unknown subckt: xdut\n"), "ngspice error is a failure")
 raised(lambda: field.figures("doAnalyses: TRAN:  Timestep too small\n"), "time step failure is a failure")
 parsed = field.figures("t_sens_us = 40.24\nvant_sens_v = 2.1e+00\nnoise line\nx = y\n")
 report(parsed == {"t_sens_us": 40.24, "vant_sens_v": 2.1}, f"figures reads only name = number lines ({parsed})")
+
+# The sequence on canned ramp decks: each attempt gets the top raised by
+# RAISE, the lag comes from the coarse and the fine point, and a deck that
+# misses a figure fails the bench.
+GOOD = {"emf_coarse_v": 0.282, "emf_sens_v": 0.29625, "vant_sens_v": 1.84, "t_sens_us": 42.0,
+        "t_ramp_us": 40.0, "e_top": 0.33, "stress_v": 3.6}
+EARLY = dict(GOOD, t_sens_us=39.0)
+
+
+def sequence(decks):
+    tops = []
+
+    def fake(name, params, label):
+        tops.append(params["top"])
+        return dict(decks[len(tops) - 1])
+
+    saved = field.simulate
+    field.simulate = fake
+    try:
+        return field.sensitivity(), tops
+    finally:
+        field.simulate = saved
+
+
+results, tops = sequence([GOOD])
+report(abs(results["sens_lag_us"] - 1.5) < 1e-6 and abs(results["sens_lag_pct"] - 1.25) < 1e-6
+       and results["emf_sens_v"] == 0.29625 and results["vant_sens_v"] == 1.84,
+       f"sequence gives the fine point and the lag of both points ({results})")
+results, tops = sequence([EARLY, GOOD])
+report(len(tops) == 2 and abs(tops[1] - field.TOP * field.RAISE) < 1e-12,
+       f"sequence raises the top once the rail drops out early ({tops})")
+raised(lambda: sequence([EARLY] * field.ATTEMPTS), "sequence fails after three early drop-outs")
+raised(lambda: sequence([dict(EARLY, e_top=field.E_HIGH)]), "sequence fails when the top reaches E_HIGH")
+for name in ["emf_coarse_v", "emf_sens_v", "t_sens_us", "vant_sens_v", "stress_v"]:
+    missing = {key: value for key, value in GOOD.items() if key != name}
+    raised(lambda: sequence([missing]), f"sequence fails on a ramp deck with no {name}")
+raised(lambda: sequence([dict(GOOD, emf_coarse_v=0.30)]), "sequence fails when the coarse point is above the fine one")
 
 # ---- limiter ---------------------------------------------------------------
 ANTENNA_CELLS = [".include ../cells/tf_tank", ".include ../cells/tf_rect", ".include ../cells/tf_modulator",
