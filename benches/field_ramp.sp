@@ -8,8 +8,10 @@ field_ramp: coarse and fine falling field ramps through the sensitivity point
 .param e_hi=0.6 t_hold=26u tau_coarse=25u v_trip=1.15 top=1.22
 .param t_rise=1u t_high=3u t_drop=2u t_flat=4u tau_fine=120u t_end=160u
 * gear damps the tank numerically at the 4 ns step and reads the EMF about
-* 2 % high, so the ramps use the trapezoidal method.
-.option method=trap reltol=1e-3 abstol=1e-10
+* 2 % high, so the ramps use the trapezoidal method. A gmin of 1e-11 gets it
+* past a time step that stalled in a group A npn of the bandgap at 8.1 us at
+* ss_cold.
+.option method=trap reltol=1e-3 abstol=1e-10 gmin=1e-11
 
 * ---- reader field ----------------------------------------------------------
 * The envelope rises to e_hi in 1 us and holds it until the rail has started,
