@@ -452,6 +452,36 @@ block and kept in the order in which they were met.
    again with maxord 2. The burst deck now sets gmin to 1e-11. Like 6.8, this
    is a marginal step, and the deck was not run at every corner with it.
 
+6.10 Tank damped by the gear method
+   Gear damps an LC oscillation numerically, and the field decks run the
+   13.56 MHz tank at a 2 ns or 4 ns step. On the antenna side alone at 0.3 V
+   of EMF (tt, 7 kohm on VRECT), the antenna peak with gear was 1.845 V at
+   a 4 ns step and 1.872 V at 2 ns, against 1.883 V at 0.5 ns, where the
+   trapezoidal method gives 1.883 V from 2 ns down and 1.876 V at 4 ns. The
+   coarse ramp with gear therefore read the sensitivity EMF 2.1 % high at
+   tt (0.2834 V against 0.2776 V with trap), the fine one 2.2 % high, while
+   the antenna peak at the point moved by 0.3 % only. Both field decks now
+   use the trapezoidal method, which also cuts their time by 30 to 40 %.
+   The ring in the field gap is no longer damped by gear either, and
+   ``gap_ring_pct`` at tt rose from 18.0 to 24.1 %.
+
+6.11 Trapezoidal method stalled in the ramp deck at ss_cold
+   With the trapezoidal method the ramp deck stopped at ss_cold with
+   "timestep too small" in group A npn13G2 XQA1 of the bandgap at 8.08 us,
+   during start-up, as in 6.8. The same deck with gmin at 1e-11, as in the
+   burst deck since 6.9, ran through, and the ramp deck now sets it too.
+
+6.12 Two ramp decks for one lag
+   The coarse and the fine ramp each ran in a deck of its own, and each
+   started the circuit at 0.6 V of EMF for 26 us before its ramp, so half
+   of the ramp time went into two identical start-ups. Both ramps now run
+   in one deck. A latch in the bench (CLK) trips when the rail is below
+   1.15 V on the coarse ramp, brings the field back to 0.6 V for 3 us,
+   drops it to 1.22 times the EMF at the trip and starts the fine ramp from
+   there, so that the fine ramp starts about 9 % above the point, as
+   before. At tt with gear in both versions, the point moved from 0.29829 V
+   to 0.29839 V and the lag from 1.557 us to 1.574 us.
+
 7 Drawn core
 ------------
 

@@ -77,12 +77,16 @@ The whole-circuit field bench at the typical corner:
 
     make field
 
-It is the command `benches/field.py`, which runs three decks at the corner
-that sign-off gives: a coarse and a fine falling ramp of the field, which find
-the sensitivity EMF and the antenna peak there, and a burst at twice that EMF
-with start-up, modulation, a 10 us gap and the field's return. Each deck runs
-one transient, because a second analysis in one ngspice session restarts the
-co-simulated controller.
+It is the command `benches/field.py`, which runs two decks at the corner
+that sign-off gives. The first starts the circuit once and runs a coarse and
+a fine falling ramp of the field, which find the sensitivity EMF and the
+antenna peak there. The field returns between the ramps when the rail drops
+below 1.15 V, and the two points give the rail's lag behind the field. The
+second deck is a burst at twice the sensitivity EMF with start-up,
+modulation, a 10 us gap and the field's return. Each deck runs one
+transient, because a second analysis in one ngspice session restarts the
+co-simulated controller. Both use the trapezoidal method, because gear damps
+the tank numerically (failure 6.10).
 
 The tests (logic bench, co-simulation check and the known-answer tests of the
 bench measurements):
