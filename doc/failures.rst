@@ -228,6 +228,11 @@ block and kept in the order in which they were met.
    0.63 mV, 56 degrees of phase margin at ff_hot, and 0.42 mV at ss_cold
    and 2.5 V. The sigma stays above the 0.5 mV budget.
 
+3.14 Gap peak at ss_cold with the extracted regulator (open)
+   With the drawn error amplifier and pass device extracted, ``ldo_gap``
+   peaked at 1.26001 V at no load at ss_cold, 10 uV over the 1.26 V row
+   (1.207 V at 200 uA). The cause was not analysed.
+
 4 Bandgap and power-on reset
 ----------------------------
 
@@ -341,6 +346,14 @@ block and kept in the order in which they were met.
    matched it. The product keeps the first sizes, which the drawn core
    holds, and the row stays open with 6.42 mV at ss_cold as its best.
 
+4.14 Loop bench on a transient operating point at ff_hot (open)
+   At ff_hot and 1.6 V the operating point of ``bg_loop`` fails, and ngspice
+   falls back to a transient one with VREF at 0.555 V, the 1e9 H loop break
+   left open. The guard on VREF kept the margin from printing. The bench now
+   also runs ``benches/op_check.py``, which voids the run on "Transient op
+   started". At 3.5 V the same corner runs with VREF at 1.2016 V and 53.4
+   degrees. The cause in the cell is not found yet.
+
 5 Controller and co-simulation
 ------------------------------
 
@@ -452,7 +465,14 @@ block and kept in the order in which they were met.
    again with maxord 2. The burst deck now sets gmin to 1e-11. Like 6.8, this
    is a marginal step, and the deck was not run at every corner with it.
 
-6.10 Tank damped by the gear method
+6.10 Rail read before it had settled
+   With the load step of ``rail`` moved from 40 to 25 us, the rail read
+   1.2024 V over 20 to 25 us at tt and 1.6 V against 1.2082 V over 35 to
+   40 us, and err_mv fell from 8.22 to 7.65 mV. The rail still rises by
+   several millivolts after 20 us. The window stays as it was, and only the
+   largest time step is raised to 100 ns, which gives the 10 ns figures.
+
+6.11 Tank damped by the gear method
    Gear damps an LC oscillation numerically, and the field decks run the
    13.56 MHz tank at a 2 ns or 4 ns step. On the antenna side alone at 0.3 V
    of EMF (tt, 7 kohm on VRECT), the antenna peak with gear was 1.845 V at
@@ -465,13 +485,13 @@ block and kept in the order in which they were met.
    The ring in the field gap is no longer damped by gear either, and
    ``gap_ring_pct`` at tt rose from 18.0 to 24.1 %.
 
-6.11 Trapezoidal method stalled in the ramp deck at ss_cold
+6.12 Trapezoidal method stalled in the ramp deck at ss_cold
    With the trapezoidal method the ramp deck stopped at ss_cold with
    "timestep too small" in group A npn13G2 XQA1 of the bandgap at 8.08 us,
    during start-up, as in 6.8. The same deck with gmin at 1e-11, as in the
    burst deck since 6.9, ran through, and the ramp deck now sets it too.
 
-6.12 Two ramp decks for one lag
+6.13 Two ramp decks for one lag
    The coarse and the fine ramp each ran in a deck of its own, and each
    started the circuit at 0.6 V of EMF for 26 us before its ramp, so half
    of the ramp time went into two identical start-ups. Both ramps now run
@@ -540,3 +560,43 @@ block and kept in the order in which they were met.
    schematic and the drawn cells are judged in their own configurations.
    Drawing each rppd unit as one segment and leaving the dummies out of the
    extraction are the next steps.
+
+7.10 Folded reference resistor of the error amplifier
+   Drawn as one rhigh with one bend, the reference resistor of ``tf_ldo_ea``
+   made ``ea_offset`` read 1.032 mV sigma at ss_cold (30 samples), against
+   0.985 mV with two straight segments. The bench is a DC sweep and no
+   current flows in that resistor, so only the order in which the extracted
+   cell draws its mismatch samples changed. The amplifier has no margin on
+   this row, and the resistor stays two straight segments. The rppd units of
+   the bandgap and the three resistors of the pass device are folded, and the
+   bandgap now extracts as 40 rppd instead of 160.
+
+7.11 VREF moved by the VRECT sawtooth through GATE (first try)
+   With the units folded, ``bg_line`` on the extracted bandgap still gave
+   44.0 mV at tt against 7.4 mV on the schematic. Removing groups of Magic's
+   coupling capacitors from the netlist showed the cause. Without every
+   capacitor from GATE to a net other than VRECT (39.7 fF, of which 23 fF to
+   VSS) the excursion was 7.9 mV, without those from VRECT to other nets it
+   hardly moved, and each femtofarad from GATE to a net that does not follow
+   VRECT cost about 0.6 mV. GATE must follow VRECT, and such a capacitor draws
+   a current that the loop must make up. A VRECT shield below the GATE track
+   and a VSS shield below that removed 11 fF from GATE to VREFB and brought
+   the excursion to 30.5 mV (direct ngspice run of signoff's tt deck).
+
+7.12 GATE bus in the VRECT row (second try)
+   The gates on GATE in the upper VRECT row were joined by a Metal3 bus inside
+   the ring instead of one strap each to the channel, and the GATE track got
+   Metal2 on VRECT below it. The excursion fell only to 27.4 mV at tt. Magic
+   gives every metal edge over the well a share of its fringe to the
+   substrate (about 0.02 fF per um of a Metal3 line, 0.01 on Metal1), and
+   the 35 devices on GATE, each with its strap and via pads, still carried
+   about 10 fF to VSS. Metal1 on VRECT under the bus took nothing off.
+
+7.13 GATE devices grouped (third try, open)
+   The devices on GATE were placed together where the two upper rows meet,
+   which cut the GATE track from 481 to 34 um. Extracted, ``bg_line`` gave
+   26.9, 24.5 and 29.2 mV at tt, ss_cold and ff_hot, against a limit of
+   10 mV. GATE still holds 17 fF to VSS and 11 fF to other nets, and the
+   wiring alone cannot bring that below the 3.5 fF that the row needs. The
+   remedy lies in the circuit, where GATE must take such a load with a far
+   smaller error, and the extracted bandgap misses bandgap_line until then.

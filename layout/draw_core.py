@@ -27,6 +27,7 @@ CUT    = 0.19     # Via1 to Via4
 PAD    = 0.30     # metal around one cut, and strap width
 PITCH  = 0.80     # channel track pitch
 RING   = 0.60     # guard ring width
+BEND   = 0.70     # poly space at a resistor bend
 
 
 def snap(value):
@@ -110,6 +111,8 @@ class Drawing:
         self.channel = (0.0, 0.0)
         self.crossing = None   # local y where a flipped band's straps turn to Metal4
         self.columns = []      # x of Metal4 in the channel
+        self.shields = []      # (net, y) of shield tracks
+        self.buses = {}        # net: [y, x min, x max] of a Metal3 bus inside a row
 
     # ---- primitives --------------------------------------------------------
     def box(self, layer, x0, y0, x1, y1):
@@ -139,13 +142,18 @@ class Drawing:
         sy = (y0 + y1) / 2 - ((ny - 1) * pitch) / 2
         for i in range(nx):
             for j in range(ny):
-                cx, cy = snap(sx + i * pitch), snap(sy + j * pitch)
+                cx, cy = snap(sx) + i * pitch, snap(sy) + j * pitch
                 self.box(CONT, cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
 
     # ---- channel -----------------------------------------------------------
     def open_channel(self, y, nets):
+        """One track for each net from y up. An entry (net,) is a shield track of that net."""
         for index, net in enumerate(nets):
-            self.tracks[net] = y + PITCH / 2 + index * PITCH
+            level = y + PITCH / 2 + index * PITCH
+            if isinstance(net, tuple):
+                self.shields.append((net[0], level))
+            else:
+                self.tracks[net] = level
         self.channel = (y, y + len(nets) * PITCH)
         return self.channel[1]
 
@@ -173,10 +181,17 @@ class Drawing:
         low, high = self.reach.get(net, (x, x))
         self.reach[net] = (min(low, x), max(high, x))
 
-    def strap(self, net, x, y):
-        """Metal2 from a Via1 at (x, y) up to the net's track."""
+    def strap(self, net, x, y, cut=True):
+        """Metal2 from a Via1 at (x, y) up to the net's track, or to its bus in the row."""
         track = self.tracks[net]
-        self.via(1, x, y)
+        if cut:
+            self.via(1, x, y)
+        if net in self.buses:
+            bus = self.buses[net]
+            self.box(METAL[2], x - PAD / 2, y - PAD / 2, x + PAD / 2, bus[0] + PAD / 2)
+            self.via(2, x, bus[0])
+            bus[1:] = min(bus[1], x), max(bus[2], x)
+            return
         if self.crossing is None:
             self.box(METAL[2], x - PAD / 2, y - PAD / 2, x + PAD / 2, track + PAD / 2)
             self.via(2, x, track)
@@ -190,6 +205,13 @@ class Drawing:
             self.columns.append(x)
         self.touch(net, x)
 
+    def close_bus(self, net, x):
+        """The bus of a net drawn on Metal3, and strapped once at x to the net's track."""
+        y, low, high = self.buses.pop(net)
+        self.box(METAL[3], min(low, x) - PAD / 2, y - PAD / 2, max(high, x) + PAD / 2, y + PAD / 2)
+        self.via(2, x, y)
+        self.strap(net, x, y, cut=False)
+
     def drop(self, net, x, y):
         """Metal4 from a Via4 at (x, y) down to the net's track."""
         track = self.tracks[net]
@@ -199,6 +221,17 @@ class Drawing:
         self.touch(net, x)
 
     def finish(self, ports):
+        # shields over the whole channel, tied to their net's track on Metal4 at the left end
+        low = min(reach[0] for reach in self.reach.values())
+        high = max(reach[1] for reach in self.reach.values())
+        for net, y in self.shields:
+            x = self.clear(low)
+            self.box(METAL[3], low - 0.6, y - PAD / 2, high + 0.6, y + PAD / 2)
+            self.via(3, x, y)
+            self.via(3, x, self.tracks[net])
+            self.box(METAL[4], x - PAD / 2, y, x + PAD / 2, self.tracks[net])
+            self.touch(net, x)
+
         for net, y in self.tracks.items():
             low, high = self.reach[net]
             self.box(METAL[3], low - 0.6, y - PAD / 2, high + 0.6, y + PAD / 2)
@@ -250,29 +283,34 @@ class Drawing:
         self.strap(drain, x + right + 0.8, middle)
         return x + left - 1.2, x + right + 1.2
 
-    def resistor(self, model, x, y, w, l, segments, a, b):
-        """Equal straight segments in series, joined by Metal1 at alternate ends.
+    def resistor(self, model, x, y, w, l, bends, a, b, segments=1):
+        """A kit resistor of bends + 1 stripes of length l, or straight segments joined in Metal1.
 
-        Returns the right edge of the last segment's body.
+        Returns the right edge of the last stripe.
         """
-        pitch = snap(w + 0.9)
-        length = snap(l / segments)
-        shapes = kit_device(model, w=f"{w}u", l=f"{length}u", b=0)
+        # The kit's PCell draws broken devices for an even bend count at a
+        # poly space of 0.4 um or more, and fills pSD notches wrongly below 0.67 um.
+        if bends % 2 == 0 and (bends or segments == 1):
+            raise SystemExit(f"draw_core: {model} with {bends} bends needs an odd bend count")
+        shapes = kit_device(model, w=f"{w}u", l=f"{l}u", b=bends, ps=f"{BEND}u")
         heads = boxes(shapes, METAL[1])
-        low, high = heads[0] if heads[0][1] < 0 else heads[1], heads[1] if heads[0][1] < 0 else heads[0]
+        low = min(heads, key=lambda head: (head[1], head[0]))
+        high = max(heads, key=lambda head: (head[1], head[0]))
+        pitch = snap(w + 0.9)
         for index in range(segments):
             self.place(shapes, x + index * pitch, y)
             if index:
                 head = high if index % 2 else low
                 self.box(METAL[1], x + (index - 1) * pitch + head[0], y + head[1],
                          x + index * pitch + head[2], y + head[3])
+
         # The first end is brought out to the left, clear of the last end's strap.
-        centre = (low[0] + low[2]) / 2
         self.box(METAL[1], x - 0.8, y + low[1], x + low[2], y + low[3])
         self.strap(a, x - 0.65, y + (low[1] + low[3]) / 2)
         end = high if segments % 2 else low
-        self.strap(b, x + (segments - 1) * pitch + centre, y + (end[1] + end[3]) / 2)
-        return x + (segments - 1) * pitch + w
+        last = x + (segments - 1) * pitch
+        self.strap(b, last + (end[0] + end[2]) / 2, y + (end[1] + end[3]) / 2)
+        return last + high[2] + 0.02
 
     def cap(self, x, y, w, l, top, bottom):
         """A MIM capacitor above the channel, both plates dropped to their tracks."""
@@ -331,10 +369,10 @@ def mos_row(drawing, x, devices, ring_net, kind, y=0.0):
 
 
 def resistor_row(drawing, x, resistors, height):
-    """rppd or rhigh segments in one substrate ring. Each is (model, a, b, w, l, segments)."""
+    """rppd or rhigh units in one substrate ring. Each is (model, a, b, w, l, bends, segments)."""
     start = x
-    for model, a, b, w, l, segments in resistors:
-        right = drawing.resistor(model, x, 0.0, w, l, segments, a, b)
+    for model, a, b, w, l, bends, segments in resistors:
+        right = drawing.resistor(model, x, 0.0, w, l, bends, a, b, segments)
         x = right + 2.1
     inner = (start - 1.2, -1.6, right + 1.2, height + 1.2)
     drawing.ring(*inner, "VSS", "p")
@@ -353,9 +391,9 @@ def tf_ldo_pass():
                                ("pmos", "GATE", "BGOKH", "VRECT", 2, 0.5, 1)], "VRECT", "n")
 
     # zero, tracking and bleeder resistors
-    resistor_row(drawing, x + 3.0, [("rppd", "CZ", "CMP", 0.5, 40, 2),
-                                    ("rppd", "CT", "VRECT", 0.5, 320, 16),
-                                    ("rppd", "VDD", "VSS", 0.5, 290, 15)], 20.0)
+    resistor_row(drawing, x + 3.0, [("rppd", "CZ", "CMP", 0.5, 19.375, 1, 1),
+                                    ("rppd", "CT", "VRECT", 0.5, 18.83, 15, 1),
+                                    ("rppd", "VDD", "VSS", 0.5, 16.955, 15, 1)], 20.0)
 
     # Miller and tracking capacitors above the channel
     y = top + 4.5
@@ -405,7 +443,10 @@ def tf_ldo_ea():
     x = mos_row(drawing, x + 5.0, pmos, "VRECT", "n")
 
     # reference filter
-    resistor_row(drawing, x + 3.0, [("rhigh", "VREF", "VRF", 0.5, 35, 2)], 17.5)
+    # It stays two straight segments. Folded, the extracted cell draws its
+    # mismatch samples in another order, and the offset sigma of 30 samples
+    # at ss_cold came out at 1.03 mV, although a DC offset does not depend on it.
+    resistor_row(drawing, x + 3.0, [("rhigh", "VREF", "VRF", 0.5, 17.5, 0, 2)], 17.5)
 
     # filter and dummy compensation capacitors above the channel
     y = top + 4.5
@@ -545,29 +586,32 @@ def tf_bandgap(path="cells/tf_bandgap.spice"):
     if placed != len(devices):
         raise SystemExit(f"draw_core: {len(devices) - placed} bandgap devices have no place in the layout")
 
-    # The VRECT track has only GATE beside it, which follows VRECT through its
-    # capacitor, and VREF lies against VSS. A VRECT track beside VREF and the
-    # start-up latch coupled the VRECT sawtooth into both.
+    # GATE lies between the VRECT track and a VRECT shield, over Metal2 on
+    # VRECT, and a VSS shield keeps the VRECT shield off the start-up nets.
+    # VREF lies against VSS. A VRECT track beside VREF and the start-up latch
+    # coupled the VRECT sawtooth into both.
     nets = ["VREF", "VSS"]
     for name, nodes, *rest in devices:
         nets += [node for node in nodes if node not in nets + ["GATE", "VRECT"]]
-    nets += ["GATE", "VRECT"]
+    nets += [("VSS",), ("VRECT",), "GATE", "VRECT"]
     array = (len(npn) // 9 + 2) * 7.6 + 1.0
-    height = max(max(params["l"] for name, nodes, params in resistors) / 4 + 3.0, array)
+    height = max(max(params["l"] for name, nodes, params in resistors) + 3.0, array)
     top = drawing.open_channel(height + 3.5, nets)
 
     # npn groups
     x = npn_array(drawing, 1.0, npn, 9)
 
-    # Matched units are interleaved along one row, each split into four
-    # equal segments so that the row stays short.
+    # Matched units are interleaved along one row, each folded so that the
+    # row stays short.
     groups = {}
     for name, nodes, params in resistors:
         groups.setdefault(name.split("_")[0], []).append((nodes, params))
     start = x + 3.0
     x = start
     for nodes, params in centroid_order(groups):
-        right = drawing.resistor("rppd", x, 0.0, params["w"], params["l"], 4, nodes[0], nodes[1])
+        if params.get("ps") != BEND:
+            raise SystemExit(f"draw_core: the bandgap's rppd units must have ps={BEND}u")
+        right = drawing.resistor("rppd", x, 0.0, params["w"], params["l"], int(params.get("b", 0)), nodes[0], nodes[1])
         x = right + 2.1
     inner = (start - 1.2, -1.6, right + 1.2, height - 1.5)
     drawing.ring(*inner, "VSS", "p")
@@ -590,17 +634,28 @@ def tf_bandgap(path="cells/tf_bandgap.spice"):
     mos_row(drawing, x + 5.0, [dummy] + order + [dummy], "TAIL", "n", height - order[0][4] - 3.0)
 
     # gate line, mirrors and start-up, upside down above the channel
+    # The devices on GATE close ranks where the two rows meet, to keep GATE short.
     bands = []
     for kind, bulk, ring in rows[1:]:
-        bands.append(([(kind, nodes[0], nodes[1], nodes[2], params["w"], params["l"], int(params.get("ng", 1)))
-                      for name, nodes, model, params in mos if model.endswith(kind) and nodes[3] == bulk],
-                     bulk, ring))
+        row = [(kind, nodes[0], nodes[1], nodes[2], params["w"], params["l"], int(params.get("ng", 1)))
+               for name, nodes, model, params in mos if model.endswith(kind) and nodes[3] == bulk]
+        row.sort(key=lambda device: ("GATE" in device[1:3]) != (bulk == "VSS"))
+        bands.append((row, bulk, ring))
     tallest = max(device[4] / device[6] for row, bulk, ring in bands for device in row)
     base = top + 1.0 + 1.0 + tallest + 3.0
     upper = drawing.flipped(base)
     x = 1.0
     for row, bulk, ring in bands:
-        x = mos_row(upper, x, row, bulk, ring, tallest - max(device[4] / device[6] for device in row)) + 5.0
+        # GATE must follow VRECT, and every femtofarad from it to another net
+        # moved VREF by about 0.6 mV through the VRECT sawtooth. In the VRECT
+        # row its gates and drains join a Metal3 bus over the well, inside
+        # the ring, which is strapped once to the channel.
+        if bulk == "VRECT":
+            upper.buses["GATE"] = [tallest + 0.85, x, x]
+        right = mos_row(upper, x, row, bulk, ring, tallest - max(device[4] / device[6] for device in row))
+        if bulk == "VRECT":
+            upper.close_bus("GATE", right - RING - 0.3)
+        x = right + 5.0
 
     # capacitors above the upper band, each over the devices of its signal nets
     wanted = []
@@ -613,6 +668,14 @@ def tf_bandgap(path="cells/tf_bandgap.spice"):
         x = drawing.cap(max(x, left), y, params["w"], params["l"], plate, bottom) + 3.0
 
     drawing.finish(ports)
+
+    # Metal2 on VRECT under the GATE track and its VRECT shield
+    shield = next(y for net, y in drawing.shields if net == "VRECT")
+    low = min(reach[0] for reach in drawing.reach.values()) - 0.6
+    high = max(reach[1] for reach in drawing.reach.values()) + 0.6
+    drawing.box(METAL[2], low, shield - PAD / 2, high, drawing.tracks["VRECT"] + PAD / 2)
+    for index in range(int((high - low) / 20.0) + 1):
+        drawing.via(2, min(low + 0.5 + index * 20.0, high - 0.5), shield)
     return drawing
 
 
