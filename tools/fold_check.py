@@ -81,7 +81,9 @@ def run(bench, corner, netlist):
     start = child_seconds()
     result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
                              "-D", f"fold={netlist}"], cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0:
+    # signoff sim exits 1 on a missed row too, which this check does not judge.
+    # A run that printed no figure fails in compare().
+    if result.returncode not in (0, 1):
         raise CheckError(f"{bench} on {netlist}: signoff sim exited {result.returncode}\n{result.stderr}")
     return result.stdout, child_seconds() - start
 
