@@ -354,3 +354,67 @@ are from the reviewer's own decks, not from the project's benches.
        shunt devices and averages it over 0.5 us windows, which is the
        plan's mean magnitude.
      - ``antenna.emf_10ma_v`` (printed).
+
+3 Drawn core in the whole circuit
+---------------------------------
+
+The landing of the drawn core was reviewed by a clean-clone CI run and by
+timing one bench on variants of the extracted bandgap. The table gives the
+findings that this project answers, in the numbering of that review. Figures
+are from the extracted layout unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 38
+     - The extracted bandgap made ``rail`` about ten times slower than the
+       schematic, so the whole-circuit benches ran the drawn cells as
+       schematic. Magic gave each of the 160 rppd segments a floating body
+       node, which held 2114 of the cell's 4113 fF.
+     - serious
+     - Each rppd unit is one folded device (40 in the bandgap), and every
+       bench simulates the netlist that ``tools/fold.py`` makes of signoff's
+       extraction, with the bodies folded out. The three drawn cells carry
+       their layout key in ``signoff/tagfront.toml``.
+     - ``make fold-check`` (``doc/fold_check.rst``: ``rail``, ``bg_line``
+       and ``ldo_line`` at tt on Magic's netlist and on the folded one), and
+       every whole-circuit bench of CI on the folded netlist.
+   * - 44
+     - Extracted, VREF moved 46 mV through the VRECT sawtooth against 7.5 mV
+       on the schematic, so ``bandgap_line`` fails once the benches run the
+       drawn core.
+     - serious
+     - VRECT and GATE tracks shielded, the GATE devices grouped and the kick
+       nodes shielded from STOPB. The remaining cause is GATE's wiring to
+       nets that do not follow VRECT (17 fF to VSS) and the kick node's
+       couplings, which together make the whole difference (failures 7.11
+       to 7.15). Not fixed: 24.9 mV at tt.
+     - row ``bandgap_line`` at three corners, listed on ``signoff/pending``.
+   * - 50
+     - CI could close the work while missing its hard limit: ``rail`` ran
+       186 times at 43 to 61 s on reduced extractions.
+     - serious
+     - ``rail``, ``testmode`` and ``bg_vref`` run at a 100 ns largest step
+       (``testmode`` with its key at 25 us), each checked against the 10 ns
+       figure at three corners, and the field bench runs both sensitivity
+       ramps in one deck with the trapezoidal method.
+     - ``make step-check`` (``doc/step_check.rst``) and ``make bench-time``
+       (``doc/bench_time.rst``, CPU time of each bench and of CI).
+   * - 52
+     - A fold that matched resistor bodies to segments by fragments of their
+       names moved the rail's error from 8.22 to 5.82 mV, and no check saw
+       it.
+     - serious
+     - ``tools/fold.py`` finds a body only by structure (one high-value tie
+       to ground and nothing but capacitors besides), fails on any other
+       body, keeps every device and fails below half of Magic's
+       capacitance.
+     - ``tests/fold.py`` (a small netlist with a known answer, renamed
+       bodies, and netlists that must fail), ``make fold-check``, and
+       signoff's own match of the folded netlist against the schematic.

@@ -548,7 +548,7 @@ block and kept in the order in which they were met.
    at the channel side of their band bring it to 46 mV, against 7.5 mV on
    the schematic. About 31 fF remains between VRECT and a start-up node.
 
-7.9 Extracted bandgap too slow for the whole-circuit benches (open)
+7.9 Extracted bandgap too slow for the whole-circuit benches
    With the three drawn cells extracted in every bench, one ``rail`` run at
    tt and 1.6 V took 6.4 minutes against 41 s on the schematic, on one
    core beside other runs. With only the bandgap extracted it took 4.3
@@ -559,7 +559,11 @@ block and kept in the order in which they were met.
    mismatch runs would take hours, so the whole-circuit benches stay on the
    schematic and the drawn cells are judged in their own configurations.
    Drawing each rppd unit as one segment and leaving the dummies out of the
-   extraction are the next steps.
+   extraction were the next steps. Each unit is now one folded device
+   (7.10), and the benches simulate the netlist that ``tools/fold.py`` makes
+   from signoff's extraction, with the floating resistor bodies folded out.
+   The dummies stay. ``make fold-check`` compares it with Magic's netlist
+   (``doc/fold_check.rst``).
 
 7.10 Folded reference resistor of the error amplifier
    Drawn as one rhigh with one bend, the reference resistor of ``tf_ldo_ea``
@@ -600,3 +604,42 @@ block and kept in the order in which they were met.
    wiring alone cannot bring that below the 3.5 fF that the row needs. The
    remedy lies in the circuit, where GATE must take such a load with a far
    smaller error, and the extracted bandgap misses bandgap_line until then.
+
+7.14 Kick node discharging into AMP
+   Extracted, ``bg_start`` peaked at 1.346 V at ff_hot and 3.5 V, against
+   1.26 V allowed and 1.244 V at worst on the schematic. Removing groups of
+   Magic's capacitors from signoff's ff_hot deck and running it directly
+   pointed at the kick node ku. Without its capacitors the peak was
+   1.270 V, and without those of GATE alone 1.344 V. ku runs from the kick
+   switch in the upper band to its rppd unit in the lower band, about 45 fF
+   of wire that sits near VRECT while the kick runs. When the kick ends the
+   switch opens and that charge drains through the unit into AMP. Three
+   tries:
+
+   - A VSS shield track between STOPB and ku took its 18.8 fF to STOPB off
+     and gave 1.331 V (kept, and ``bg_line`` fell from 26.8 to 24.9 mV at
+     tt).
+   - The unit placed on the VRECT side with the switch at AMP, as a PMOS on
+     STOPB or an NMOS on START, let too little kick through. The reference
+     was not settled 39 us after the ramp at ff_hot and 3.5 V or at ss_cold
+     and 1.6 V.
+   - More capacitance from GATE to VRECT raised the peak, to 1.39 V with
+     1 pF added.
+
+   The row stays open at 1.331 V. The kick must end without leaving its
+   node's charge to AMP, which is a change to the start-up circuit.
+
+7.15 GATE tracking by a larger capacitor (open)
+   Two circuit changes were tried for 7.13, each on the extracted cell at tt.
+   XCG grown from 0.3 to 1.35 pF gave 17.8 mV (4.3 mV on the schematic), but
+   ``bg_start`` then took 18.6 us at ss_cold and peaked at 1.39 V at
+   ff_hot, because the kick must pull the larger capacitor down. Grown to
+   2.9 pF the plate covered core nets (VRECT to VCORE 7.5 fF, to STOPB
+   14.5 fF) and the excursion rose to 30.0 mV. A PMOS capacitor of about
+   0.9 pF from GATE to VRECT, which holds little charge until GATE is a
+   threshold below VRECT, gave 18.6 mV and 13.7 us at ss_cold. With the
+   capacitors from GATE to nets other than VRECT and those on STOPB both
+   removed from the netlist the excursion is 4.7 mV, the schematic's figure,
+   so these two couplings are the whole difference. The extracted bandgap
+   misses ``bandgap_line`` at 24.9 mV (tt) with the shield of 7.14.
+
