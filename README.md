@@ -63,6 +63,34 @@ met in that run. Each field run took 17 to 30 minutes on one core beside the
 rest of the sign-off (1028 s at ff_hot, 1798 s at ss_cold), above the
 20-minute budget, and the whole `.ci/run` took 52 minutes, above 45.
 
+The field bench now runs both ramps in one deck and both decks with the
+trapezoidal method (failures 6.11 to 6.13). The table gives one hand run of
+`signoff sim signoff/tagfront.toml field --corner CORNER --samples 0` at each
+corner on the schematic of commit 9baa3b5, one at tt with the drawn cells
+extracted and folded after the merge of the drawn core, and the gear run of
+the two-deck ramps at tt (commit 57193dc) before the change. CPU times are
+those of the whole bench on one core of the shared 8-core machine.
+
+| Figure           | tt, before | tt      | ss_cold | ff_hot  | tt, folded |
+|------------------|------------|---------|---------|---------|------------|
+| emf_sens_v       | 0.2983     | 0.2933  | 0.2962  | 0.3707  | 0.2921     |
+| vant_sens_v      | 1.840      | 1.851   | 1.785   | 1.914   | 1.850      |
+| sens_lag_pct     | 1.30       | 1.25    | 1.10    | 1.10    | 1.19       |
+| t_settle_us      | 15.38      | 15.38   | 21.21   | 11.10   | 15.45      |
+| dip_pct          | 43.04      | 43.08   | 39.52   | 41.02   | 43.10      |
+| mod_rail_err_mv  | 17.48      | 17.39   | 24.77   | 13.45   | 21.09      |
+| rail_err_mv      | 17.48      | 17.39   | 24.77   | 18.86   | 21.09      |
+| return_peak_v    | 1.2008     | 1.2007  | 1.1277  | 1.2090  | 1.2104     |
+| gap_ring_pct     | 18.0       | 22.4    | 46.3    | 15.7    | 42.7       |
+| vbr_over_v       | 0.121      | 0.119   | 0.115   | 0.137   | 0.119      |
+| CPU time (s)     | 1057       | 528     | 846     | 476     | 714        |
+
+The sensitivity EMF is about 2 % lower than with gear, which damped the
+tank (failure 6.11), while the antenna peak of the sensitivity row moved by
+0.6 %. At ss_cold the burst deck with gear at the same EMF gave the same
+rail error (24.8 mV) and a gap ring of 29.5 %, so the rail error follows
+the lower burst EMF and the gap ring follows the method.
+
 ## 3 Use
 
 The project needs the sign-off command `signoff`, which is installed on the
