@@ -483,7 +483,8 @@ block and kept in the order in which they were met.
    the antenna peak at the point moved by 0.3 % only. Both field decks now
    use the trapezoidal method, which also cuts their time by 30 to 40 %.
    The ring in the field gap is no longer damped by gear either, and
-   ``gap_ring_pct`` at tt rose from 18.0 to 24.1 %.
+   ``gap_ring_pct`` at tt rose from 18.0 to 22 to 24 %. At ss_cold the
+   burst at the same EMF gave 46.3 % with trap against 29.5 % with gear.
 
 6.12 Trapezoidal method stalled in the ramp deck at ss_cold
    With the trapezoidal method the ramp deck stopped at ss_cold with
