@@ -1,7 +1,7 @@
 Time step check
 ===============
 
-Written by ``make step-check`` (tools/step_check.py) at commit b136de7. Each bench
+Written by ``make step-check`` (tools/step_check.py) at commit 76ab96d. Each bench
 was run with signoff sim at each corner and supply, with no mismatch samples, once
 at the reference step of 10 ns and the reference window, and once as its deck
 stands. A figure is met when it lies within 0.1 mV of its reference.
@@ -18,34 +18,34 @@ The table gives the figures in mV and the CPU seconds of each run.
 Bench      Corner    Supply  Figure        Reference     Chosen        Difference  Reference    Chosen    Met
                                                                                    (s)          (s)
 =========  ========  ======  ============  ============  ============  ==========  ===========  ========  =====
-rail       tt        1.6     err_mv        8.2200        8.2200        +0.0000     54.7         22.6      yes
-rail       tt        1.6     pad_drop_mv   0.1820        0.1820        +0.0000     54.7         22.6      yes
-rail       tt        3.5     err_mv        7.9380        7.9380        +0.0000     58.8         20.7      yes
-rail       tt        3.5     pad_drop_mv   0.1850        0.1850        +0.0000     58.8         20.7      yes
-rail       ss_cold   1.6     err_mv        14.1060       14.1060       +0.0000     71.4         34.7      yes
-rail       ss_cold   1.6     pad_drop_mv   0.1570        0.1570        +0.0000     71.4         34.7      yes
-rail       ss_cold   3.5     err_mv        14.0860       14.0860       +0.0000     87.9         32.6      yes
-rail       ss_cold   3.5     pad_drop_mv   0.1610        0.1610        +0.0000     87.9         32.6      yes
-rail       ff_hot    1.6     err_mv        2.3170        2.3170        +0.0000     60.0         25.7      yes
-rail       ff_hot    1.6     pad_drop_mv   0.2150        0.2150        +0.0000     60.0         25.7      yes
-rail       ff_hot    3.5     err_mv        1.5580        1.5580        +0.0000     71.4         22.3      yes
-rail       ff_hot    3.5     pad_drop_mv   0.2170        0.2170        +0.0000     71.4         22.3      yes
-testmode   tt        2.5     vref_err_mv   0.0690        0.0690        +0.0000     126.8        62.1      yes
-testmode   tt        2.5     pad_drop_mv   0.2290        0.2290        +0.0000     126.8        62.1      yes
-testmode   tt        3.5     vref_err_mv   0.0710        0.0710        +0.0000     113.8        51.1      yes
-testmode   tt        3.5     pad_drop_mv   0.2320        0.2320        +0.0000     113.8        51.1      yes
-testmode   ss_cold   2.5     vref_err_mv   0.0840        0.0770        -0.0070     153.6        80.2      yes
-testmode   ss_cold   2.5     pad_drop_mv   0.1970        0.1970        +0.0000     153.6        80.2      yes
-testmode   ss_cold   3.5     vref_err_mv   0.0150        0.0240        +0.0090     141.6        86.4      yes
-testmode   ss_cold   3.5     pad_drop_mv   0.2000        0.2000        +0.0000     141.6        86.4      yes
-testmode   ff_hot    2.5     vref_err_mv   0.1090        0.1090        +0.0000     110.5        46.6      yes
-testmode   ff_hot    2.5     pad_drop_mv   0.2730        0.2730        +0.0000     110.5        46.6      yes
-testmode   ff_hot    3.5     vref_err_mv   0.1070        0.1070        +0.0000     96.1         53.0      yes
-testmode   ff_hot    3.5     pad_drop_mv   0.2760        0.2760        +0.0000     96.1         53.0      yes
-bg_vref    tt        corner  err_mv        7.7180        7.7180        +0.0000     15.2         6.2       yes
-bg_vref    tt        corner  vref_mv       1207.7200     1207.7200     +0.0000     15.2         6.2       yes
-bg_vref    ss_cold   corner  err_mv        14.0180       14.0180       +0.0000     15.5         5.7       yes
-bg_vref    ss_cold   corner  vref_mv       1214.0200     1214.0200     +0.0000     15.5         5.7       yes
-bg_vref    ff_hot    corner  err_mv        1.3690        1.3690        +0.0000     14.6         5.8       yes
-bg_vref    ff_hot    corner  vref_mv       1201.3700     1201.3700     +0.0000     14.6         5.8       yes
+rail       tt        1.6     err_mv        8.2380        8.2380        +0.0000     52.1         17.5      yes
+rail       tt        1.6     pad_drop_mv   0.1830        0.1830        +0.0000     52.1         17.5      yes
+rail       tt        3.5     err_mv        7.9550        7.9550        +0.0000     52.4         18.4      yes
+rail       tt        3.5     pad_drop_mv   0.1860        0.1860        +0.0000     52.4         18.4      yes
+rail       ss_cold   1.6     err_mv        14.1240       14.1240       +0.0000     56.5         29.0      yes
+rail       ss_cold   1.6     pad_drop_mv   0.1580        0.1580        +0.0000     56.5         29.0      yes
+rail       ss_cold   3.5     err_mv        14.1030       14.1030       +0.0000     63.1         30.7      yes
+rail       ss_cold   3.5     pad_drop_mv   0.1620        0.1620        +0.0000     63.1         30.7      yes
+rail       ff_hot    1.6     err_mv        2.3320        2.3320        +0.0000     45.3         18.6      yes
+rail       ff_hot    1.6     pad_drop_mv   0.2160        0.2160        +0.0000     45.3         18.6      yes
+rail       ff_hot    3.5     err_mv        1.5830        1.5830        +0.0000     46.3         18.5      yes
+rail       ff_hot    3.5     pad_drop_mv   0.2190        0.2190        +0.0000     46.3         18.5      yes
+testmode   tt        2.5     vref_err_mv   0.0700        0.0700        +0.0000     87.3         44.9      yes
+testmode   tt        2.5     pad_drop_mv   0.2310        0.2310        +0.0000     87.3         44.9      yes
+testmode   tt        3.5     vref_err_mv   0.0720        0.0720        +0.0000     86.6         42.1      yes
+testmode   tt        3.5     pad_drop_mv   0.2340        0.2340        +0.0000     86.6         42.1      yes
+testmode   ss_cold   2.5     vref_err_mv   0.0720        0.0660        -0.0060     130.8        73.7      yes
+testmode   ss_cold   2.5     pad_drop_mv   0.1980        0.1980        +0.0000     130.8        73.7      yes
+testmode   ss_cold   3.5     vref_err_mv   0.0220        0.0310        +0.0090     141.2        70.7      yes
+testmode   ss_cold   3.5     pad_drop_mv   0.2010        0.2010        +0.0000     141.2        70.7      yes
+testmode   ff_hot    2.5     vref_err_mv   0.1090        0.1100        +0.0010     93.5         47.5      yes
+testmode   ff_hot    2.5     pad_drop_mv   0.2750        0.2750        +0.0000     93.5         47.5      yes
+testmode   ff_hot    3.5     vref_err_mv   0.1070        0.1070        +0.0000     92.2         50.4      yes
+testmode   ff_hot    3.5     pad_drop_mv   0.2780        0.2780        +0.0000     92.2         50.4      yes
+bg_vref    tt        corner  err_mv        7.7420        7.7420        +0.0000     12.1         4.7       yes
+bg_vref    tt        corner  vref_mv       1207.7400     1207.7400     +0.0000     12.1         4.7       yes
+bg_vref    ss_cold   corner  err_mv        14.0340       14.0340       +0.0000     11.8         4.6       yes
+bg_vref    ss_cold   corner  vref_mv       1214.0300     1214.0300     +0.0000     11.8         4.6       yes
+bg_vref    ff_hot    corner  err_mv        1.4010        1.4010        +0.0000     13.0         4.6       yes
+bg_vref    ff_hot    corner  vref_mv       1201.4000     1201.4000     +0.0000     13.0         4.6       yes
 =========  ========  ======  ============  ============  ============  ==========  ===========  ========  =====
