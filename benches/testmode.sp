@@ -11,12 +11,10 @@ testmode: reference on the test bus
 * tmax is the largest time step and tkey the start of the key, once the rail
 * is up. The bus is read 50 us after selection, which the last command bit
 * makes at tkey + 1.1 us. tools/step_check.py compares both against 10 ns and
-* 35 us, the reference. xtrtol puts back the truncation tolerance that ngspice
-* lowers to 1 for the controller's XSPICE instances; the reference has 1.
-.param tmax=100n tkey=25u xtrtol=7
+* 35 us, the reference.
+.param tmax=100n tkey=25u
 .param tread={tkey + 51.1u}
 .csparam tmax={tmax}
-.csparam xtrtol={xtrtol}
 .csparam tread={tread}
 .csparam tstop={tread + 0.1u}
 .csparam tfrom={tread - 10u}
@@ -41,7 +39,6 @@ CATB   atb 0 50p
 
 .control
 save v(atb) v(xdut.vref) v(vbyp) v(pad) i(vpad) v(xdut.test)
-set xtrtol=$&xtrtol
 tran $&tmax $&tstop 0 $&tmax
 meas tran atb_v find v(atb) at=$&tread
 meas tran vref_v find v(xdut.vref) at=$&tread

@@ -29,7 +29,7 @@ BENCHES = [
     {"name": "rail", "config": "signoff/tagfront.toml", "supplies": [1.6, 3.5],
      "figures": ["err_mv", "pad_drop_mv"], "reference": {"tmax": "1e-08", "tload": "4e-05", "xtrtol": "1"}},
     {"name": "testmode", "config": "signoff/tagfront.toml", "supplies": [2.5, 3.5],
-     "figures": ["vref_err_mv", "pad_drop_mv"], "reference": {"tmax": "1e-08", "tkey": "3.5e-05", "xtrtol": "1"}},
+     "figures": ["vref_err_mv", "pad_drop_mv"], "reference": {"tmax": "1e-08", "tkey": "3.5e-05"}},
     {"name": "bg_vref", "config": "signoff/tf_bandgap.toml", "supplies": [None],
      "figures": ["err_mv", "vref_mv"], "reference": {"tmax": "1e-08", "tread": "4e-05"}},
 ]
