@@ -9,13 +9,10 @@ rail: regulated rail from the bypass pad
 
 * ---- time steps and window ------------------------------------------------
 * tmax is the largest time step and tload the load step. tools/step_check.py
-* compares both against 10 ns and 40 us, the reference. xtrtol puts back the
-* truncation tolerance that ngspice lowers to 1 for the controller's XSPICE
-* instances, whose events are breakpoints of their own; the reference has 1.
-.param tmax=100n tload=40u xtrtol=7
+* compares both against 10 ns and 40 us, the reference.
+.param tmax=100n tload=40u
 .param tstop={tload + 15u}
 .csparam tmax={tmax}
-.csparam xtrtol={xtrtol}
 .csparam tstop={tstop}
 .csparam tquiet={tload - 5u}
 .csparam tload={tload}
@@ -33,7 +30,6 @@ CATB   atb 0 50p
 
 .control
 save v(vdd) v(vbyp) v(pad) i(vpad)
-set xtrtol=$&xtrtol
 tran $&tmax $&tstop 0 $&tmax
 meas tran rail_0 avg v(vdd) from=$&tquiet to=$&tload
 meas tran rail_200 avg v(vdd) from=$&tsettled to=$&tstop

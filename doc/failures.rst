@@ -503,6 +503,18 @@ block and kept in the order in which they were met.
    before. At tt with gear in both versions, the point moved from 0.29829 V
    to 0.29839 V and the lag from 1.557 us to 1.574 us.
 
+6.14 Truncation tolerance in the pad-fed benches
+   ngspice lowers the truncation tolerance to 1 for the controller's XSPICE
+   instances, and ``set xtrtol=7`` puts it back, which cut ``rail`` from
+   17.5 to 13.1 s of CPU at tt with the same figures. In ``testmode`` at
+   ff_hot and 2.5 V the same setting stopped on a time step in a group A
+   npn of the extracted bandgap at 7.9 us, during start-up, and in ``rail``
+   22 of the 180 mismatch samples stopped the same way. Two of those samples
+   ran through with the lowered tolerance, with self-heating switched off in
+   the extracted npn or not, so both decks keep ngspice's own value. Note
+   that Magic's extraction does not carry the schematic's ``selft=0``, so
+   the extracted bandgap simulates its npn with self-heating.
+
 7 Drawn core
 ------------
 

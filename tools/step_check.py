@@ -27,7 +27,7 @@ LIMIT_MV = 0.1
 # corner supply and needs no mismatch samples.
 BENCHES = [
     {"name": "rail", "config": "signoff/tagfront.toml", "supplies": [1.6, 3.5],
-     "figures": ["err_mv", "pad_drop_mv"], "reference": {"tmax": "1e-08", "tload": "4e-05", "xtrtol": "1"}},
+     "figures": ["err_mv", "pad_drop_mv"], "reference": {"tmax": "1e-08", "tload": "4e-05"}},
     {"name": "testmode", "config": "signoff/tagfront.toml", "supplies": [2.5, 3.5],
      "figures": ["vref_err_mv", "pad_drop_mv"], "reference": {"tmax": "1e-08", "tkey": "3.5e-05"}},
     {"name": "bg_vref", "config": "signoff/tf_bandgap.toml", "supplies": [None],

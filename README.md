@@ -123,11 +123,16 @@ bench measurements):
 
 The whole sign-off, as CI runs it, is `bash .ci/run`.
 
-Three records are made outside CI, because they take long or load the machine:
+Four records are made outside CI, because they take long or load the machine:
 
     make bench-time    # runs .ci/run once, writes doc/bench_time.rst
     make crossings     # short benches at the corner crossings, writes doc/crossings.rst
     make step-check    # rail, testmode and bg_vref against the 10 ns step, writes doc/step_check.rst
+    make fold-check    # benches on Magic's and on the folded netlist, writes doc/fold_check.rst
+
+`make bench-time` runs every ngspice run of CI through a small stand-in on
+PATH that records each run's CPU time and folder, and writes the CPU time of
+each bench, of all ngspice runs and of the whole CI run.
 
 The step check runs `rail`, `testmode` and `bg_vref` at each corner and
 supply twice, once with the largest time step of 10 ns and the window that
@@ -184,7 +189,8 @@ segments (failure 7.10 of doc/failures.rst). In the bandgap, GATE runs in
 the channel between the VRECT track and a VRECT shield, over Metal2 on
 VRECT, with a VSS shield below them. The devices on GATE stand together
 where the two upper rows meet, and in the VRECT row their gates join a
-Metal3 bus inside the ring.
+Metal3 bus inside the ring. The kick nodes ku and kt have a VSS shield
+track between them and STOPB.
 
 Matching is arranged as follows.
 
@@ -218,21 +224,31 @@ as 40 rppd devices.
 The layout fault `tests/faults/layout_missing_tie.patch` drops the guard
 ring of every NMOS row, and `make rules` then fails on LU.b.
 
-The whole-circuit benches of `signoff/tagfront.toml` still simulate these
-three cells as schematic. With 160 rppd segments in the extracted bandgap,
-one `rail` run at tt took 6.4 minutes against 41 s on the schematic
-(failure 7.9 of doc/failures.rst). The bandgap now extracts as 40 rppd and
-110 npn13G2 with the dummies, and `rail` has not been timed on it since.
+Every whole-circuit and block bench of `signoff/tagfront.toml` simulates
+the three cells extracted. `make fold` has signoff extract each drawn cell
+(`signoff extract`) and `tools/fold.py` fold the floating resistor bodies out
+of Magic's netlist into build/folded/, which the configuration names with its
+`extracted` key, so signoff matches that netlist against the schematic
+before every run. A body is found only by the netlist's structure (one
+high-value tie to ground and nothing but capacitors besides). Its
+capacitance to VSS and to other bodies is dropped, because the rppd model
+holds the body's own capacitance, and every other coupling is moved onto VSS.
+Every device stays. The fold fails on a body that touches anything else and
+on a netlist that keeps less than half of Magic's capacitance.
+`make fold-check` runs `rail`, `bg_line` and `ldo_line` at tt on Magic's
+netlist and on the folded one (`-D fold=extracted` selects Magic's) and
+writes doc/fold_check.rst. The last run gave the same figures within 0.03 mV
+in 83 CPU seconds against 97.
 
-The extracted bandgap misses the bandgap_line row, through the capacitance
-of GATE to nets other than VRECT (failures 7.11 to 7.13). `bg_line` gave
-these VREF excursions, each from one `signoff sim` with the bandgap's layout
-key added to `signoff/tagfront.toml` for the run.
-
-| Netlist                | tt       | ss_cold  | ff_hot   | Limit    |
-|------------------------|----------|----------|----------|----------|
-| schematic              | 7.38 mV  |          |          | <= 10 mV |
-| Magic's extraction     | 26.86 mV | 24.47 mV | 29.22 mV | <= 10 mV |
+The extracted bandgap misses two rows that the schematic meets, and both are
+on `signoff/pending`. Through the VRECT sawtooth VREF moves 24.9 mV at tt
+(bandgap_line, 10 mV allowed, 7.4 mV on the schematic), because GATE's
+wiring to nets that do not follow VRECT makes the gate line lag and the kick
+node couples to STOPB (failures 7.11 to 7.15). On the 1 us supply ramp at
+ff_hot and 3.5 V VREF peaks at 1.331 V (bandgap_peak, 1.26 V allowed),
+because the kick node's wiring charge drains into AMP when the kick ends
+(failure 7.14). The figures are from `signoff sim` runs of commit 2054cc4
+with no mismatch.
 
 ## 5 Files
 
