@@ -18,15 +18,7 @@ fold_check = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(fold_check)
 
 SMALL = (ROOT / "tests/cases/fold_small.spice").read_text()
-passed = 0
-failed = 0
-
-
-def report(ok, text):
-    global passed, failed
-    passed += ok
-    failed += not ok
-    print(("ok   " if ok else "FAIL ") + text)
+from tally import finish, report  # noqa: E402
 
 
 def rejected(text, label, ground="VSS"):
@@ -139,5 +131,4 @@ check_raises(lambda: fold_check.compare(cases, fold_check.figures(PRINTED.splitl
                                         "err_mv", 0.1, "abs"), "a case missing on one netlist")
 check_raises(lambda: fold_check.compare({}, {}, "err_mv", 0.1, "abs"), "no case printed at all")
 
-print(f"{passed} passed, {failed} failed")
-sys.exit(1 if failed else 0)
+finish()

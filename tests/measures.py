@@ -13,7 +13,6 @@ import os
 import re
 import shutil
 import subprocess
-import sys
 import tempfile
 from pathlib import Path
 
@@ -24,19 +23,11 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspi
 SPICEINIT = f"osdi '{KIT}/osdi/psp103.osdi'\nosdi '{KIT}/osdi/r3_cmc.osdi'\nset num_threads=1\n"
 HEADER = f".lib {KIT}/models/cornerMOShv.lib mos_tt\n"
 
-passed = 0
-failed = 0
+from tally import finish, report  # noqa: E402
 
 spec = importlib.util.spec_from_file_location("field", ROOT / "benches/field.py")
 field = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(field)
-
-
-def report(ok, text):
-    global passed, failed
-    passed += ok
-    failed += not ok
-    print(("ok   " if ok else "FAIL ") + text)
 
 
 def run(deck, swap, standin, params="", drop=None):
@@ -463,5 +454,4 @@ dead = run("ea_offset.sp", ".include ../cells/tf_ldo_ea.spice", "ea_offset_stand
 absent(dead, "offset_mv", "ea_offset, output stuck at VRECT")
 
 
-print(f"{passed} passed, {failed} failed")
-sys.exit(1 if failed else 0)
+finish()

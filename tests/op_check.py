@@ -11,15 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches/op_check.py"
 
-passed = 0
-failed = 0
-
-
-def report(ok, text):
-    global passed, failed
-    passed += ok
-    failed += not ok
-    print(("ok   " if ok else "FAIL ") + text)
+from tally import finish, report  # noqa: E402
 
 
 def run(log_text, folder_set=True):
@@ -73,5 +65,4 @@ report(code != 0, f"no run folder fails (exit {code})")
 # signoff reads 'name = value' lines of a post script as figures
 report(all(" = " not in line for line in run(FALLBACK)[1].splitlines()), "a failure prints no figure")
 
-print(f"{passed} passed, {failed} failed")
-sys.exit(1 if failed else 0)
+finish()

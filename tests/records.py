@@ -3,7 +3,6 @@
 # records.py    tests of the run-time and crossing records
 # ----------------------------------------------------------------------------
 import importlib.util
-import sys
 import tempfile
 from pathlib import Path
 
@@ -15,15 +14,7 @@ spec = importlib.util.spec_from_file_location("crossings", ROOT / "tools/crossin
 crossings = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(crossings)
 
-passed = 0
-failed = 0
-
-
-def report(ok, text):
-    global passed, failed
-    passed += ok
-    failed += not ok
-    print(("ok   " if ok else "FAIL ") + text)
+from tally import finish, report  # noqa: E402
 
 
 def rejected(text, label):
@@ -124,5 +115,4 @@ report(len(found) == 1 and found[0][1] == "did not run (exit 1)", "a run without
 found = crossings.verdict(0, "")
 report(len(found) == 1 and found[0][1] == "did not run (exit 0)", "an empty run did not run, even with exit 0")
 
-print(f"{passed} passed, {failed} failed")
-sys.exit(1 if failed else 0)
+finish()

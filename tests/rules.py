@@ -10,15 +10,7 @@ from pathlib import Path
 import klayout.db as db
 
 ROOT = Path(__file__).resolve().parent.parent
-passed = 0
-failed = 0
-
-
-def report(ok, text):
-    global passed, failed
-    passed += ok
-    failed += not ok
-    print(("ok   " if ok else "FAIL ") + text)
+from tally import finish, report  # noqa: E402
 
 
 def gds(folder, name, shapes):
@@ -91,5 +83,4 @@ with tempfile.TemporaryDirectory() as folder:
     code, counts = check(Path(folder) / "missing.gds")
     report(code == 2 and not counts, f"a missing GDS fails (exit {code}, {counts})")
 
-print(f"{passed} passed, {failed} failed")
-sys.exit(1 if failed else 0)
+finish()

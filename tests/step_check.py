@@ -14,15 +14,7 @@ spec = importlib.util.spec_from_file_location("step_check", ROOT / "tools/step_c
 step_check = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(step_check)
 
-passed = 0
-failed = 0
-
-
-def report(ok, text):
-    global passed, failed
-    passed += ok
-    failed += not ok
-    print(("ok   " if ok else "FAIL ") + text)
+from tally import finish, report  # noqa: E402
 
 
 def raised(action, label):
@@ -124,5 +116,4 @@ report(code != 0 and "missing" in written, f"a chosen run with no figure fails (
 code, written = whole(GOOD, GOOD, exit_code="1")
 report(code != 0 and "exited with 1" in written, f"a failed run fails (exit {code})")
 
-print(f"{passed} passed, {failed} failed")
-sys.exit(1 if failed else 0)
+finish()
