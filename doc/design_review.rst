@@ -394,7 +394,7 @@ are from the extracted layout unless a row says otherwise.
        nodes shielded from STOPB. The remaining cause is GATE's wiring to
        nets that do not follow VRECT (17 fF to VSS) and the kick node's
        couplings, which together make the whole difference (failures 7.11
-       to 7.15). Not fixed: 24.9 mV at tt.
+       to 7.15). Not fixed: 22.8 to 26.8 mV at the three corners.
      - row ``bandgap_line`` at three corners, listed on ``signoff/pending``.
    * - 50
      - CI could close the work while missing its hard limit: ``rail`` ran
@@ -405,7 +405,9 @@ are from the extracted layout unless a row says otherwise.
        figure at three corners, and the field bench runs both sensitivity
        ramps in one deck with the trapezoidal method.
      - ``make step-check`` (``doc/step_check.rst``) and ``make bench-time``
-       (``doc/bench_time.rst``, CPU time of each bench and of CI).
+       (``doc/bench_time.rst``: the clean-clone CI of commit cbc6edc took
+       164.4 CPU minutes and 29.0 minutes on 8 cores, ``rail`` 59.3 of
+       them).
    * - 52
      - A fold that matched resistor bodies to segments by fragments of their
        names moved the rail's error from 8.22 to 5.82 mV, and no check saw

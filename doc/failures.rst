@@ -228,10 +228,14 @@ block and kept in the order in which they were met.
    0.63 mV, 56 degrees of phase margin at ff_hot, and 0.42 mV at ss_cold
    and 2.5 V. The sigma stays above the 0.5 mV budget.
 
-3.14 Gap peak at ss_cold with the extracted regulator (open)
+3.14 Gap peak at ss_cold with the extracted regulator
    With the drawn error amplifier and pass device extracted, ``ldo_gap``
    peaked at 1.26001 V at no load at ss_cold, 10 uV over the 1.26 V row
    (1.207 V at 200 uA). The cause was not analysed.
+   With the resistors of the pass device folded (7.10) the row is met at
+   1.25977 V, 0.23 mV inside it (clean-clone CI of commit cbc6edc), against
+   1.2555 V on the schematic. The margin is thin and its cause is still not
+   analysed.
 
 4 Bandgap and power-on reset
 ----------------------------
@@ -352,7 +356,10 @@ block and kept in the order in which they were met.
    left open. The guard on VREF kept the margin from printing. The bench now
    also runs ``benches/op_check.py``, which voids the run on "Transient op
    started". At 3.5 V the same corner runs with VREF at 1.2016 V and 53.4
-   degrees. The cause in the cell is not found yet.
+   degrees. The cause in the cell is not found yet. With the bandgap
+   extracted the same happens at tt and 3.5 V (VREF 0.581 V, clean-clone CI
+   of commit cbc6edc), while the other four cases run at 53.4 to 61.0
+   degrees.
 
 5 Controller and co-simulation
 ------------------------------

@@ -34,62 +34,47 @@ LA, LB, MOD, TCK, TDI, VBYP, VDD, ATB and VSS.
 
 ## 2 Results
 
-The figures below come from the schematic, from one `bash .ci/run` in a
-clean clone of commit 10e8d31 (3098 s), except where a hand run is named. That
-run ended SIGNOFF FAIL for `signoff/tagfront.toml`, because the burst deck of
-the field bench stopped on a time step at tt (failure 6.9 of
-doc/failures.rst), which voided every field row at tt, and because
-`bg_loop` printed no margin at ff_hot and 1.6 V. The three drawn-cell
-configurations ended SIGNOFF PASS. The later commit sets gmin in the burst
-deck, and lists the bandgap loop and the field start-up at ss_cold on
-`signoff/pending`. CI has not been run on it. The tt field figures are from a
-hand run of the burst deck of that CI run with gmin 1e-11.
+The figures below come from one `make bench-time` in a clean clone of commit
+cbc6edc, which ran `bash .ci/run` once with an empty HOME (1742 s of wall
+time and 164.4 CPU minutes on 8 cores, doc/bench_time.rst). In every bench
+the bandgap, the error amplifier and the pass device are the extracted
+layout (folded, section 4), and the other blocks are schematic. The run ended
+SIGNOFF OPEN for `signoff/tagfront.toml`, with everything that failed on
+`signoff/pending` and the three planted faults caught, and SIGNOFF PASS for
+the three drawn-cell configurations. The later commits change only
+documents, the core picture and the test files' shared tally.
 
-| Row                | Limit      | tt      | ss_cold | ff_hot  | State                    |
-|--------------------|------------|---------|---------|---------|--------------------------|
-| sensitivity        | <= 2.4 V   | 1.840   | 1.766   | 1.907   | met (fine ramp)          |
-| startup            | <= 20 us   | 15.4    | 21.2    | 11.1    | pending (ss_cold)        |
-| modulation_depth   | >= 30 %    | 43.0    | 39.5    | 40.8    | met                      |
-| modulation_rail    | <= 60 mV   | 17.5    | 18.7    | 9.4     | met                      |
-| return_peak        | <= 1.26 V  | 1.201   | 1.123   | 1.205   | met; at ss_cold the rail is not back within 2 % by the end of the deck |
-| gap_ring           | <= 5 %     | 18.0    | 26.5    | 13.1    | pending                  |
-| bandgap_startup    | <= 10 us   | 4.96    | 7.22    | 5.89    | met                      |
-| bandgap_line       | <= 10 mV   | 7.38    | 6.92    | 7.79    | met                      |
-| bandgap_mismatch   | <= 6.5 mV  | 6.90    | 6.42    | 7.44    | pending                  |
-| powerup_gates      | <= 1       | 0       | 0       | 0       | met                      |
+The table gives the main rows at each corner, worst case where a corner has
+several supplies or loads.
+
+| Row                | Limit       | tt      | ss_cold | ff_hot  | State                    |
+|--------------------|-------------|---------|---------|---------|--------------------------|
+| sensitivity        | <= 2.4 V    | 1.848   | 1.778   | 1.917   | met                      |
+| startup            | <= 20 us    | 15.4    | 21.5    | 10.6    | pending (ss_cold)        |
+| modulation_depth   | >= 30 %     | 43.2    | 39.4    | 41.0    | met                      |
+| modulation_rail    | <= 60 mV    | 21.0    | 28.0    | 21.8    | met                      |
+| return_peak        | <= 1.26 V   | 1.211   | 1.167   | 1.223   | met                      |
+| gap_ring           | <= 5 %      | 36.6    | 46.4    | 22.2    | pending                  |
+| rail_accuracy      | <= 60 mV    | 8.24    | 14.12   | 2.33    | met                      |
+| rail_mismatch      | <= 60 mV    | 23.09 worst of 180 samples |  |  | met                |
+| test_reference     | <= 2 mV     | 0.072   | 0.066   | 0.110   | met                      |
+| test_mismatch      | <= 2 mV     | 1.219 worst of 40 samples at tt | | | met             |
+| quiescent          | <= 30 uA    | 18.3    |         |         | met                      |
+| ldo_stability      | >= 45 deg   | 65.7    | 70.1    | 60.9    | met                      |
+| bandgap_stability  | >= 45 deg   | 57.7    | 60.7    | 53.4    | pending (no operating point at tt 3.5 V and ff_hot 1.6 V) |
+| bandgap_startup    | <= 10 us    | 6.22    | 9.39    | 8.48    | met                      |
+| bandgap_peak       | <= 1.26 V   | 1.279   | 1.248   | 1.331   | pending                  |
+| bandgap_line       | <= 10 mV    | 24.9    | 22.8    | 26.8    | pending                  |
+| bandgap_mismatch   | <= 6.5 mV   | 7.81 to 8.95 sigma at the three corners | | | pending     |
+| ldo_line           | <= 40 mV    | 25.7    | 24.2    | 28.5    | met                      |
+| ldo_gap            | <= 1.26 V   | 1.243   | 1.2598  | 1.226   | met                      |
+| startup_bandgap    | <= 5 us     | 12.5    | 18.7    | 7.55    | pending                  |
+| startup_regulator  | <= 6 us     | 6.01    | 8.12    | 3.53    | pending                  |
 
 Every other row of the specification that is not on `signoff/pending` was
-met in that run. Each field run took 17 to 30 minutes on one core beside the
-rest of the sign-off (1028 s at ff_hot, 1798 s at ss_cold), above the
-20-minute budget, and the whole `.ci/run` took 52 minutes, above 45.
-
-The field bench now runs both ramps in one deck and both decks with the
-trapezoidal method (failures 6.11 to 6.13). The table gives one hand run of
-`signoff sim signoff/tagfront.toml field --corner CORNER --samples 0` at each
-corner on the schematic of commit 9baa3b5, one at tt with the drawn cells
-extracted and folded after the merge of the drawn core, and the gear run of
-the two-deck ramps at tt (commit 57193dc) before the change. CPU times are
-those of the whole bench on one core of the shared 8-core machine.
-
-| Figure           | tt, before | tt      | ss_cold | ff_hot  | tt, folded |
-|------------------|------------|---------|---------|---------|------------|
-| emf_sens_v       | 0.2983     | 0.2933  | 0.2962  | 0.3707  | 0.2921     |
-| vant_sens_v      | 1.840      | 1.851   | 1.785   | 1.914   | 1.850      |
-| sens_lag_pct     | 1.30       | 1.25    | 1.10    | 1.10    | 1.19       |
-| t_settle_us      | 15.38      | 15.38   | 21.21   | 11.10   | 15.45      |
-| dip_pct          | 43.04      | 43.08   | 39.52   | 41.02   | 43.10      |
-| mod_rail_err_mv  | 17.48      | 17.39   | 24.77   | 13.45   | 21.09      |
-| rail_err_mv      | 17.48      | 17.39   | 24.77   | 18.86   | 21.09      |
-| return_peak_v    | 1.2008     | 1.2007  | 1.1277  | 1.2090  | 1.2104     |
-| gap_ring_pct     | 18.0       | 22.4    | 46.3    | 15.7    | 42.7       |
-| vbr_over_v       | 0.121      | 0.119   | 0.115   | 0.137   | 0.119      |
-| CPU time (s)     | 1057       | 528     | 846     | 476     | 714        |
-
-The sensitivity EMF is about 2 % lower than with gear, which damped the
-tank (failure 6.11), while the antenna peak of the sensitivity row moved by
-0.6 %. At ss_cold the burst deck with gear at the same EMF gave the same
-rail error (24.8 mV) and a gap ring of 29.5 %, so the rail error follows
-the lower burst EMF and the gap ring follows the method.
+met in that run. The field bench took 615, 1153 and 628 s of wall time at
+tt, ss_cold and ff_hot on one core each beside the rest of the sign-off, and
+all its runs together 39.7 CPU minutes.
 
 ## 3 Use
 
@@ -210,16 +195,16 @@ The layout is built and checked by these targets.
 Each drawn cell also has a sign-off configuration of its own,
 `signoff/CELL.toml` of kind analog, which runs the kit's DRC, LVS and
 extraction and one bench on the extracted cell at tt, ss_cold and ff_hot.
-The table gives the results of `signoff run` on each as drawn now, from the
-extracted cell (Magic's netlist). The bandgap figures are those of the
-hand-written netlist with 72 npn13G2 and 40 rppd units, which Magic extracts
-as 40 rppd devices.
+The table gives the results of `signoff run` on each in the clean-clone CI
+run of commit cbc6edc, from the extracted cell (Magic's netlist). The bandgap
+figures are those of the hand-written netlist with 72 npn13G2 and 40 rppd
+units, which Magic extracts as 40 rppd devices.
 
 | Cell        | Size (um)      | Area (um2) | Wiring (fF) | Row            | Worst              | Limit     |
 |-------------|----------------|------------|-------------|----------------|--------------------|-----------|
 | tf_ldo_pass | 114.2 x 96.0   | 10963      | 240         | pass_dropout   | 163.3 mV, ff_hot   | <= 350 mV |
 | tf_ldo_ea   | 264.1 x 113.3  | 29927      | 383         | ea_offset      | 0.985 mV sigma, ss_cold | <= 1 mV |
-| tf_bandgap  | 516.6 x 226.1  | 116820     | 3991        | bandgap_vref   | 14.0 mV, ss_cold   | <= 17 mV  |
+| tf_bandgap  | 516.6 x 226.9  | 117233     | 4031        | bandgap_vref   | 14.0 mV, ss_cold   | <= 17 mV  |
 
 The layout fault `tests/faults/layout_missing_tie.patch` drops the guard
 ring of every NMOS row, and `make rules` then fails on LU.b.
@@ -247,8 +232,7 @@ wiring to nets that do not follow VRECT makes the gate line lag and the kick
 node couples to STOPB (failures 7.11 to 7.15). On the 1 us supply ramp at
 ff_hot and 3.5 V VREF peaks at 1.331 V (bandgap_peak, 1.26 V allowed),
 because the kick node's wiring charge drains into AMP when the kick ends
-(failure 7.14). The figures are from `signoff sim` runs of commit 2054cc4
-with no mismatch.
+(failure 7.14). The figures are from the CI run of section 2.
 
 ## 5 Files
 
