@@ -244,5 +244,5 @@ because the kick node's wiring charge drains into AMP when the kick ends
 | signoff/    | sign-off configuration, locked limits and the pending list    |
 | tests/      | tests, stand-ins with known answers, planted faults           |
 | layout/     | the script that draws the core, and its picture               |
-| tools/      | gm/ID sweeps, records, layout rule checks                     |
+| tools/      | gm/ID sweeps, the resistor body fold, records, layout rule checks |
 | doc/        | design review, design failures, records, gm/ID curves, core picture |
