@@ -167,11 +167,12 @@ and block runs of the schematic.
        time points, the bandgap's 216 npn add a third, and a second
        analysis in one deck voids the co-simulated run.
      - serious
-     - ``field`` is a command bench of three decks, each one transient, with
-       ``xtrtol`` 7 and the gear method (failure 6.8). The bandgap is
-       hand-written with 72 npn and 40 rppd (failure 4.12).
+     - ``field`` is a command bench of two decks, both ramps in one and the
+       burst in the other, each one transient, with ``xtrtol`` 7, the
+       trapezoidal method and gmin 1e-11 (failures 6.11 to 6.13). The
+       bandgap is hand-written with 72 npn and 40 rppd (failure 4.12).
      - ``make bench-time`` (doc/bench_time.rst) with the wall time of each
-       field run and of CI.
+       field run and the CPU time of each bench and of CI.
    * - 19
      - The bandgap starts in 18.7 us at ss_cold, VREF peaks at 1.5 to 1.64 V
        at 3.5 V cold at crossings, and BGOKH, a fixed sink against a pull-up
@@ -255,14 +256,16 @@ and block runs of the schematic.
      - Fewer npn and a current ratio from unit resistors need more care with
        mismatch.
      - minor
-     - The hand-written bandgap with 72 npn gives a sigma of 6.4 to 7.5 mV,
-       over the budget (failure 4.13, open).
+     - The hand-written bandgap with 72 npn gives a sigma of 6.4 to 7.5 mV on
+       the schematic and 7.8 to 9.0 mV extracted, over the budget (failure
+       4.13, open).
      - row ``bandgap_mismatch`` (sigma 6.5 mV, 30 samples, three corners) on
        ``bg_vref``.
    * - 30
      - A falling ramp slow enough for 1 % of lag error takes about 200 us.
      - minor
-     - Two falling ramps give the lag, and the fine one decays with 120 us.
+     - Two falling ramps in one deck give the lag, and the fine one decays
+       with 120 us.
      - ``field.sens_lag_pct`` (printed, 1.1 to 1.3 %) and the recorded run
        times.
 

@@ -124,8 +124,8 @@ supply twice, once with the largest time step of 10 ns and the window that
 the decks had before (set back through `--at`), and once as the decks stand,
 and fails when a figure moves by more than 0.1 mV, is missing, or a run
 fails. The decks run at a largest step of 100 ns, and `testmode` enters its
-key at 25 us instead of 35 us. A hand run of `rail` at tt and 1.6 V with a
-500 ns step also held the figure (8.219 against 8.238 mV) but took 21.2 s
+key at 25 us instead of 35 us. A hand run of `rail` at tt and 1.6 V on the
+folded extraction with a 500 ns step also held the figure (8.219 against 8.238 mV) but took 21.2 s
 of CPU against 22.6 s, since ngspice's own step control then sets the step,
 so the decks keep 100 ns.
 
