@@ -408,8 +408,8 @@ are from the extracted layout unless a row says otherwise.
        figure at three corners, and the field bench runs both sensitivity
        ramps in one deck with the trapezoidal method.
      - ``make step-check`` (``doc/step_check.rst``) and ``make bench-time``
-       (``doc/bench_time.rst``: the clean-clone CI of commit cbc6edc took
-       164.4 CPU minutes and 29.0 minutes on 8 cores, ``rail`` 59.3 of
+       (``doc/bench_time.rst``: the clean-clone CI of commit e0839ce took
+       162.7 CPU minutes and 27.3 minutes on 8 cores, ``rail`` 56.1 of
        them).
    * - 52
      - A fold that matched resistor bodies to segments by fragments of their

@@ -35,14 +35,15 @@ LA, LB, MOD, TCK, TDI, VBYP, VDD, ATB and VSS.
 ## 2 Results
 
 The figures below come from one `make bench-time` in a clean clone of commit
-cbc6edc, which ran `bash .ci/run` once with an empty HOME (1742 s of wall
-time and 164.4 CPU minutes on 8 cores, doc/bench_time.rst). In every bench
+e0839ce, which ran `bash .ci/run` once with an empty HOME (1638 s of wall
+time and 162.7 CPU minutes on 8 cores, doc/bench_time.rst). In every bench
 the bandgap, the error amplifier and the pass device are the extracted
 layout (folded, section 4), and the other blocks are schematic. The run ended
 SIGNOFF OPEN for `signoff/tagfront.toml`, with everything that failed on
 `signoff/pending` and the three planted faults caught, and SIGNOFF PASS for
-the three drawn-cell configurations. The later commits change only
-documents, the core picture and the test files' shared tally.
+the three drawn-cell configurations. The commit that adds this record
+changes only documents. An earlier clean-clone run of commit cbc6edc gave
+the same figures.
 
 The table gives the main rows at each corner, worst case where a corner has
 several supplies or loads.
@@ -72,7 +73,7 @@ several supplies or loads.
 | startup_regulator  | <= 6 us     | 6.01    | 8.12    | 3.53    | pending                  |
 
 Every other row of the specification that is not on `signoff/pending` was
-met in that run. The field bench took 615, 1153 and 628 s of wall time at
+met in that run. The field bench took 646, 1094 and 660 s of wall time at
 tt, ss_cold and ff_hot on one core each beside the rest of the sign-off, and
 all its runs together 39.7 CPU minutes.
 
@@ -199,7 +200,7 @@ Each drawn cell also has a sign-off configuration of its own,
 `signoff/CELL.toml` of kind analog, which runs the kit's DRC, LVS and
 extraction and one bench on the extracted cell at tt, ss_cold and ff_hot.
 The table gives the results of `signoff run` on each in the clean-clone CI
-run of commit cbc6edc, from the extracted cell (Magic's netlist). The bandgap
+run of commit e0839ce, from the extracted cell (Magic's netlist). The bandgap
 figures are those of the hand-written netlist with 72 npn13G2 and 40 rppd
 units, which Magic extracts as 40 rppd devices.
 
