@@ -2,33 +2,28 @@
 # ----------------------------------------------------------------------------
 # antenna.py    antenna side at 2 E_s and in the 10 mA field
 # ----------------------------------------------------------------------------
-"""Antenna side alone: modulation at twice the sensitivity EMF, a field step
-to the 10 mA field, envelope steps at the 1 mA and 10 mA fields, and MOD in
-the 10 mA field. Run by sign-off as a command bench."""
-import importlib.util
+"""Antenna side alone at twice the sensitivity EMF and in the 10 mA field.
+
+The decks run the tank, bridge, limiter, blocking switch, storage and
+modulator with the rail side as a load: modulation at twice the sensitivity
+EMF, a ramp to the fields of 1 mA and 10 mA of shunt current, a field step
+to the 10 mA field and envelope steps at both fields. field.py calls run()
+once its ramp deck has found the sensitivity EMF of the corner.
+"""
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-
-spec = importlib.util.spec_from_file_location("field", ROOT / "benches/field.py")
-field = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(field)
-BenchError = field.BenchError
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spicerun  # noqa: E402
+from spicerun import BenchError, need  # noqa: E402
 
 # ---- plan ------------------------------------------------------------------
-# Sensitivity EMF of each corner, from the whole-circuit field bench.
-SENSITIVITY = {"tt": 0.284, "ss_cold": 0.289, "ff_hot": 0.364}
 CARRIER     = 13.56e6
 FIELD_STEP  = (1e-6, 10e-6)                      # s, field step window
 ENVELOPE    = [(10e-6, 15.9e-6), (16e-6, 21.9e-6), (22e-6, 27.9e-6), (28e-6, 33.9e-6)]
-MOD_WINDOW  = (34e-6, 46e-6)
 SETTLED     = 1e-6                               # s, averaged for start and end levels
 FLOOR       = 0.02                               # peaks below this share of the step are not ringing
 
@@ -103,52 +98,18 @@ def ringing(time, value, start, stop):
 
 
 # ---- decks -----------------------------------------------------------------
-def deck(name, params, folder):
-    text = (ROOT / "benches" / name).read_text()
-    if ".include antenna.inc" not in text:
-        raise BenchError(f"{name} has no line '.include antenna.inc'")
-    text = text.replace(".include antenna.inc", "\n".join([
-        f".include {os.environ['SIGNOFF_HEADER']}",
-        f".include {os.environ['SIGNOFF_NETLIST']}",
-    ]), 1)
-    for key, value in params.items():
-        pattern = rf"(?m)^(\.param\b.*\b{key}=)\S+"
-        if not re.search(pattern, text):
-            raise BenchError(f"{name} has no parameter {key}")
-        text = re.sub(pattern, rf"\g<1>{value:.6g}", text)
-    return text
-
-
 def simulate(name, params, label):
-    folder = Path(os.environ["SIGNOFF_DIR"]) / label
-    folder.mkdir(parents=True, exist_ok=True)
-    osdi = KIT / "libs.tech/ngspice/osdi"
-    (folder / ".spiceinit").write_text(
-        "".join(f"osdi {osdi / model}\n" for model in
-                ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"])
-        + "set num_threads=1\n")
-    (folder / "deck.sp").write_text(deck(name, params, folder))
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
-                            capture_output=True, text=True)
-    (folder / "deck.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"{label}: ngspice exited with {result.returncode}")
-    values = field.figures(result.stdout)
-    print(f"{label}: " + ", ".join(f"{key} {value:.4g}" for key, value in values.items()),
-          file=sys.stderr)
-    return values, folder
+    folder = spicerun.folder_for(label)
+    circuit = f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}"
+    text = spicerun.fill(name, ".include antenna.inc", circuit, params)
+    return spicerun.run(text, folder, label), folder
 
 
 # ---- sequence --------------------------------------------------------------
 def envelope_figures(folder, results, with_step):
     time, vbr, vrect, shunt = read_envelope(folder / "envelope.txt")
-    mid, vbr_mean = carrier_mean(time, vbr)
     if with_step:
-        results["step_vbr_v"] = window_max(mid, vbr_mean, *FIELD_STEP)
         results["step_vrect_v"] = window_max(time, vrect, *FIELD_STEP)
-        results["edge_vbr_v"] = window_max(mid, vbr_mean, *MOD_WINDOW)
-        mid_rect, vrect_mean = carrier_mean(time, vrect)
-        results["edge_vrect_min_v"] = window_min(mid_rect, vrect_mean, *MOD_WINDOW)
     mid, shunt_mean = carrier_mean(time, shunt)
     for start, stop in ENVELOPE:
         overshoot, ratio = ringing(mid, shunt_mean, start, stop)
@@ -156,39 +117,28 @@ def envelope_figures(folder, results, with_step):
         results["ring_ratio"] = max(results.get("ring_ratio", 0.0), ratio)
 
 
-def main():
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    if corner not in SENSITIVITY:
-        raise BenchError(f"no sensitivity EMF for corner {corner}")
+def run(emf):
+    """Figures of the antenna side with the field at EMF, twice the sensitivity EMF."""
     results = {}
-
-    modulated, _ = simulate("antenna_mod.sp", {"emf": 2 * SENSITIVITY[corner]}, "mod")
+    modulated, _ = simulate("antenna_mod.sp", {"emf": emf}, "side_mod")
     for name in ["sep_v", "dip_pct", "hold_mv", "bridge_ua", "vrect_min_v", "vrect_fall_v"]:
-        results[name] = field.need(modulated, name, "modulation deck")
-    stress = field.need(modulated, "stress_v", "modulation deck")
+        results[name] = need(modulated, name, "modulation deck")
+    stress = need(modulated, "stress_v", "modulation deck")
 
-    ramp, _ = simulate("antenna_ramp.sp", {}, "ramp")
-    strong = field.need(ramp, "emf_10ma_v", "ramp deck")
-    onset = field.need(ramp, "emf_1ma_v", "ramp deck")
+    ramp, _ = simulate("antenna_ramp.sp", {}, "side_ramp")
+    strong = need(ramp, "emf_10ma_v", "ramp deck")
+    onset = need(ramp, "emf_1ma_v", "ramp deck")
     results["emf_10ma_v"] = strong
 
-    top, folder = simulate("antenna_step.sp", {"emf": strong}, "step_10ma")
-    for name in ["step_peak_v", "edge_peak_v"]:
-        results[name] = field.need(top, name, "step deck")
-    stress = max(stress, field.need(top, "stress_v", "step deck"))
+    # Supply and stress rows read instantaneous peaks, not carrier means.
+    top, folder = simulate("antenna_step.sp", {"emf": strong}, "side_step_10ma")
+    for name in ["step_peak_v", "edge_peak_v", "edge_vrect_min_v"]:
+        results[name] = need(top, name, "step deck")
+    stress = max(stress, need(top, "stress_v", "step deck"))
     envelope_figures(folder, results, True)
 
-    low, folder = simulate("antenna_step.sp", {"emf": onset}, "step_1ma")
+    _, folder = simulate("antenna_step.sp", {"emf": onset}, "side_step_1ma")
     envelope_figures(folder, results, False)
 
     results["stress_v"] = stress
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, KeyError, OSError) as error:
-        print(f"antenna: {error}", file=sys.stderr)
-        sys.exit(1)
+    return results

@@ -2,22 +2,28 @@
 # ----------------------------------------------------------------------------
 # field.py    whole front end in the reader field
 # ----------------------------------------------------------------------------
-"""Sensitivity ramps in one deck and the field burst in another.
+"""Sensitivity ramps in one deck, then the field burst and the antenna side.
 
 Every deck runs one transient, because a second analysis in one ngspice
-session restarts the co-simulated controller. Run by sign-off as a command
-bench, with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set.
+session restarts the co-simulated controller. Once the ramp deck has given
+the sensitivity EMF, the burst and the antenna-side decks (antenna.py) run
+side by side at twice that EMF. Run by sign-off as a command bench, with
+SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set.
 """
 import math
 import os
 import re
-import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import antenna  # noqa: E402
+from spicerun import KIT, ROOT, BenchError, figures, need  # noqa: E402,F401
+import spicerun  # noqa: E402
+
+SIM_ARGS = re.compile(r'sim_args\s*=\s*\[\s*"([^"]+)"')
 
 # ---- ramp plan -------------------------------------------------------------
 E_HIGH      = 0.6      # V, EMF at which every corner regulates
@@ -34,28 +40,7 @@ FLAT        = 4e-6     # s, hold at the top before the fine ramp
 COARSE_END  = 0.25     # coarse ramp runs down to this share of E_HIGH at most
 FINE_END    = 0.5      # fine ramp runs down to this share of its top at most
 
-FIGURE = re.compile(r"^(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
-FAILURE = re.compile(r"^\s*(Error|ERROR)\b|[Tt]imestep too small|simulation\(s\) aborted|"
-                     r"[Cc]ould not find|unknown (subckt|model)")
-
-
-class BenchError(Exception):
-    pass
-
-
 # ---- measurements ----------------------------------------------------------
-def figures(text):
-    """Figures printed as 'name = number'; an ngspice failure raises."""
-    values = {}
-    for line in text.splitlines():
-        if FAILURE.search(line):
-            raise BenchError(f"ngspice reported: {line.strip()}")
-        match = FIGURE.match(line.strip())
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    return values
-
-
 def ramp_lag(coarse_emf, coarse_tau, fine_emf, fine_tau):
     """Lag of the rail behind the field, from the points found on two ramps.
 
@@ -76,16 +61,18 @@ def lag_bound_pct(lag, tau_ramp):
     return lag / tau_ramp * 100
 
 
-def need(values, name, deck):
-    if name not in values:
-        raise BenchError(f"{deck} printed no {name}")
-    return values[name]
-
-
 # ---- decks -----------------------------------------------------------------
 def circuit(folder):
     """Include lines of the corner, the leaf cells, the kit cells and the top."""
     cosim = (ROOT / "rtl/tf_ctrl_cosim.spice").read_text().replace("$ROOT", str(ROOT))
+    controllers = SIM_ARGS.findall(cosim)
+    if not controllers:
+        raise BenchError("the controller wrapper names no compiled controller")
+    for controller in controllers:
+        # ngspice only logs a controller it cannot open, runs on without it
+        # and sometimes hangs, so a missing one stops the bench here.
+        if not Path(controller).is_file():
+            raise BenchError(f"compiled controller {controller} is missing (make rtl)")
     top = (ROOT / "cells/tagfront.spice").read_text()
     if ".include ../rtl/tf_ctrl_cosim.spice" not in top:
         raise BenchError("cells/tagfront.spice no longer includes the controller wrapper")
@@ -99,39 +86,10 @@ def circuit(folder):
     ])
 
 
-def deck(name, params, folder):
-    text = (ROOT / "benches" / name).read_text()
-    if ".include tagfront.inc" not in text:
-        raise BenchError(f"{name} has no line '.include tagfront.inc'")
-    text = text.replace(".include tagfront.inc", circuit(folder), 1)
-    for key, value in params.items():
-        pattern = rf"(?m)^(\.param\b.*\b{key}=)\S+"
-        if not re.search(pattern, text):
-            raise BenchError(f"{name} has no parameter {key}")
-        text = re.sub(pattern, rf"\g<1>{value:.6g}", text)
-    return text
-
-
 def simulate(name, params, label):
-    folder = Path(os.environ["SIGNOFF_DIR"]) / label
-    folder.mkdir(parents=True, exist_ok=True)
-    osdi = KIT / "libs.tech/ngspice/osdi"
-    (folder / ".spiceinit").write_text(
-        "".join(f"osdi {osdi / model}\n" for model in
-                ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"])
-        + "set num_threads=1\n")
-    (folder / "deck.sp").write_text(deck(name, params, folder))
-    start = time.monotonic()
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
-                            capture_output=True, text=True)
-    print(f"{label}: wall time {time.monotonic() - start:.0f} s", file=sys.stderr)
-    (folder / "deck.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"{label}: ngspice exited with {result.returncode}")
-    values = figures(result.stdout)
-    print(f"{label}: " + ", ".join(f"{key} {value:.4g}" for key, value in values.items()),
-          file=sys.stderr)
-    return values
+    folder = spicerun.folder_for(label)
+    text = spicerun.fill(name, ".include tagfront.inc", circuit(folder), params)
+    return spicerun.run(text, folder, label)
 
 
 # ---- sequence --------------------------------------------------------------
@@ -169,15 +127,25 @@ def sensitivity():
 def main():
     start = time.monotonic()
     results = sensitivity()
-    burst = simulate("field_burst.sp", {"emf": 2 * results["emf_sens_v"],
-                                        "vio": float(os.environ.get("SIGNOFF_VIO", "1.2"))}, "burst")
+    emf = 2 * results["emf_sens_v"]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        burst_run = pool.submit(simulate, "field_burst.sp", {
+            "emf": emf, "vio": float(os.environ.get("SIGNOFF_VIO", "1.2"))}, "burst")
+        side_run = pool.submit(antenna.run, emf)
+        burst = burst_run.result()
+        side = side_run.result()
+
     # A figure that the burst could not measure stays missing, so its row fails.
     for name in ["t_settle_us", "store_us", "bandgap_us", "flag_us", "regulator_us",
                  "rail_err_mv", "mod_rail_err_mv", "ripple_mv", "dip_pct", "vbr_over_v",
                  "bridge_ua", "gap_ring_pct", "return_peak_v", "return_us"]:
         if name in burst:
             results[name] = burst[name]
-    results["stress_v"] = max(results["stress_v"], need(burst, "stress_v", "burst"))
+    results["stress_v"] = max(results["stress_v"], need(burst, "stress_v", "burst"),
+                              need(side, "stress_v", "antenna side"))
+    for name, value in side.items():
+        if name != "stress_v":
+            results[f"side_{name}"] = value
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
     print(f"field: wall time {time.monotonic() - start:.0f} s", file=sys.stderr)

@@ -13,7 +13,8 @@ field_burst: field burst at twice the sensitivity EMF
 
 * ---- reader field ----------------------------------------------------------
 * The field comes on at 1 us with a 1 us edge, goes off at 55 us for a 10 us
-* gap, and returns at 65 us.
+* gap, and returns at 65 us. The run ends 35 us later, because the rail
+* comes back only after a whole new start-up.
 VENV   env 0 pwl(0 0 1u 0 2u 1 55u 1 56u 0 65u 0 66u 1)
 BEMF   emf lb v = {emf} * v(env) * sin(2 * pi * 13.56e6 * time)
 LCOIL  emf coil 3.2u
@@ -35,15 +36,20 @@ save v(vdd) v(la) v(lb) v(vbyp) v(xdut.vbr) v(xdut.vref) v(xdut.bgokh) @n.xdut.x
 * controller, which takes 2.5 times as many time points. The controller's
 * events are breakpoints of their own, so the usual value is kept.
 set xtrtol=7
-tran 2n 80u 0 2n
+tran 2n 100u 0 2n
 let vant = abs(v(la) - v(lb))
 
 * start-up
+* A time is only taken when the rail stays in its band to the end of the
+* window, so a rail still moving at 30 us gives no figure.
 meas tran rail_final avg v(vdd) from=27u to=30u
 let dev = abs(v(vdd) - rail_final)
 let band = 0.02 * rail_final
+meas tran dev_settled max dev from=27u to=30u
 let t_in = -1
-meas tran t_in when dev=band fall=last from=1u to=30u
+if dev_settled < band
+  meas tran t_in when dev=band fall=last from=1u to=30u
+end
 if t_in > 0
   let t_settle_us = (t_in - 1u) * 1e6
   echo "t_settle_us = $&t_settle_us"
@@ -60,7 +66,10 @@ meas tran t_vrect when v(vbyp)=1.6 rise=1
 meas tran vref_final avg v(xdut.vref) from=27u to=30u
 let vref_dev = abs(v(xdut.vref) - vref_final)
 let vref_band = 0.01 * vref_final
-meas tran t_vref when vref_dev=vref_band fall=last from=1u to=30u
+meas tran vref_settled max vref_dev from=27u to=30u
+if vref_settled < vref_band
+  meas tran t_vref when vref_dev=vref_band fall=last from=1u to=30u
+end
 let flag = v(xdut.bgokh) - v(vbyp) / 2
 if t_vrect > 0
   let store_us = (t_vrect - 1u) * 1e6
@@ -104,9 +113,10 @@ if t_in > 0
 end
 
 * bridge current into VRECT while MOD is high
-* The channel current of the blocking switch, from VBR to VRECT.
+* The channel current of the blocking switch, from VBR to VRECT, from the
+* ninth rising edge of MOD to its falling edge.
 let bridge = @n.xdut.xrb.xsw.nsg13_hv_pmos[ids]
-meas tran bridge_high avg bridge from=49.0u to=50.0u
+meas tran bridge_high avg bridge from=48.88u to=50.055u
 let bridge_ua = bridge_high * 1e6
 echo "bridge_ua = $&bridge_ua"
 
@@ -125,17 +135,18 @@ let gap_ring_pct = amp_gap / amp_before * 100
 echo "gap_ring_pct = $&gap_ring_pct"
 
 * return of the field
-* The time back is counted from the start of the returning edge.
-meas tran return_peak_v max v(vdd) from=65u to=80u
-echo "return_peak_v = $&return_peak_v"
+* Both figures need the rail back in its band over the last 5 us, and the
+* time back is counted from the start of the returning edge.
+meas tran dev_end max dev from=95u to=100u
 let t_back = -1
-meas tran t_back when dev=band fall=last from=65u to=80u
-meas tran dev_end max dev from=79u to=80u
-if t_back > 0
-  if dev_end < band
+if dev_end < band
+  meas tran t_back when dev=band fall=last from=65u to=100u
+  if t_back > 0
     let return_us = (t_back - 65u) * 1e6
     echo "return_us = $&return_us"
   end
+  meas tran return_peak_v max v(vdd) from=65u to=100u
+  echo "return_peak_v = $&return_peak_v"
 end
 
 * device stress

@@ -6,7 +6,8 @@ set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 run=$root/build/cosim_check
-osdi=/opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi
+pdk=${PDK_ROOT:-/opt/pdk}
+osdi=$pdk/ihp-sg13g2/libs.tech/ngspice/osdi
 
 make -s -C "$root" -f rtl/rtl.mk rtl
 
@@ -22,7 +23,7 @@ SPICEINIT
 
 # fill in the project root the way the sign-off tool does
 sed "s|\$ROOT|$root|g" "$root/rtl/tf_ctrl_cosim.spice" > "$run/tf_ctrl_cosim.spice"
-cp "$root/rtl/tb/cosim_check.sp" "$run/"
+sed "s|\$PDK_ROOT|$pdk|g" "$root/rtl/tb/cosim_check.sp" > "$run/cosim_check.sp"
 
 if ! (cd "$run" && ngspice -b cosim_check.sp > cosim_check.log 2>&1); then
     tail -n 30 "$run/cosim_check.log" >&2
@@ -34,6 +35,11 @@ fi
 # A measure that did not run prints no line, which counts as a failure.
 passed=0
 failed=0
+
+if grep -q "Unable to open input file" "$run/cosim_check.log"; then
+    echo "FAIL  the controller did not load"
+    failed=$((failed + 1))
+fi
 
 check() {
     local name=$1 want=$2 value verdict

@@ -61,8 +61,11 @@ def field_times(log):
         raise TimeError(f"{log} holds no complete field run")
     if not any(name.startswith("ramp") for name in decks):
         raise TimeError(f"{log} holds no ramp deck")
+    if not any(name.startswith("side_") for name in decks):
+        raise TimeError(f"{log} holds no antenna-side deck")
     ramps = sum(value for name, value in decks.items() if name.startswith("ramp"))
-    return {"ramps": ramps, "burst": decks["burst"], "total": total}
+    side = sum(value for name, value in decks.items() if name.startswith("side_"))
+    return {"ramps": ramps, "burst": decks["burst"], "side": side, "total": total}
 
 
 def bench_seconds(text):
@@ -106,14 +109,15 @@ def table(commit, wall, cpu, seconds, runs, fields):
               f"All ngspice runs took {ngspice / 60:.1f} CPU minutes. The whole CI run, builds, layout",
               f"checks and tests included, took {cpu / 60:.1f} CPU minutes and {wall} s "
               f"({wall / 60:.1f} min) of wall time.", "",
-              "The field bench took these wall times at each corner, in seconds.", "",
-              "=========  =====  =====  =====",
-              "Corner     Ramps  Burst  Total",
-              "=========  =====  =====  ====="]
+              "The field bench took these wall times at each corner, in seconds. The antenna-side",
+              "decks run one after another beside the burst.", "",
+              "=========  =====  =====  =====  =====",
+              "Corner     Ramps  Burst  Side   Total",
+              "=========  =====  =====  =====  ====="]
     for corner in CORNERS:
         run = fields[corner]
-        lines.append(f"{corner:<9}  {run['ramps']:>5}  {run['burst']:>5}  {run['total']:>5}")
-    lines += ["=========  =====  =====  =====", ""]
+        lines.append(f"{corner:<9}  {run['ramps']:>5}  {run['burst']:>5}  {run['side']:>5}  {run['total']:>5}")
+    lines += ["=========  =====  =====  =====  =====", ""]
     return "\n".join(lines)
 
 

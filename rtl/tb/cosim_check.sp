@@ -2,13 +2,13 @@ cosim check of the test-mode controller
 * ----------------------------------------------------------------------------
 * cosim_check.sp    controller co-simulation on the 1.2 V rail
 * ----------------------------------------------------------------------------
-* The wrapper is included from the run folder, where a copy with $ROOT
-* filled in is placed next to this deck.
+* tests/test_cosim.sh fills in $PDK_ROOT below, and places a copy of the
+* wrapper with $ROOT filled in next to this deck.
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include tf_ctrl_cosim.spice
 
 * ---- supply and reset ------------------------------------------------------
