@@ -57,7 +57,8 @@ let ia = @n.xlim.xsa.nsg13_hv_nmos[ids]
 let ib = @n.xlim.xsb.nsg13_hv_nmos[ids]
 let ishunt = (ia + abs(ia) + ib + abs(ib)) / 2
 
-* clamp, VRECT in the first 0.5 us window whose mean shunt current passes 10 mA
+* clamp, the largest VRECT in the first 0.5 us window whose mean shunt
+* current passes 10 mA
 let t_10ma = -1
 let start = 2u
 while start < 24.5u
@@ -72,7 +73,7 @@ while start < 24.5u
 end
 if t_10ma > 0
   let t_hi = t_10ma + 0.5u
-  meas tran vrect_10ma_v avg v(vrect) from=t_10ma to=t_hi
+  meas tran vrect_10ma_v max v(vrect) from=t_10ma to=t_hi
   meas tran vbr_10ma_v max v(vbr) from=t_10ma to=t_hi
 end
 

@@ -4,11 +4,12 @@
 * A 10 kohm antenna load. VRECT rises to 2.5 V with 2 us from 1 us, VREF to
 * 1.2 V with 1 us from 3 us, BGOKH steps up at 9 us, and the rail rises with
 * 2 us from 9 us, with 1 mV of carrier ripple, 30 mV less while MOD is high,
-* 0.2 V less in the field gap and 50 mV more when the field returns,
-* decaying with 2 us. VBR is 0.1 V above VRECT, and 0.9 V while MOD is high.
+* 0.2 V less from the field gap at 55 us to standin_return and 50 mV more
+* after it, decaying with 2 us. VBR is 0.1 V above VRECT, and 0.9 V while MOD is high.
 * A 200 ohm modulator and a fully on switch behind 10 kohm from VBR. The
 * modulator is eased in over about 20 ns so that the coil gives no kick.
 * Every figure of the bench can then be worked out by hand.
+.param standin_return=66u
 .subckt tagfront LA LB MOD TCK TDI VBYP VDD ATB VSS
 RANT  LA LB 10k
 RLA   LA VSS 10meg
@@ -18,7 +19,8 @@ CMODF MODF VSS 20p
 BMOD  LA LB i = v(LA, LB) / 200 * max(0, min(1, (v(MODF) - 0.3) / 0.6))
 BRAIL VDD VSS v = (time > 9u ? 1.2 * (1 - exp(-(time - 9u) / 2u)) : 0)
 + + 1m * sin(2 * pi * 13.56e6 * time) - 30m * (v(MOD) > 0.6 ? 1 : 0)
-+ - (time > 55u && time < 66u ? 0.2 : 0) + (time > 66u ? 50m * exp(-(time - 66u) / 2u) : 0)
++ - (time > 55u && time < standin_return ? 0.2 : 0)
++ + (time > standin_return ? 50m * exp(-(time - standin_return) / 2u) : 0)
 BVBR  VBR VSS v = v(VBYP) + 0.1 + (v(MOD) > 0.6 ? 0.8 : 0)
 BPAD  VBYP VSS v = (time > 1u ? 2.5 * (1 - exp(-(time - 1u) / 2u)) : 0)
 BREF  VREF VSS v = (time > 3u ? 1.2 * (1 - exp(-(time - 3u) / 1u)) : 0)

@@ -4,8 +4,9 @@
 * Leak: 1 uA at 2.1 V and a decade for every 230 mV, so 0.368 uA at 2.0 V.
 * Clamp: VBR and VRECT ramp from 2.0 V by 50 mV/us. XSA, fully on behind
 * 80 ohm, takes (50 mV/us * t + 12.5 mV) / 81.5 ohm, whose 0.5 us means
-* are 9.82 mA over 15.5 to 16 us and 10.12 mA over 16 to 16.5 us. VRECT in
-* that window is 2.8125 V, and VBR peaks at 2.825 V.
+* are 9.82 mA over 15.5 to 16 us and 10.12 mA over 16 to 16.5 us. VRECT
+* averages 2.8125 V in that window and peaks at 2.825 V less 0.3 mV across
+* the 1 ohm switch, and VBR peaks at 2.825 V.
 .subckt tf_limiter LA LB VBR VLIM MODH VSS
 BLIM VBR VSS i = 1u * exp((v(VBR) - 2.1) / 0.1)
 RLIM VLIM VSS 1meg
