@@ -53,8 +53,10 @@ echo "pm_deg = $&pm"
 echo "ugf_hz = $&fu_hz"
 echo "gain_db = $&a0_db"
 
-* a resonance above the crossover must stay well below 0 dB
+* largest loop gain from four times the crossover up, where a resonance
+* would show as a second crossing
 let f_above = 4 * fu_hz
-meas ac hf_peak_db max mag from=$&f_above to=100meg
+meas ac hf_peak max mag from=$&f_above to=100meg
+echo "hf_peak_db = $&hf_peak"
 .endc
 .end

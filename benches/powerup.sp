@@ -10,12 +10,17 @@ powerup: supply ramp with the level shifters preset wrong
 * ---- supply ----------------------------------------------------------------
 * VRECT ramps from zero to the corner supply in 2 us with every shifter
 * latched on at the start and the rail down. The hold must clear the latches
-* as soon as VRECT can drive them.
+* as soon as VRECT can drive them. Each latch is preset by vpre across it,
+* which the PMOS drain junctions, forward biased by vpre while VRECT is
+* still at zero, pass only picoamperes of. A preset of 1 V bled away through
+* them before VRECT could hold it.
+.param vpre=0.3
+.csparam vpre={vpre}
 VPAD   pad 0 pwl(0 0 2u {vdd})
 RPAD   pad vbyp 10
 XDUT   la lb mod tck tdi vbyp vdd atb 0 tagfront
 RLOAD  vdd 0 6k
-.ic v(xdut.xlsmod.lowside)=1.0 v(xdut.xlsmod.highside)=0 v(xdut.xlstst.lowside)=1.0 v(xdut.xlstst.highside)=0 v(xdut.xlsel0.lowside)=1.0 v(xdut.xlsel0.highside)=0 v(xdut.xlsel1.lowside)=1.0 v(xdut.xlsel1.highside)=0 v(xdut.xlsel2.lowside)=1.0 v(xdut.xlsel2.highside)=0 v(xdut.xlsel3.lowside)=1.0 v(xdut.xlsel3.highside)=0
+.ic v(xdut.xlsmod.lowside)={vpre} v(xdut.xlsmod.highside)=0 v(xdut.xlstst.lowside)={vpre} v(xdut.xlstst.highside)=0 v(xdut.xlsel0.lowside)={vpre} v(xdut.xlsel0.highside)=0 v(xdut.xlsel1.lowside)={vpre} v(xdut.xlsel1.highside)=0 v(xdut.xlsel2.lowside)={vpre} v(xdut.xlsel2.highside)=0 v(xdut.xlsel3.lowside)={vpre} v(xdut.xlsel3.highside)=0
 
 * ---- gates counted as closed -------------------------------------------------
 * A gate counts as closed once either device has a threshold of gate drive:
@@ -30,12 +35,19 @@ XREPP  vtp vtp reps reps sg13_hv_pmos w=2u l=0.5u
 IREPP  vtp 0 400n
 
 .control
-save v(vdd) v(vbyp) v(xdut.modh) v(xdut.tbin) v(vtn) v(vtp) v(reps)
+save v(vdd) v(vbyp) v(xdut.modh) v(xdut.xlsmod.lowside) v(xdut.tbin) v(vtn) v(vtp) v(reps)
 save v(xdut.vref) v(xdut.vptat) v(xdut.vlim)
 save v(xdut.selh0) v(xdut.selh1) v(xdut.selh2) v(xdut.selh3)
 save v(xdut.selb0) v(xdut.selb1) v(xdut.selb2) v(xdut.selb3)
 tran 10n 45u 0 10n
-meas tran modgate_v max v(xdut.modh) from=50n to=45u
+
+* The presets must still stand at the first step, or the ramp tests nothing.
+meas tran preset_v find v(xdut.xlsmod.lowside) at=10n
+let preset_ok = preset_v gt vpre / 2
+if preset_ok
+  meas tran modgate_v max v(xdut.modh) from=50n to=45u
+  echo "modgate_v = $&modgate_v"
+end
 
 let vth_n = v(vtn)
 let vth_p = v(reps) - v(vtp)

@@ -8,6 +8,14 @@
 * half of VBYP. Gate 3 has SELB3 level with its input and stays open.
 .param drive1 = 1.3
 
+.param standin_preset = 0.3
+
+* The MOD shifter's latch node holds its preset of standin_preset.
+.subckt tf_preset_probe VSS
+BLOW  LOWSIDE VSS v = standin_preset
+RLOW  LOWSIDE VSS 1meg
+.ends tf_preset_probe
+
 .subckt tagfront LA LB MOD TCK TDI VBYP VDD ATB VSS
 BMODH MODH  VSS v = time > 5u && time < 6u ? 0.2 : 0
 BRAIL VDD   VSS v = 1.18
@@ -34,4 +42,5 @@ RATB  ATB VSS 1meg
 RMOD  MOD VSS 1meg
 RTCK  TCK VSS 1meg
 RTDI  TDI VSS 1meg
+XLSMOD VSS tf_preset_probe
 .ends tagfront
