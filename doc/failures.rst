@@ -237,6 +237,25 @@ block and kept in the order in which they were met.
    1.2555 V on the schematic. The margin is thin and its cause is still not
    analysed.
 
+3.15 Test bus switched to VPTAT and back
+   ``testmode`` now selects VREF, then VPTAT, then VREF again before it
+   reads the bus. With VPTAT fed straight through its gate, the buffer's
+   input (about 1 pF, sitting at VREF) lifted the emitter node of the
+   second diode group from 0.11 V to 0.62 V within the 0.4 us of the
+   selection. The core then slid away over about 10 us, VREF fell to
+   0.81 V and the rail below 0.9 V, and the power-on reset cleared the
+   controller, so test mode was lost (tt, 2.5 V). Going to VLIM and back
+   pulled VREF down by 130 mV and recovered within 1 us, so the emitter
+   node is the sensitive one. Three tries, each a hand run at tt and 2.5 V:
+   a series rppd of 1 Mohm in the VPTAT leg (VPTAT to 0.37 V, same reset),
+   4 Mohm (VPTAT to 0.18 V, same reset) and an rhigh of 24 Mohm, which feeds
+   the charge in at 50 nA at most. With 24 Mohm VPTAT moves by 16 mV, test
+   mode holds and the bus is within 0.14 to 0.59 mV of VREF at the reading
+   at the three corners, but the core still takes about 30 us to recover and
+   the rail strays by 171 to 311 mV (row ``test_rail``). The mux keeps the
+   24 Mohm leg, and the remaining fault is the core's slow response to a
+   small charge on its emitter node, which is left open.
+
 4 Bandgap and power-on reset
 ----------------------------
 
