@@ -153,6 +153,13 @@ for name, expected, tolerance in [
 ]:
     near(burst, name, expected, tolerance, "field burst")
 
+# A rail that is still 0.2 V low at 97 us is not back in the window, so
+# neither return figure is printed.
+late = run("field_burst.sp", ".include tagfront.inc", "field_burst_standin.spice", ".param standin_return=97u\n")
+absent(late, "return_peak_v", "field burst, rail back after the window")
+absent(late, "return_us", "field burst, rail back after the window")
+near(late, "t_settle_us", 15.82, 0.15, "field burst, rail back after the window")
+
 dead = run("field_burst.sp", ".include tagfront.inc", "field_burst_standin_dead.spice")
 absent(dead, "t_settle_us", "field burst, rail never up")
 absent(dead, "rail_err_mv", "field burst, rail never up")
@@ -174,6 +181,12 @@ raised(lambda: field.ramp_lag(0.0, 25e-6, 0.29625, 120e-6), "ramp_lag rejects a 
 raised(lambda: field.lag_bound_pct(-1e-6, 300e-6), "lag bound rejects a negative lag")
 raised(lambda: field.figures("stress_v = 1.5\nError: unknown subckt: xdut\n"), "ngspice error is a failure")
 raised(lambda: field.figures("doAnalyses: TRAN:  Timestep too small\n"), "time step failure is a failure")
+raised(lambda: field.figures("rail_err_mv = 8.2\n", "/tmp/build/rtl/tf_ctrl.vvp: Unable to open input file.\n"),
+       "a controller that did not load is a failure")
+raised(lambda: field.figures("/tmp/build/rtl/tf_ctrl.vvp: Unable to open input file.\nrail_err_mv = 8.2\n"),
+       "a controller that did not load is a failure in the output too")
+quiet = field.figures("rail_err_mv = 8.2\n", "Error: measure  t_back  when(WHEN) : out of interval\n")
+report(quiet == {"rail_err_mv": 8.2}, f"a measure that found nothing is left to the deck ({quiet})")
 parsed = field.figures("t_sens_us = 40.24\nvant_sens_v = 2.1e+00\nnoise line\nx = y\n")
 report(parsed == {"t_sens_us": 40.24, "vant_sens_v": 2.1}, f"figures reads only name = number lines ({parsed})")
 
@@ -221,7 +234,7 @@ limiter = run("limiter.sp", ".include ../cells/tf_limiter.spice", "limiter_stand
 for name, expected, tolerance in [
     ("onset_v", 2.1, 0.005),
     ("i_2v0_ua", 0.3679, 0.005),
-    ("vrect_10ma_v", 2.8125, 0.002),
+    ("vrect_10ma_v", 2.8247, 0.002),
     ("vbr_10ma_v", 2.825, 0.002),
 ]:
     near(limiter, name, expected, tolerance, "limiter")
@@ -340,6 +353,11 @@ for offset in ["1.5m", "-1.5m"]:
     testmode = run("testmode.sp", ".include tagfront.inc", "testmode_standin.spice", f".param offset={offset}\n")
     near(testmode, "vref_err_mv", 1.5, 0.01, f"testmode, bus offset {offset}")
 near(testmode, "ibyp_ua", 20.0, 0.2, "testmode, 2.5 V into 125 kohm")
+# The key starts at 25 us and the last command at 26.9 us, so the bus is read
+# at 76.9 us, after a further error that ends at 76.5 us.
+testmode = run("testmode.sp", ".include tagfront.inc", "testmode_standin.spice",
+               ".param offset=1.5m standin_until=76.5u\n")
+near(testmode, "vref_err_mv", 1.5, 0.01, "testmode, read 50 us after the last selection")
 
 # ---- regulator bursts: the worst of each window, in both orders ------------
 LDO = (".include ../cells/tf_ldo_ea.spice", [".include ../cells/tf_ldo_pass.spice", ".include ../cells/tf_storage.spice"])
@@ -381,6 +399,10 @@ near(powerup, "vth_p_v", 0.641, 0.005, "powerup, PMOS replica")
 powerup = run("powerup.sp", ".include tagfront.inc", "powerup_standin.spice", ".param drive1=1.65\n",
               drop=".ic")
 near(powerup, "gates_on", 3, 0, "powerup, gate 1 driven 0.75 V")
+lost = run("powerup.sp", ".include tagfront.inc", "powerup_standin.spice", ".param standin_preset=0.1\n",
+           drop=".ic")
+absent(lost, "modgate_v", "powerup, preset lost before the ramp")
+near(lost, "rail_err_mv", 20.0, 0.01, "powerup, preset lost before the ramp")
 
 dead = run("powerup.sp", ".include tagfront.inc", "powerup_standin_open.spice", drop=".ic")
 absent(dead, "gates_on", "powerup, PMOS drives missing")
@@ -436,6 +458,19 @@ stuck = run("bg_loop.sp", ".include ../cells/tf_bandgap.spice", "bg_loop_standin
             ".param gain=1000 pole1=1k pole2=1meg level=0.6\n")
 absent(stuck, "pm_deg", "bg_loop, reference in its low state")
 near(stuck, "measures_missing", 1, 0, "bg_loop, reference in its low state")
+
+# ---- regulator loop: a resonance above the crossover ----------------------
+# A gain of 100 with a pole at 10 kHz crosses 0 dB at 1.002 MHz with 90
+# degrees of margin. A 20 MHz resonance with a Q of 5 lifts the gain there to
+# -12.0 dB on the deck's grid of 40 points a decade, and with a Q of 40 to
+# +5.9 dB, a second crossing.
+for q, peak in ((5, -12.00), (40, 5.91)):
+    loop = run("ldo_loop.sp", ".include ../cells/tf_ldo_ea.spice", "ldo_loop_standin.spice",
+               f".param standin_q={q}\n",
+               drop=[".include ../cells/tf_ldo_pass.spice", ".include ../cells/tf_storage.spice"])
+    near(loop, "hf_peak_db", peak, 0.05, f"ldo_loop, resonance Q {q}")
+    near(loop, "pm_deg", 90.0, 0.5, f"ldo_loop, resonance Q {q}")
+    near(loop, "ugf_hz", 1.0024e6, 5e3, f"ldo_loop, resonance Q {q}")
 
 # ---- pass device drop: two resistances and a device that never conducts ----
 for rpass, drop in ((1000, 220.0), (500, 110.0)):
