@@ -190,7 +190,7 @@ and block runs of the schematic.
      - serious
      - The shunt sits on the pins with its drive held while MODH is high,
        and the modulator is 600 ohm (failures 1.4 and 1.5).
-     - ``field.dip_pct`` (row ``modulation_depth``); ``antenna.dip_pct``
+     - ``field.dip_pct`` (row ``modulation_depth``); ``field.side_dip_pct``
        (row ``antenna_dip``, 35 %) at three corners.
    * - 21
      - ``tf_rblock`` opened in most carrier cycles at 2 E_s and VBR spiked
@@ -198,7 +198,7 @@ and block runs of the schematic.
      - serious
      - The comparator needs about 100 uA of reverse current (failure 2.2).
      - rows ``bridge_overshoot`` (``field.vbr_over_v``, 0.15 V) and
-       ``rblock_steady`` (``antenna.sep_v``) at three corners.
+       ``rblock_steady`` (``field.side_sep_v``) at three corners.
    * - 22
      - The rail overshot by 28 to 46 mV after the last MOD pulse while
        ``ldo_line`` showed 5.7 mV.
@@ -213,7 +213,7 @@ and block runs of the schematic.
      - minor
      - The straps are gone, and the benches read the channel currents of the
        switch and the shunt as device vectors.
-     - ``limiter``, ``field_strong``, ``antenna`` and ``field.bridge_ua``.
+     - ``limiter``, ``field_strong``, the antenna-side decks of ``field`` and ``field.bridge_ua``.
    * - 24
      - Releasing GATE on RDYH would deadlock, since RDYH needs the rail.
      - serious
@@ -226,7 +226,7 @@ and block runs of the schematic.
      - serious
      - A switch holds the shunt's drive from the rising edge of MODH to
        about 0.5 us after it falls (failures 1.4 and 1.5).
-     - ``antenna.hold_mv`` (printed) and ``field.dip_pct``.
+     - ``field.side_hold_mv`` (printed) and ``field.dip_pct``.
    * - 26
      - Opened directly by MOD, ``tf_rblock`` would leave VBR to charge to
        the pin peak at the MOD edges in a strong field.
@@ -235,7 +235,7 @@ and block runs of the schematic.
        comparator alone let C_store drain into the tank at each MOD edge
        (failure 1.4). With the shunt on the pins VBR cannot charge above the
        held pin peak, and it stays at 2.62 to 3.22 V (failure 1.5).
-     - row ``limiter_mod_edge`` (``antenna.edge_vbr_v``, 3.5 V) at three
+     - row ``limiter_mod_edge`` (``field.side_edge_peak_v``, 3.5 V) at three
        corners.
    * - 27
      - A field step to the 10 mA field charges C_store at 13 V/us and VBR
@@ -300,10 +300,10 @@ are from the reviewer's own decks, not from the project's benches.
      - serious
      - Open. The switch stays opened by MODH, because the specification's
        rows are met with it.
-     - row ``limiter_mod_vrect`` (``antenna.edge_vrect_min_v``, at least
-       1.6 V) at three corners; ``strong_gate``. The carrier mean of VBR in
-       the same field is row ``limiter_mod_edge``; its instantaneous peak
-       is not a row.
+     - row ``limiter_mod_vrect`` (``field.side_edge_vrect_min_v``, at least
+       1.6 V, the lowest instantaneous VRECT) at three corners;
+       ``strong_gate``. The largest instantaneous VBR in the same field is
+       row ``limiter_mod_edge``.
    * - 32
      - On a field step from zero to EMF 4 V at ss -20 C with MOD low, the
        comparator opens and closes the switch in every carrier cycle for
@@ -356,7 +356,7 @@ are from the reviewer's own decks, not from the project's benches.
      - None. The antenna bench sums the forward channel current of both
        shunt devices and averages it over 0.5 us windows, which is the
        plan's mean magnitude.
-     - ``antenna.emf_10ma_v`` (printed).
+     - ``field.side_emf_10ma_v`` (printed).
 
 3 Drawn core in the whole circuit
 ---------------------------------

@@ -27,7 +27,7 @@ BENCHES = [
     ("tf_ldo_ea, tf_ldo_pass",  "rail"),
     ("tf_ldo_ea, tf_ldo_pass",  "ldo_line"),
     ("tf_limiter",              "limiter"),
-    ("tf_rblock, tf_modulator", "antenna"),
+    ("tf_rblock, tf_modulator", "field"),
     ("tf_lvlshift, tf_testmux", "powerup"),
     ("tf_testbuf",              "testbuf_loop"),
 ]

@@ -91,16 +91,33 @@ The whole-circuit field bench at the typical corner:
 
     make field
 
-It is the command `benches/field.py`, which runs two decks at the corner
-that sign-off gives. The first starts the circuit once and runs a coarse and
-a fine falling ramp of the field, which find the sensitivity EMF and the
-antenna peak there. The field returns between the ramps when the rail drops
-below 1.15 V, and the two points give the rail's lag behind the field. The
-second deck is a burst at twice the sensitivity EMF with start-up,
-modulation, a 10 us gap and the field's return. Each deck runs one
+It is the command `benches/field.py`. Its first deck starts the circuit once
+and runs a coarse and a fine falling ramp of the field, which find the
+sensitivity EMF and the antenna peak there. The field returns between the
+ramps when the rail drops below 1.15 V, and the two points give the rail's
+lag behind the field. Two threads then run side by side at twice the
+sensitivity EMF of the same run. One is the burst deck, with start-up,
+modulation, a 10 us gap and the field's return, which runs until 35 us after
+the return so that the rail is back at every corner. The other runs the
+antenna-side decks of `benches/antenna.py` one after another: the antenna
+side alone (tank, bridge, limiter, blocking switch, storage, modulator, and
+MOD through the input buffer, level shifter and driver) modulated, a ramp to
+the fields of 1 mA and 10 mA of shunt current, and field and envelope steps
+at those fields. Their figures carry the prefix `side_`. Each deck runs one
 transient, because a second analysis in one ngspice session restarts the
-co-simulated controller. Both use the trapezoidal method, because gear damps
-the tank numerically (failure 6.11).
+co-simulated controller. The whole-circuit decks use the trapezoidal method,
+because gear damps the tank numerically (failure 6.11).
+
+The bench stops before any deck runs when the compiled controller
+(`build/rtl/tf_ctrl.vvp`) is missing, and it fails any deck whose log says
+that Icarus could not open it, because ngspice then runs on without the
+controller (`tests/test_nocosim.sh` runs the bench in a tree without it). A
+figure is printed only when its event happened in the deck's window: the
+start-up times need the rail and VREF settled before MOD starts, and the
+return figures need the rail back in its band over the last 5 us. Supply and
+stress rows read instantaneous peaks: the clamp is the largest VRECT in the
+first 0.5 us with 10 mA of shunt current, and the step and MOD-edge rows take
+the largest VBR and the lowest VRECT.
 
 The tests (logic bench, co-simulation check and the known-answer tests of the
 bench measurements):
