@@ -88,16 +88,19 @@ run = out / "spec" / args[2] / "tt"
 run.mkdir(parents=True, exist_ok=True)
 reference = "tmax=1e-08" in args
 (run / "run.log").write_text(os.environ["STANDIN_LOG" if reference else "STANDIN_CHOSEN"])
+if os.environ.get("STANDIN_ROW"):
+    print(os.environ["STANDIN_ROW"])
+    sys.exit(1)
 """
 
 
-def whole(log, chosen, exit_code=""):
+def whole(log, chosen, exit_code="", row=""):
     with tempfile.TemporaryDirectory() as folder:
         folder = Path(folder)
         (folder / "signoff").write_text(STANDIN)
         (folder / "signoff").chmod(0o755)
         env = dict(os.environ, PATH=f"{folder}:{os.environ['PATH']}", STANDIN_LOG=log,
-                   STANDIN_CHOSEN=chosen, STANDIN_EXIT=exit_code)
+                   STANDIN_CHOSEN=chosen, STANDIN_EXIT=exit_code, STANDIN_ROW=row)
         result = subprocess.run([sys.executable, str(ROOT / "tools/step_check.py"), "--bench", "bg_vref",
                                  "--corner", "tt", "--build", str(folder / "build"),
                                  "--out", str(folder / "step_check.rst")],
@@ -115,5 +118,10 @@ code, written = whole(GOOD, "reference_dead = 1\n")
 report(code != 0 and "missing" in written, f"a chosen run with no figure fails (exit {code})")
 code, written = whole(GOOD, GOOD, exit_code="1")
 report(code != 0 and "exited with 1" in written, f"a failed run fails (exit {code})")
+code, written = whole(GOOD, "err_mv = 7.75\nvref_mv = 1207.75\n",
+                      row="row other_row, missed on the schematic: 9 mV (at most 6) at tt")
+report(code == 0 and "yes" in written, f"a run that misses another row is still compared (exit {code})")
+code, written = whole(GOOD, GOOD, row="row bandgap_mismatch, not measured: 1 of 1 runs gave no value")
+report(code != 0 and "exited with 1" in written, f"a run that gave no value fails (exit {code})")
 
 finish()

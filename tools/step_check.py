@@ -81,7 +81,10 @@ def simulate(bench, corner, supply, params, folder):
     process.returncode = os.waitstatus_to_exitcode(status)
     seconds = usage.ru_utime + usage.ru_stime
     logs = sorted((folder / "spec" / bench["name"]).glob("*/run.log"))
-    if process.returncode != 0:
+    # signoff sim also exits with 1 when a row is missed, and the run's
+    # figures then still stand, but not when a run gave no value.
+    voided = process.returncode == 1 and (not logs or "not measured" in log.read_text())
+    if process.returncode not in (0, 1) or voided:
         raise StepError(f"{' '.join(command)} exited with {process.returncode}, "
                         f"see {log}")
     if len(logs) != 1:
