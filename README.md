@@ -145,7 +145,12 @@ fails. The decks run at a largest step of 100 ns, and `testmode` enters its
 key at 25 us instead of 35 us. A hand run of `rail` at tt and 1.6 V on the
 folded extraction with a 500 ns step also held the figure (8.219 against 8.238 mV) but took 21.2 s
 of CPU against 22.6 s, since ngspice's own step control then sets the step,
-so the decks keep 100 ns.
+so the decks keep 100 ns. `testmode` has since switched the bus from VREF to
+VPTAT and back before its reading, and `tools/step_check.py --bench testmode`
+at commit 9c0591c held both of its figures within 0.014 mV of the 10 ns
+reference at the three corners and both supplies (53 to 84 s of CPU a run
+against 95 to 147 s). doc/step_check.rst stays the record of commit 76ab96d,
+which also holds `rail` and `bg_vref`.
 
 The benches whose figures rest on an operating point run
 `benches/op_check.py` after each run. It fails the run when ngspice fell back
