@@ -114,16 +114,18 @@ end
 
 * bridge current into VRECT while MOD is high
 * The channel current of the blocking switch, from VBR to VRECT, from the
-* ninth rising edge of MOD to its falling edge.
-let bridge = @n.xdut.xrb.xsw.nsg13_hv_pmos[ids]
+* ninth rising edge of MOD to its falling edge. The model's ids is the
+* magnitude of the channel current, so the sign comes from the voltage
+* across the switch.
+let lead = v(xdut.vbr) - v(vbyp)
+let bridge = @n.xdut.xrb.xsw.nsg13_hv_pmos[ids] * (2 * (lead gt 0) - 1)
 meas tran bridge_high avg bridge from=48.88u to=50.055u
 let bridge_ua = bridge_high * 1e6
 echo "bridge_ua = $&bridge_ua"
 
 * bridge node over VRECT in steady conduction, before MOD starts
 if t_in > 0
-  let over = v(xdut.vbr) - v(vbyp)
-  meas tran over_max max over from=t_in to=30u
+  meas tran over_max max lead from=t_in to=30u
   let vbr_over_v = over_max
   echo "vbr_over_v = $&vbr_over_v"
 end

@@ -153,6 +153,11 @@ for name, expected, tolerance in [
 ]:
     near(burst, name, expected, tolerance, "field burst")
 
+# VBR 0.8 V below VRECT while MOD is high drives about 0.8 V / 10.1 kohm
+# back through the switch, so the bridge current is about -79 uA.
+reverse = run("field_burst.sp", ".include tagfront.inc", "field_burst_standin.spice", ".param standin_lead=-0.9\n")
+near(reverse, "bridge_ua", -79.0, 3.0, "field burst, current back into the bridge")
+
 # A rail that is still 0.2 V low at 97 us is not back in the window, so
 # neither return figure is printed.
 late = run("field_burst.sp", ".include tagfront.inc", "field_burst_standin.spice", ".param standin_return=97u\n")
