@@ -27,12 +27,13 @@ RRAIL  vdd 0 1meg
 RLOAD  vrect 0 9.1k
 
 .control
-save v(env) @n.xlim.xsa.nsg13_hv_nmos[ids] @n.xlim.xsb.nsg13_hv_nmos[ids]
+save v(env) v(la) v(lb) @n.xlim.xsa.nsg13_hv_nmos[ids] @n.xlim.xsb.nsg13_hv_nmos[ids]
 tran 2n 25u 0 2n
 
 * shunt current, each device's current from its own pin
-let ia = @n.xlim.xsa.nsg13_hv_nmos[ids]
-let ib = @n.xlim.xsb.nsg13_hv_nmos[ids]
+* The model's ids is a magnitude, so the sign comes from the pin.
+let ia = @n.xlim.xsa.nsg13_hv_nmos[ids] * (2 * (v(la) gt 0) - 1)
+let ib = @n.xlim.xsb.nsg13_hv_nmos[ids] * (2 * (v(lb) gt 0) - 1)
 let ishunt = (ia + abs(ia) + ib + abs(ib)) / 2
 
 * EMF in the first 0.5 us windows whose mean shunt current passes 1 mA and 10 mA

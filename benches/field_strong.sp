@@ -39,8 +39,9 @@ save v(la) v(lb) v(vbr) v(vrect) @n.xlim.xsa.nsg13_hv_nmos[ids] @n.xlim.xsb.nsg1
 tran 2n 25u 0 2n
 
 * shunt current, each device's current from its own pin
-let ia = @n.xlim.xsa.nsg13_hv_nmos[ids]
-let ib = @n.xlim.xsb.nsg13_hv_nmos[ids]
+* The model's ids is a magnitude, so the sign comes from the pin.
+let ia = @n.xlim.xsa.nsg13_hv_nmos[ids] * (2 * (v(la) gt 0) - 1)
+let ib = @n.xlim.xsb.nsg13_hv_nmos[ids] * (2 * (v(lb) gt 0) - 1)
 let ishunt = (ia + abs(ia) + ib + abs(ib)) / 2
 
 * first 0.5 us window whose mean shunt current passes 10 mA

@@ -41,7 +41,7 @@ RRAIL  vdd 0 1meg
 RLOAD  vrect 0 9.1k
 
 .control
-save i(vhold) v(vrect) v(vbr) @n.xlim.xsa.nsg13_hv_nmos[ids] @n.xlim.xsb.nsg13_hv_nmos[ids]
+save i(vhold) v(vrect) v(vbr) v(la) v(lb) @n.xlim.xsa.nsg13_hv_nmos[ids] @n.xlim.xsb.nsg13_hv_nmos[ids]
 tran 2n 25u 0 2n
 
 * leak, from the transient so that no hold switch is left undecided
@@ -52,9 +52,11 @@ echo "i_2v0_ua = $&i_2v0_ua"
 * shunt current
 * The mean over a carrier period of the current that each shunt device
 * takes from its own pin. The return through the other device is not
-* counted, since it is the same current on its way back to the coil.
-let ia = @n.xlim.xsa.nsg13_hv_nmos[ids]
-let ib = @n.xlim.xsb.nsg13_hv_nmos[ids]
+* counted, since it is the same current on its way back to the coil. The
+* model's ids is the magnitude of the channel current, so its sign comes
+* from the pin, which is the drain of each device.
+let ia = @n.xlim.xsa.nsg13_hv_nmos[ids] * (2 * (v(la) gt 0) - 1)
+let ib = @n.xlim.xsb.nsg13_hv_nmos[ids] * (2 * (v(lb) gt 0) - 1)
 let ishunt = (ia + abs(ia) + ib + abs(ib)) / 2
 
 * clamp, the largest VRECT in the first 0.5 us window whose mean shunt

@@ -541,6 +541,19 @@ block and kept in the order in which they were met.
    that Magic's extraction does not carry the schematic's ``selft=0``, so
    the extracted bandgap simulates its npn with self-heating.
 
+6.15 Device currents read as magnitudes
+   The PSP model's ``ids`` is the magnitude of the channel current, whichever
+   way it flows (a transient of one device with its drain swept through its
+   source gives +95 uA and +103 uA either side, where the source current
+   changes sign). Two kinds of figure rested on its sign. The bridge current
+   of ``field_burst`` (row ``bridge_direction``) could never go negative,
+   and the shunt current of ``limiter``, ``field_strong`` and the
+   antenna-side decks, meant as each device's current from its own pin,
+   also counted the return through the other device, about twice the shunt
+   current. Each reading now takes its sign from the voltage across the
+   device (the pin for the shunt, VBR against VRECT for the switch), and
+   the stand-ins of the tests carry a reverse current that must not count.
+
 7 Drawn core
 ------------
 

@@ -247,6 +247,9 @@ for name, expected, tolerance in [
 dead = run("limiter.sp", ".include ../cells/tf_limiter.spice", "limiter_standin_dead.spice", drop=ANTENNA_CELLS)
 absent(dead, "onset_v", "limiter, never conducts")
 absent(dead, "vrect_10ma_v", "limiter, never conducts")
+return_only = run("limiter.sp", ".include ../cells/tf_limiter.spice", "limiter_standin.spice",
+                  ".param standin_pin=-10\n", drop=ANTENNA_CELLS)
+absent(return_only, "vrect_10ma_v", "limiter, shunt current only on its way back to the coil")
 
 # ---- bridge stress at 10 mA: the deeper pin in both orders ----------------
 for pins, gate, below in [(".param la_dc=1.0 la_amp=2.0 lb_dc=-0.25", 3.25, 1.0),
@@ -282,6 +285,8 @@ near(ramp, "emf_1ma_v", 0.8857, 0.002, "antenna ramp")
 near(ramp, "emf_10ma_v", 5.0, 0.002, "antenna ramp")
 dead = run("antenna_ramp.sp", ".include antenna.inc", "limiter_standin_dead.spice")
 absent(dead, "emf_10ma_v", "antenna ramp, limiter never conducts")
+return_only = run("antenna_ramp.sp", ".include antenna.inc", "limiter_standin.spice", ".param standin_pin=-10\n")
+absent(return_only, "emf_1ma_v", "antenna ramp, shunt current only on its way back to the coil")
 
 # VBR of the limiter stand-in rises by 50 mV/us from 2.0 V.
 step = run("antenna_step.sp", ".include antenna.inc", "limiter_standin.spice")

@@ -3,13 +3,15 @@
 * ----------------------------------------------------------------------------
 * The pins are forced, LA to la_dc + la_amp sin(wt) and LB to lb_dc, so the
 * bridge gates see la_dc + la_amp - lb_dc at most and the deeper pin is the
-* larger of la_amp - la_dc and -lb_dc. The limiter reaches 10 mA in the
-* window from 16 us to 16.5 us, as in limiter_standin.spice.
+* larger of la_amp - la_dc and -lb_dc. XSA stands for the device on LA,
+* whose current counts only while LA is above ground, two thirds of the
+* time at la_dc = 1 and la_amp = 2. Behind 40 ohm it passes a 0.5 us mean of
+* 10 mA from 12.5 us or earlier.
 .subckt tf_limiter LA LB VBR VLIM MODH VSS
 BLIM VBR VSS i = 1u * exp((v(VBR) - 2.1) / 0.1)
 RLIM VLIM VSS 1meg
 BDRV DRIVE VSS v = 0.05e6 * time + 12.5m
-RSA  DRIVE DA 80
+RSA  DRIVE DA 40
 VGA  GA VSS 3.3
 XSA  DA GA VSS VSS sg13_hv_nmos w=2000u l=0.6u ng=200
 XSB  LB VSS VSS VSS sg13_hv_nmos w=1u l=0.6u

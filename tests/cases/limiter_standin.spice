@@ -17,10 +17,14 @@ XSA  DA GA VSS VSS sg13_hv_nmos w=2000u l=0.6u ng=200
 XSB  LB VSS VSS VSS sg13_hv_nmos w=1u l=0.6u
 .ends tf_limiter
 
+* LB sits at standin_pin, so LA, the drain of XSA in the real limiter, stays
+* above ground at the default and below it at -10 V, where the same current
+* is a return that no shunt row counts.
+.param standin_pin=10
 .subckt tf_tank LA LB VSS
 RANT LA LB 10k
 RLA  LA VSS 10meg
-RLB  LB VSS 10meg
+VLB  LB VSS {standin_pin}
 .ends tf_tank
 
 .subckt tf_rect LA LB VBR VSS
