@@ -19,6 +19,7 @@
 .include ../cells/tf_ldo_pass.spice
 .include ../cells/tf_por.spice
 .include ../cells/tf_lvlshift.spice
+.include ../cells/tf_moddrv.spice
 .include ../cells/tf_modulator.spice
 .include ../cells/tf_testmux.spice
 .include ../cells/tf_testbuf.spice

@@ -26,12 +26,17 @@ XIN    MOD TCK TDI MODI TCKI TDII VDD VSS        tf_inputs
 XCTRL  TCKI TDII RSTN TEST FORCE SEL0 SEL1 SEL2 SEL3 VDD VSS tf_ctrl_cosim
 
 * level shifters
-XLSMOD MODI  FORCE VDD RDYH VBYP MODH  MODHB  VSS tf_lvlshift
+XLSMOD MODI  FORCE VDD RDYH VBYP MODLS MODLSB VSS tf_lvlshift
 XLSTST TEST  VSS   VDD RDYH VBYP TESTH TESTB  VSS tf_lvlshift
 XLSEL0 SEL0  VSS   VDD RDYH VBYP SELH0 SELB0  VSS tf_lvlshift
 XLSEL1 SEL1  VSS   VDD RDYH VBYP SELH1 SELB1  VSS tf_lvlshift
 XLSEL2 SEL2  VSS   VDD RDYH VBYP SELH2 SELB2  VSS tf_lvlshift
 XLSEL3 SEL3  VSS   VDD RDYH VBYP SELH3 SELB3  VSS tf_lvlshift
+
+* modulator drive
+* The shifter's slow output edge suits the test gates, not the 0.7 to 1 pF
+* on MODH, so a buffer of its own drives MODH.
+XMODDRV MODLS RDYH VBYP MODH VSS                 tf_moddrv
 
 * test path
 XMUX   VREF VDD VPTAT VLIM SELH0 SELH1 SELH2 SELH3 SELB0 SELB1 SELB2 SELB3 TBIN VBYP VSS tf_testmux
