@@ -24,18 +24,22 @@ XLIM   la lb vbr vlim modh 0 tf_limiter
 XRB    vbr vrect modh ibrb 0 tf_rblock
 IBRB   vrect ibrb 0.5u
 XSTORE vrect vdd 0 tf_storage
-RRAIL  vdd 0 1meg
 RLOAD  vrect 0 9.1k
 
-* ---- modulation ------------------------------------------------------------
-* MODH at VRECT, as the level shifter gives it, at 423.75 kHz through 1 kohm,
-* six subcarrier periods from 20 us.
-VCLK   clk 0 pulse(0 1 20u 5n 5n 1.175u 2.36u 6)
-BMODH  modsrc 0 v = v(vrect) * v(clk)
-RMODH  modsrc modh 1k
+* ---- MOD path --------------------------------------------------------------
+* The rail is a 1.2 V source and RDYH is tied to VRECT, so the shifter is
+* ready from the start. MOD comes from the tag core at 423.75 kHz through
+* 1 kohm, six subcarrier periods from 20 us.
+VRAIL   vdd 0 1.2
+VMODSRC modsrc 0 pulse(0 1.2 20u 5n 5n 1.175u 2.36u 6)
+RMOD    modsrc mod 1k
+XIN     mod 0 0 modi tcki tdii vdd 0 tf_inputs
+XLSMOD  modi 0 vdd vrect vrect modls modlsb 0 tf_lvlshift
+XMODDRV modls vrect vrect modh 0 tf_moddrv
+CWMOD   modh 0 5f
 
 .control
-save v(la) v(lb) v(vbr) v(vrect) v(vlim) @n.xrb.xsw.nsg13_hv_pmos[ids]
+save v(la) v(lb) v(vbr) v(vrect) v(vlim) v(mod) v(modh) @n.xrb.xsw.nsg13_hv_pmos[ids]
 tran 2n 34u 0 2n
 let vant = abs(v(la) - v(lb))
 
@@ -56,8 +60,10 @@ meas tran drive_fall avg v(vlim) from=30.56u to=30.60u
 let hold_mv = (drive_rise - drive_fall) * 1000
 echo "hold_mv = $&hold_mv"
 
-* switch current from VBR into VRECT while MOD is high
-meas tran switch_high avg @n.xrb.xsw.nsg13_hv_pmos[ids] from=29.6u to=30.5u
+* switch current from VBR into VRECT while MOD is high, fifth period
+meas tran mod_rise when v(mod)=0.6 rise=5
+meas tran mod_fall when v(mod)=0.6 fall=5
+meas tran switch_high avg @n.xrb.xsw.nsg13_hv_pmos[ids] from=$&mod_rise to=$&mod_fall
 let bridge_ua = switch_high * 1e6
 echo "bridge_ua = $&bridge_ua"
 
@@ -72,5 +78,17 @@ let vrect_fall_v = vrect_first - vrect_last
 echo "vrect_fall_v = $&vrect_fall_v"
 meas tran stress_v max vant
 echo "stress_v = $&stress_v"
+
+* MODH edges of the same period, 10 to 90 % of VRECT before the rising edge
+let edge_low = 0.1 * vrect_last
+let edge_high = 0.9 * vrect_last
+meas tran modh_r10 when v(modh)=$&edge_low rise=1 td=$&mod_rise
+meas tran modh_r90 when v(modh)=$&edge_high rise=1 td=$&mod_rise
+meas tran modh_f90 when v(modh)=$&edge_high fall=1 td=$&mod_fall
+meas tran modh_f10 when v(modh)=$&edge_low fall=1 td=$&mod_fall
+let modh_rise_ns = (modh_r90 - modh_r10) * 1e9
+let modh_fall_ns = (modh_f10 - modh_f90) * 1e9
+echo "modh_rise_ns = $&modh_rise_ns"
+echo "modh_fall_ns = $&modh_fall_ns"
 .endc
 .end

@@ -27,13 +27,18 @@ XLIM   la lb vbr vlim modh 0 tf_limiter
 XRB    vbr vrect modh ibrb 0 tf_rblock
 IBRB   vrect ibrb 0.5u
 XSTORE vrect vdd 0 tf_storage
-RRAIL  vdd 0 1meg
 RLOAD  vrect 0 9.1k
 
-* ---- modulation ------------------------------------------------------------
-VCLK   clk 0 pulse(0 1 34u 5n 5n 1.175u 2.36u 4)
-BMODH  modsrc 0 v = v(vrect) * v(clk)
-RMODH  modsrc modh 1k
+* ---- MOD path --------------------------------------------------------------
+* The rail is a 1.2 V source and RDYH is tied to VRECT, so the shifter is
+* ready from the start.
+VRAIL   vdd 0 1.2
+VMODSRC modsrc 0 pulse(0 1.2 34u 5n 5n 1.175u 2.36u 4)
+RMOD    modsrc mod 1k
+XIN     mod 0 0 modi tcki tdii vdd 0 tf_inputs
+XLSMOD  modi 0 vdd vrect vrect modls modlsb 0 tf_lvlshift
+XMODDRV modls vrect vrect modh 0 tf_moddrv
+CWMOD   modh 0 5f
 
 .control
 save v(vbr) v(vrect) v(la) v(lb) @n.xlim.xsa.nsg13_hv_nmos[ids] @n.xlim.xsb.nsg13_hv_nmos[ids]
@@ -44,6 +49,8 @@ meas tran step_peak_v max v(vbr) from=1u to=10u
 echo "step_peak_v = $&step_peak_v"
 meas tran edge_peak_v max v(vbr) from=34u to=46u
 echo "edge_peak_v = $&edge_peak_v"
+meas tran edge_vrect_min_v min v(vrect) from=34u to=46u
+echo "edge_vrect_min_v = $&edge_vrect_min_v"
 let vant = abs(v(la) - v(lb))
 meas tran stress_v max vant
 echo "stress_v = $&stress_v"
