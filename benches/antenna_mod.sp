@@ -39,7 +39,7 @@ XMODDRV modls vrect vrect modh 0 tf_moddrv
 CWMOD   modh 0 5f
 
 .control
-save v(la) v(lb) v(vbr) v(vrect) v(vlim) v(mod) v(modh) @n.xrb.xsw.nsg13_hv_pmos[ids]
+save v(la) v(lb) v(vbr) v(vrect) v(vlim) v(mod) @n.xrb.xsw.nsg13_hv_pmos[ids]
 tran 2n 34u 0 2n
 let vant = abs(v(la) - v(lb))
 
@@ -61,9 +61,12 @@ let hold_mv = (drive_rise - drive_fall) * 1000
 echo "hold_mv = $&hold_mv"
 
 * switch current from VBR into VRECT while MOD is high, fifth period
+* The model's ids is the magnitude of the channel current whichever way it
+* flows, so the sign is taken from the voltage across the switch.
+let bridge = @n.xrb.xsw.nsg13_hv_pmos[ids] * (2 * (lead gt 0) - 1)
 meas tran mod_rise when v(mod)=0.6 rise=5
 meas tran mod_fall when v(mod)=0.6 fall=5
-meas tran switch_high avg @n.xrb.xsw.nsg13_hv_pmos[ids] from=$&mod_rise to=$&mod_fall
+meas tran switch_high avg bridge from=$&mod_rise to=$&mod_fall
 let bridge_ua = switch_high * 1e6
 echo "bridge_ua = $&bridge_ua"
 
@@ -78,17 +81,5 @@ let vrect_fall_v = vrect_first - vrect_last
 echo "vrect_fall_v = $&vrect_fall_v"
 meas tran stress_v max vant
 echo "stress_v = $&stress_v"
-
-* MODH edges of the same period, 10 to 90 % of VRECT before the rising edge
-let edge_low = 0.1 * vrect_last
-let edge_high = 0.9 * vrect_last
-meas tran modh_r10 when v(modh)=$&edge_low rise=1 td=$&mod_rise
-meas tran modh_r90 when v(modh)=$&edge_high rise=1 td=$&mod_rise
-meas tran modh_f90 when v(modh)=$&edge_high fall=1 td=$&mod_fall
-meas tran modh_f10 when v(modh)=$&edge_low fall=1 td=$&mod_fall
-let modh_rise_ns = (modh_r90 - modh_r10) * 1e9
-let modh_fall_ns = (modh_f10 - modh_f90) * 1e9
-echo "modh_rise_ns = $&modh_rise_ns"
-echo "modh_fall_ns = $&modh_fall_ns"
 .endc
 .end
