@@ -50,12 +50,14 @@ XKN FFEN  HOLD  VSS   VSS sg13_hv_nmos w=2u l=0.6u
 
 * hold while modulating
 * The load of the gain stage is opened from the rising edge of MODH until
-* about 0.5 us after it falls, so the shunt gates hold their charge and the shunt
-* keeps the current that it drew before the dip. The stage itself can
-* still raise the drive if VBR rises meanwhile.
+* about 0.13 us after it falls, so the shunt gates hold their charge and the
+* shunt keeps the current that it drew before the dip. The stage itself can
+* still raise the drive if VBR rises meanwhile. A release of 0.5 us let the
+* raised drive sink C_store through the closed switch at ff_hot, and VRECT
+* fell to 1.33 V in the 10 mA field.
 XHN HOLDB MODH  VSS   VSS sg13_hv_nmos w=2u l=0.6u   ; hold at once on the rising edge
 XHP HOLDB MODH  VBR   VBR sg13_hv_pmos w=0.5u l=20u  ; about 0.5 uA, sets the release delay
-XHC HOLDB VSS   cap_cmim w=16u l=16u                 ; 0.4 pF, 0.5 us to the switch threshold
+XHC HOLDB VSS   cap_cmim w=8u l=8u                   ; 0.1 pF, 0.13 us to the switch threshold
 
 * shunt
 * The pins swing in opposite phase, so the drain kicks of the two devices
