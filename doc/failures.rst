@@ -663,3 +663,72 @@ block and kept in the order in which they were met.
    so these two couplings are the whole difference. The extracted bandgap
    misses ``bandgap_line`` at 24.9 mV (tt) with the shield of 7.14.
 
+
+8 Modulator driver
+------------------
+
+8.1 MODH edge from the test-gate shifter
+   MODH was driven by XLSMOD, whose 0.5/2 um output pull-up is sized for
+   the 0.3 pF of a test transmission gate. Within 20 ns of a rising edge
+   MODH takes 0.68 pF at 1.6 V ss_cold and 0.96 pF at 3.5 V ff_hot, most of
+   it the limiter's 1 pF feed-forward cut charged through XKD. With that load
+   the shifter's output rose (10 to 90 %) in 423 ns at 1.6 V ss_cold, 323 ns
+   at 2.0 V tt and 194 ns at 3.5 V ff_hot. ``tf_moddrv`` now drives MODH
+   from the shifter's output, a NAND with RDYH and an inverter on VRECT,
+   and the edges take 19.0 ns rising and 2.1 ns falling at 1.6 V ss_cold
+   and 9.0 and 1.3 ns at 3.5 V ff_hot.
+
+8.2 Switch current read without its sign
+   The antenna deck averaged the ``ids`` of the blocking switch as the
+   current from VBR into VRECT. The PSP model gives ``ids`` as the
+   magnitude of the channel current whichever way it flows (54 and 57 uA
+   for 50 mV either way on a lone device), so a reverse current read as a
+   forward one. With the window opened at the MOD pin's rising edge the
+   deck printed +12.4 uA at tt where the current was -12.4 uA. The deck now
+   takes the sign from VBR minus VRECT. The field burst deck reads
+   ``bridge_ua`` the same way, and the step deck's shunt current also takes
+   ``ids`` as signed.
+
+8.3 Reverse current before the switch opens (open)
+   ``bridge_ua`` is -12.8, -12.2 and -14.7 uA at tt, ss_cold and ff_hot
+   against -0.5 uA (with the hold of 8.5). The whole charge (-14.6 pC at tt
+   before 8.5) flows in the first 10 ns after the MOD pin's edge, before
+   the input buffer, the shifter, the driver and the gate logic of
+   ``tf_rblock`` have opened the switch. It is the reverse part of the
+   carrier cycle in progress, which the closed switch carries in every
+   cycle, and the switch carries nothing once open. Two tries:
+
+   - A driver with XOP of 4 um and its first stage doubled gave -11.75 uA.
+   - A 60 ns RC delay on MODH inside ``tf_rblock`` kept the switch closed
+     while the pins dipped and gave -52 uA.
+
+   The figure depends on the carrier phase at the MOD edge, so the row stays
+   open until the window or the bridge's reverse conduction is settled.
+
+8.4 VBR peak at the rising MOD edge (open)
+   In the 10 mA field the instantaneous VBR peaks at 3.86 V at ss_cold
+   (3.64 V with the ideal MODH source), 3.49 V at tt (3.28 V) and 3.13 V at
+   ff_hot (2.90 V). MODH opens the switch within about 10 ns, before the
+   modulator has dipped the next pin peak, and the open VBR follows that
+   peak for one half-period. Even before the edge, with the switch closed,
+   VBR peaks at 3.51 V at ss_cold. The 60 ns delay of 8.3 gave 3.52 V at
+   ss_cold but reverses the bridge current, the stronger driver gave
+   3.83 V, and the shorter hold of 8.5 gives 3.79 V (3.42 V at tt, 3.07 V at
+   ff_hot). The row is open at ss_cold.
+
+8.5 VRECT drained after the falling MOD edge
+   At ff_hot in the 10 mA field VRECT fell to 1.33 V (1.36 V as a carrier
+   mean, 1.54 V with the ideal MODH source). When MOD fell the switch
+   closed while the pins were still dipped, the gain stage raised the held
+   drive as VBR jumped back, and the shunt then sank C_store through the
+   closed switch for the 0.5 us of the hold release. The release is now
+   about 0.13 us (XHC 0.1 pF instead of 0.4 pF), and the lowest VRECT is
+   2.20, 2.54 and 1.82 V at tt, ss_cold and ff_hot. The plan gives the
+   release as about 0.5 us, so the shorter one is a change to the plan.
+
+8.6 Field step peak read instantaneously (open)
+   Read as an instantaneous peak instead of a carrier mean, VBR on the
+   field step to the 10 mA field reaches 3.99, 4.26 and 3.60 V at tt,
+   ss_cold and ff_hot, against 3.5 V. The same figures come with the ideal
+   MODH source, since MOD is low during the step, so the cause lies in the
+   limiter's response to the step and is not looked at here.
