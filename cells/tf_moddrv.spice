@@ -7,7 +7,7 @@
 * INB is IN nand RDYH, so OUT stays low while RDYH is low whatever the
 * shifter holds. XCI pulls INB up with VRECT before any device conducts,
 * which turns XON on from the first threshold of a rising VRECT.
-XGP1 INB   IN    VRECT VRECT sg13_hv_pmos w=1u l=0.5u ; 23 uA/um at 1.6 V ss_cold, INB rises in about 2 ns
+XGP1 INB   IN    VRECT VRECT sg13_hv_pmos w=1u l=0.5u ; 23 uA/um at 1.6 V ss_cold, a few ns into INB
 XGP2 INB   RDYH  VRECT VRECT sg13_hv_pmos w=1u l=0.5u ; same as XGP1
 XGN1 INB   IN    STACK VSS   sg13_hv_nmos w=2u l=0.6u ; on the output, so the late input sees no stack charge
 XGN2 STACK RDYH  VSS   VSS   sg13_hv_nmos w=2u l=0.6u ; series pair at twice the unit
