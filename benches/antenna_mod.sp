@@ -24,18 +24,22 @@ XLIM   la lb vbr vlim modh 0 tf_limiter
 XRB    vbr vrect modh ibrb 0 tf_rblock
 IBRB   vrect ibrb 0.5u
 XSTORE vrect vdd 0 tf_storage
-RRAIL  vdd 0 1meg
 RLOAD  vrect 0 9.1k
 
-* ---- modulation ------------------------------------------------------------
-* MODH at VRECT, as the level shifter gives it, at 423.75 kHz through 1 kohm,
-* six subcarrier periods from 20 us.
-VCLK   clk 0 pulse(0 1 20u 5n 5n 1.175u 2.36u 6)
-BMODH  modsrc 0 v = v(vrect) * v(clk)
-RMODH  modsrc modh 1k
+* ---- MOD path --------------------------------------------------------------
+* The rail is a 1.2 V source and RDYH is tied to VRECT, so the shifter is
+* ready from the start. MOD comes from the tag core at 423.75 kHz through
+* 1 kohm, six subcarrier periods from 20 us.
+VRAIL   vdd 0 1.2
+VMODSRC modsrc 0 pulse(0 1.2 20u 5n 5n 1.175u 2.36u 6)
+RMOD    modsrc mod 1k
+XIN     mod 0 0 modi tcki tdii vdd 0 tf_inputs
+XLSMOD  modi 0 vdd vrect vrect modls modlsb 0 tf_lvlshift
+XMODDRV modls vrect vrect modh 0 tf_moddrv
+CWMOD   modh 0 5f
 
 .control
-save v(la) v(lb) v(vbr) v(vrect) v(vlim) @n.xrb.xsw.nsg13_hv_pmos[ids]
+save v(la) v(lb) v(vbr) v(vrect) v(vlim) v(mod) @n.xrb.xsw.nsg13_hv_pmos[ids]
 tran 2n 34u 0 2n
 let vant = abs(v(la) - v(lb))
 
@@ -56,8 +60,13 @@ meas tran drive_fall avg v(vlim) from=30.56u to=30.60u
 let hold_mv = (drive_rise - drive_fall) * 1000
 echo "hold_mv = $&hold_mv"
 
-* switch current from VBR into VRECT while MOD is high
-meas tran switch_high avg @n.xrb.xsw.nsg13_hv_pmos[ids] from=29.6u to=30.5u
+* switch current from VBR into VRECT while MOD is high, fifth period
+* The model's ids is the magnitude of the channel current whichever way it
+* flows, so the sign is taken from the voltage across the switch.
+let bridge = @n.xrb.xsw.nsg13_hv_pmos[ids] * (2 * (lead gt 0) - 1)
+meas tran mod_rise when v(mod)=0.6 rise=5
+meas tran mod_fall when v(mod)=0.6 fall=5
+meas tran switch_high avg bridge from=$&mod_rise to=$&mod_fall
 let bridge_ua = switch_high * 1e6
 echo "bridge_ua = $&bridge_ua"
 
