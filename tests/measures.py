@@ -268,7 +268,7 @@ for name, expected, tolerance in [
     ("sep_v", 0.1, 0.002),
     ("dip_pct", 42.0, 1.0),
     ("hold_mv", 30.0, 0.5),
-    ("bridge_ua", 34.7, 0.3),
+    ("bridge_ua", 34.5, 0.15),
     ("vrect_min_v", 1.75, 0.002),
     ("vrect_fall_v", 0.05, 0.002),
 ]:
@@ -276,6 +276,12 @@ for name, expected, tolerance in [
 # The coil kicks at the MOD edges, so the antenna's largest swing is not known
 # exactly, only that it reaches the steady amplitude.
 report(modulated.get("stress_v", 0) >= 0.999, f"antenna modulation: stress_v = {modulated.get('stress_v')} (at least 0.999)")
+
+# VBR at 1.5 V drives the switch backwards, 0.25 V through 10.085 kohm
+# (24.8 uA) while MODH is high and 0.45 V for the first few ns of the window.
+backwards = run("antenna_mod.sp", ".include antenna.inc", "antenna_standin.spice", ".param emf=1.0 standin_vbr=1.5\n",
+                drop=".param emf=")
+near(backwards, "bridge_ua", -24.85, 0.15, "antenna modulation, VBR below VRECT")
 
 # The limiter stand-in reaches a 0.5 us mean of 2.76 mA in the first window
 # at 4 us, where the envelope is 0.1107, and 10 mA in the window from 16 us,
@@ -292,6 +298,9 @@ absent(return_only, "emf_1ma_v", "antenna ramp, shunt current only on its way ba
 step = run("antenna_step.sp", ".include antenna.inc", "limiter_standin.spice")
 near(step, "step_peak_v", 2.5, 0.002, "antenna step")
 near(step, "edge_peak_v", 4.3, 0.002, "antenna step")
+# VRECT follows VBR through 1 ohm, so its lowest value from 34 us is 3.7 V
+# less 0.4 mV.
+near(step, "edge_vrect_min_v", 3.6996, 0.0005, "antenna step")
 
 # ---- antenna side: envelope analysis ---------------------------------------
 spec = importlib.util.spec_from_file_location("antenna", ROOT / "benches/antenna.py")

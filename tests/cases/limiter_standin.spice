@@ -44,3 +44,21 @@ RIB  IBRB VSS 1meg
 CST  VRECT VSS 1p
 RDD  VDD VSS 1meg
 .ends tf_storage
+
+* MOD path: the input buffer passes MOD, the shifter gives VRECT while its
+* input is above 0.6 V, and the driver passes its input.
+.subckt tf_inputs MOD TCK TDI MODI TCKI TDII VDD VSS
+BMODI MODI VSS v = v(MOD)
+RMOD  MOD  VSS 1meg
+RTCK  TCKI VSS 1meg
+RTDI  TDII VSS 1meg
+.ends tf_inputs
+
+.subckt tf_lvlshift A B VDD RDYH VRECT OUT OUTB VSS
+BOUT  OUT  VSS v = v(A) > 0.6 ? v(VRECT) : 0
+BOUTB OUTB VSS v = v(VRECT) - v(OUT)
+.ends tf_lvlshift
+
+.subckt tf_moddrv IN RDYH VRECT OUT VSS
+BOUT  OUT  VSS v = v(IN)
+.ends tf_moddrv
