@@ -690,7 +690,7 @@ block and kept in the order in which they were met.
    ``ids`` as signed.
 
 8.3 Reverse current before the switch opens (open)
-   ``bridge_ua`` is -12.8, -12.2 and -14.7 uA at tt, ss_cold and ff_hot
+   ``bridge_ua`` is -12.9, -12.6 and -15.2 uA at tt, ss_cold and ff_hot
    against -0.5 uA (with the hold of 8.5). The whole charge (-14.6 pC at tt
    before 8.5) flows in the first 10 ns after the MOD pin's edge, before
    the input buffer, the shifter, the driver and the gate logic of
