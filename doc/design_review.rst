@@ -388,6 +388,48 @@ are from the extracted layout unless a row says otherwise.
      - ``make fold-check`` (``doc/fold_check.rst``: ``rail``, ``bg_line``
        and ``ldo_line`` at tt on Magic's netlist and on the folded one), and
        every whole-circuit bench of CI on the folded netlist.
+   * - 40
+     - ``return_peak_v`` was read from 65 to 80 us and printed whatever
+       happened, but at ss_cold the rail came back only after about 86 us.
+     - serious
+     - The burst runs until 35 us after the field's return, and
+       ``return_peak_v`` and ``return_us`` are printed only when the rail
+       is in its 2 % band over the last 5 us. The start-up times likewise
+       need the rail and VREF settled before MOD starts.
+     - row ``return_peak`` at three corners (RETURN_PEAKS); a stand-in
+       whose rail comes back after the window prints neither figure
+       (``tests/measures.py``).
+   * - 42
+     - MODH came from a level shifter sized for the test gates into about
+       1 pF, an edge of 0.2 to 0.4 us, and the antenna decks drove MODH
+       from an ideal source.
+     - serious
+     - ``tf_moddrv``, a NAND with RDYH and an inverter on VRECT, drives
+       MODH behind the shifter: 19 ns rising and 2 ns falling at 1.6 V
+       ss_cold (failure 8.1). The antenna decks drive the MOD pin through
+       ``tf_inputs``, the shifter and the driver, and run inside the field
+       bench at the corner's own sensitivity EMF. ``bridge_ua`` is read
+       from the MOD pin's edge, with its sign. The limiter's hold now
+       releases about 0.13 us after MODH falls (failure 8.5). Open:
+       ``bridge_direction`` at ss_cold, ``limiter_mod_edge`` at tt and
+       ss_cold (failures 8.3 and 8.4).
+     - rows ``antenna_dip``, ``limiter_mod_edge``, ``limiter_mod_vrect``,
+       ``bridge_direction`` and ``modulation_depth`` at three corners, and
+       ``powerup_modulator`` with the driver.
+   * - 43
+     - The clamp row read the mean of VRECT over 0.5 us and the VBR stress
+       rows read carrier means.
+     - serious
+     - ``limiter.vrect_10ma_v`` is the largest VRECT in the first 0.5 us
+       window with 10 mA of shunt current, and ``limiter_step`` and
+       ``limiter_mod_edge`` read the largest instantaneous VBR. The shunt
+       current itself is now counted from each pin alone (failure 6.15),
+       which moves the 10 mA field from 3.5 to 4.0 V of EMF to 5.2 to
+       5.5 V. Open: ``limiter_step`` at three corners (failure 8.6).
+     - rows ``limiter_clamp``, ``limiter_step``, ``limiter_step_closed``
+       and ``limiter_mod_edge`` at three corners; stand-ins in
+       ``tests/measures.py`` whose mean and peak differ, and one whose
+       shunt current is only a return.
    * - 44
      - Extracted, VREF moved 46 mV through the VRECT sawtooth against 7.5 mV
        on the schematic, so ``bandgap_line`` fails once the benches run the
@@ -399,6 +441,16 @@ are from the extracted layout unless a row says otherwise.
        couplings, which together make the whole difference (failures 7.11
        to 7.15). Not fixed: 22.8 to 26.8 mV at the three corners.
      - row ``bandgap_line`` at three corners, listed on ``signoff/pending``.
+   * - 46
+     - A co-simulated deck whose compiled controller was missing ran to
+       its end with exit code 0, and about 5 % of such runs hung.
+     - serious
+     - The field bench stops before any deck when the compiled controller
+       is missing, and fails a deck whose log says that Icarus could not
+       open it. The co-simulation test takes the kit from ``$PDK_ROOT``.
+     - ``tests/test_nocosim.sh`` runs the field bench in a source tree
+       without ``build/rtl`` and fails unless the bench fails before any
+       deck; ``tests/measures.py`` feeds the log line to the parser.
    * - 50
      - CI could close the work while missing its hard limit: ``rail`` ran
        186 times at 43 to 61 s on reduced extractions.
@@ -423,3 +475,16 @@ are from the extracted layout unless a row says otherwise.
      - ``tests/fold.py`` (a small netlist with a known answer, renamed
        bodies, and netlists that must fail), ``make fold-check``, and
        signoff's own match of the folded netlist against the schematic.
+
+The same review noted four lesser faults, each now answered. The antenna-side
+decks took the sensitivity EMF of each corner from constants of an older
+circuit, and now run inside the field bench at twice the EMF that its own
+ramp deck found. ``ldo_loop`` printed a high-frequency peak that no row read,
+and row ``ldo_hf_peak`` now holds it at -6 dB or less at both loads and
+supplies. ``powerup`` preset its latches at 1 V with VRECT at zero, where the
+PMOS drain junctions bled them away, and now presets them at 0.3 V, prints
+nothing unless the preset still stands after 10 ns, and tests that case with
+a stand-in. No bench switched the test bus, and ``testmode`` now goes from
+VREF to VPTAT and back before its reading, which showed the bandgap core
+collapsing after the charge of the buffer gate reached its emitter node
+(failure 3.15, row ``test_rail``).

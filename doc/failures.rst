@@ -246,15 +246,30 @@ block and kept in the order in which they were met.
    0.81 V and the rail below 0.9 V, and the power-on reset cleared the
    controller, so test mode was lost (tt, 2.5 V). Going to VLIM and back
    pulled VREF down by 130 mV and recovered within 1 us, so the emitter
-   node is the sensitive one. Three tries, each a hand run at tt and 2.5 V:
-   a series rppd of 1 Mohm in the VPTAT leg (VPTAT to 0.37 V, same reset),
-   4 Mohm (VPTAT to 0.18 V, same reset) and an rhigh of 24 Mohm, which feeds
-   the charge in at 50 nA at most. With 24 Mohm VPTAT moves by 16 mV, test
-   mode holds and the bus is within 0.14 to 0.59 mV of VREF at the reading
-   at the three corners, but the core still takes about 30 us to recover and
-   the rail strays by 171 to 311 mV (row ``test_rail``). The mux keeps the
-   24 Mohm leg, and the remaining fault is the core's slow response to a
-   small charge on its emitter node, which is left open.
+   node is the sensitive one. The tries, each a ``testmode`` run:
+
+   - A series rppd of 1 Mohm and of 4 Mohm on the VPTAT side of the gate
+     (VPTAT to 0.37 and 0.18 V, the same reset at tt).
+   - An rhigh of 24 Mohm there. Test mode held, but the rail strayed by
+     171 to 311 mV (row ``test_rail``), and the resistor's body capacitance
+     on the emitter node slowed the bandgap's start-up in the field at
+     ff_hot from 7.9 to 12.7 us and lifted the return peak to 1.287 V.
+   - The same resistor behind the gate, on the bus side. Its body charged to
+     the bus level and dumped that into VPTAT, and test mode was lost at
+     ss_cold and at tt and 3.5 V.
+   - The resistor between two gates, so that it touches neither node while
+     deselected: 54 to 101 mV. The bus input had rested at VRECT, and
+     holding it low while test mode is off brought this to 36 to 60.3 mV.
+     Parking it at the rail instead gave 41 to 64 mV.
+   - The resistor at 48, 12 and 6 Mohm, between the gates, with the bus input
+     held low: 143, 49.9 and 157 mV at ff_hot and 2.5 V.
+
+   The mux keeps 12 Mohm between two gates and the buffer holds its input low
+   while disabled. The rail then strays by 28 to 50 mV and the bus is within
+   0.07 to 0.11 mV of VREF at the reading, at the three corners and both
+   supplies. The figure does not fall steadily with the resistance, because
+   the core's slow response to a small charge on its emitter node, which
+   decides it, is left as it is.
 
 4 Bandgap and power-on reset
 ----------------------------
@@ -734,8 +749,19 @@ block and kept in the order in which they were met.
    - A 60 ns RC delay on MODH inside ``tf_rblock`` kept the switch closed
      while the pins dipped and gave -52 uA.
 
-   The figure depends on the carrier phase at the MOD edge, so the row stays
-   open until the window or the bridge's reverse conduction is settled.
+   - A comparator ratio of 17/16 instead of 9/8 in ``tf_rblock`` gave
+     -12.9 uA at tt (-13.2 uA before).
+
+   A record of the switch current at tt (antenna side at 2 E_s, MOD low)
+   shows why. In steady conduction the closed switch carries pulses of
+   about +3.5 mA and -2 mA in every carrier cycle, 43 pC forward and 26 pC
+   back, 232 uA net. The window from the MOD pin's edge takes the last 10 ns
+   of such a reverse pulse, 15.6 pC, and the switch carries 0.0004 pC for
+   the rest of the half-period. The figure therefore depends on the carrier
+   phase at the MOD edge: in the whole circuit it is +0.73 uA at tt,
+   +17.4 uA at ff_hot and -9.85 uA at ss_cold, the last a miss of row
+   ``bridge_direction``. The reverse half of each cycle is a loss of the
+   bridge in steady conduction, not of modulation, and is left open.
 
 8.4 VBR peak at the rising MOD edge (open)
    In the 10 mA field the instantaneous VBR peaks at 3.86 V at ss_cold
@@ -747,6 +773,12 @@ block and kept in the order in which they were met.
    ss_cold but reverses the bridge current, the stronger driver gave
    3.83 V, and the shorter hold of 8.5 gives 3.79 V (3.42 V at tt, 3.07 V at
    ff_hot). The row is open at ss_cold.
+   With the shunt current counted from each pin alone (6.15) the 10 mA field
+   is 5.34, 5.51 and 5.17 V of EMF instead of 3.46 to 3.97 V, and the peak is
+   3.59, 3.94 and 3.26 V at tt, ss_cold and ff_hot. Two further tries at
+   ss_cold, a blocking switch of twice the width and a feed-forward device
+   of three times the width, gave 3.96 and 3.95 V. The row is open at tt
+   and ss_cold.
 
 8.5 VRECT drained after the falling MOD edge
    At ff_hot in the 10 mA field VRECT fell to 1.33 V (1.36 V as a carrier
@@ -763,4 +795,11 @@ block and kept in the order in which they were met.
    field step to the 10 mA field reaches 3.99, 4.26 and 3.60 V at tt,
    ss_cold and ff_hot, against 3.5 V. The same figures come with the ideal
    MODH source, since MOD is low during the step, so the cause lies in the
-   limiter's response to the step and is not looked at here.
+   limiter's response to the step.
+   In the true 10 mA field (6.15) the peaks are 4.09, 4.32 and 3.75 V, while
+   VRECT stays at 3.16, 3.47 and 2.87 V. VBR follows the pin peak through the
+   bridge before the shunt has taken the step. Three tries at ss_cold: a
+   blocking switch of twice the width (4.23 V), a feed-forward device of
+   three times the width (4.33 V) and both (4.25 V). The row is open at the
+   three corners, and a faster shunt response to the first cycles of a step
+   is the remaining fix.

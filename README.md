@@ -26,7 +26,8 @@ analog benches through ngspice's co-simulation with Icarus.
                         │                       ├─ RSTN (rail) ── tf_ctrl
                         │                       └─ RDYH (VRECT) ── every tf_lvlshift
    MOD, TCK, TDI ── tf_inputs ── tf_ctrl ── TEST, FORCE, SEL[3:0]
-                        └──────── tf_lvlshift (x6) ── tf_testmux ── tf_testbuf ── ATB
+                        ├──────── tf_lvlshift (MOD) ── tf_moddrv ── MODH
+                        └──────── tf_lvlshift (x5) ── tf_testmux ── tf_testbuf ── ATB
 ```
 
 The top level, `cells/tagfront.spice`, only joins the blocks. The pins are
