@@ -310,9 +310,9 @@ are from the reviewer's own decks, not from the project's benches.
        about 3 us, and VBR rides at 4.3 V instantaneous.
      - serious
      - Open.
-     - rows ``limiter_step`` and ``limiter_step_closed`` read the carrier
-       mean of VBR and VRECT (3.40 V at ss_cold); the instantaneous peak is
-       not a row.
+     - row ``limiter_step`` reads the instantaneous VBR (pending, failure
+       8.6) and ``limiter_step_closed`` the largest VRECT, at three
+       corners.
    * - 33
      - Feed-forward cut while MODH is high (second departure). The cut is
        released at power-up as claimed. A field that returns from a 10 us
@@ -410,7 +410,8 @@ are from the extracted layout unless a row says otherwise.
        ``tf_inputs``, the shifter and the driver, and run inside the field
        bench at the corner's own sensitivity EMF. ``bridge_ua`` is read
        from the MOD pin's edge, with its sign. The limiter's hold now
-       releases about 0.13 us after MODH falls (failure 8.5). Open:
+       releases about 0.13 us after MODH falls instead of the plan's 0.5 us
+       (failure 8.5), a departure. Open:
        ``bridge_direction`` at ss_cold, ``limiter_mod_edge`` at tt and
        ss_cold (failures 8.3 and 8.4).
      - rows ``antenna_dip``, ``limiter_mod_edge``, ``limiter_mod_vrect``,

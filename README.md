@@ -120,6 +120,17 @@ stress rows read instantaneous peaks: the clamp is the largest VRECT in the
 first 0.5 us with 10 mA of shunt current, and the step and MOD-edge rows take
 the largest VBR and the lowest VRECT.
 
+`testmode` shifts in the key and then the commands for VREF, VPTAT and VREF
+again, and reads the bus 50 us after the last one. Its own row `test_rail`
+holds the rail within 60 mV of 1.2 V from the key to the reading, because
+charge on the bandgap's emitter node once collapsed the rail there (failure
+3.15). `powerup` presets every level shifter's latch on by 0.3 V with VRECT
+at zero and prints nothing if the preset is gone after 10 ns. `ldo_loop`
+prints the largest loop gain from four times the crossover to 100 MHz, which
+row `ldo_hf_peak` holds at -6 dB or less. The currents of single devices are
+read with their sign taken from the voltage across the device, because the
+kit's MOS model gives `ids` as a magnitude (failure 6.15).
+
 The tests (logic bench, co-simulation check and the known-answer tests of the
 bench measurements):
 
