@@ -396,7 +396,8 @@ are from the extracted layout unless a row says otherwise.
        ``return_peak_v`` and ``return_us`` are printed only when the rail
        is in its 2 % band over the last 5 us. The start-up times likewise
        need the rail and VREF settled before MOD starts.
-     - row ``return_peak`` at three corners (RETURN_PEAKS); a stand-in
+     - row ``return_peak`` at three corners (1.213, 1.221 and 1.223 V at
+       tt, ss_cold and ff_hot in the clean-clone CI of commit c3aa6db); a stand-in
        whose rail comes back after the window prints neither figure
        (``tests/measures.py``).
    * - 42

@@ -758,9 +758,9 @@ block and kept in the order in which they were met.
    back, 232 uA net. The window from the MOD pin's edge takes the last 10 ns
    of such a reverse pulse, 15.6 pC, and the switch carries 0.0004 pC for
    the rest of the half-period. The figure therefore depends on the carrier
-   phase at the MOD edge: in the whole circuit it is +0.73 uA at tt,
-   +17.4 uA at ff_hot and -9.85 uA at ss_cold, the last a miss of row
-   ``bridge_direction``. The reverse half of each cycle is a loss of the
+   phase at the MOD edge: in the whole circuit (clean-clone CI of commit
+   c3aa6db) it is +1.59 uA at tt, +14.7 uA at ff_hot and -8.82 uA at
+   ss_cold, the last a miss of row ``bridge_direction``. The reverse half of each cycle is a loss of the
    bridge in steady conduction, not of modulation, and is left open.
 
 8.4 VBR peak at the rising MOD edge (open)

@@ -36,33 +36,36 @@ LA, LB, MOD, TCK, TDI, VBYP, VDD, ATB and VSS.
 ## 2 Results
 
 The figures below come from one `make bench-time` in a clean clone of commit
-e0839ce, which ran `bash .ci/run` once with an empty HOME (1638 s of wall
-time and 162.7 CPU minutes on 8 cores, doc/bench_time.rst). In every bench
+c3aa6db, which ran `bash .ci/run` once with an empty HOME (1784 s of wall
+time and 179.1 CPU minutes on 8 cores, doc/bench_time.rst). In every bench
 the bandgap, the error amplifier and the pass device are the extracted
 layout (folded, section 4), and the other blocks are schematic. The run ended
 SIGNOFF OPEN for `signoff/tagfront.toml`, with everything that failed on
 `signoff/pending` and the three planted faults caught, and SIGNOFF PASS for
-the three drawn-cell configurations. The commit that adds this record
-changes only documents. An earlier clean-clone run of commit cbc6edc gave
-the same figures.
+the three drawn-cell configurations. The tests gave 292 passed and none
+failed. The commits after c3aa6db change only documents and the wording of
+pending reasons.
 
 The table gives the main rows at each corner, worst case where a corner has
 several supplies or loads.
 
 | Row                | Limit       | tt      | ss_cold | ff_hot  | State                    |
 |--------------------|-------------|---------|---------|---------|--------------------------|
-| sensitivity        | <= 2.4 V    | 1.848   | 1.778   | 1.917   | met                      |
-| startup            | <= 20 us    | 15.4    | 21.5    | 10.6    | pending (ss_cold)        |
-| modulation_depth   | >= 30 %     | 43.2    | 39.4    | 41.0    | met                      |
-| modulation_rail    | <= 60 mV    | 21.0    | 28.0    | 21.8    | met                      |
-| return_peak        | <= 1.26 V   | 1.211   | 1.167   | 1.223   | met                      |
-| gap_ring           | <= 5 %      | 36.6    | 46.4    | 22.2    | pending                  |
-| rail_accuracy      | <= 60 mV    | 8.24    | 14.12   | 2.33    | met                      |
+| sensitivity        | <= 2.4 V    | 1.850   | 1.780   | 1.915   | met                      |
+| startup            | <= 20 us    | 15.3    | 21.4    | 10.3    | pending (ss_cold)        |
+| modulation_depth   | >= 30 %     | 43.1    | 39.5    | 44.4    | met                      |
+| modulation_rail    | <= 60 mV    | 21.5    | 28.4    | 15.0    | met                      |
+| return_peak        | <= 1.26 V   | 1.213   | 1.221   | 1.223   | met                      |
+| gap_ring           | <= 5 %      | 35.7    | 46.4    | 24.1    | pending                  |
+| bridge_direction   | >= -0.5 uA  | 1.59    | -8.82   | 14.7    | pending (ss_cold)        |
+| rail_accuracy      | <= 60 mV    | 8.24    | 14.12   | 2.40    | met                      |
 | rail_mismatch      | <= 60 mV    | 23.09 worst of 180 samples |  |  | met                |
-| test_reference     | <= 2 mV     | 0.072   | 0.066   | 0.110   | met                      |
-| test_mismatch      | <= 2 mV     | 1.219 worst of 40 samples at tt | | | met             |
+| test_reference     | <= 2 mV     | 0.074   | 0.096   | 0.109   | met                      |
+| test_mismatch      | <= 2 mV     | 0.842 worst of 40 samples at tt | | | met             |
+| test_rail          | <= 60 mV    | 36.6    | 31.3    | 49.9    | met                      |
 | quiescent          | <= 30 uA    | 18.3    |         |         | met                      |
 | ldo_stability      | >= 45 deg   | 65.7    | 70.1    | 60.9    | met                      |
+| ldo_hf_peak        | <= -6 dB    | -11.4   | -10.4   | -12.2   | met                      |
 | bandgap_stability  | >= 45 deg   | 57.7    | 60.7    | 53.4    | pending (no operating point at tt 3.5 V and ff_hot 1.6 V) |
 | bandgap_startup    | <= 10 us    | 6.22    | 9.39    | 8.48    | met                      |
 | bandgap_peak       | <= 1.26 V   | 1.279   | 1.248   | 1.331   | pending                  |
@@ -70,13 +73,23 @@ several supplies or loads.
 | bandgap_mismatch   | <= 6.5 mV   | 7.81 to 8.95 sigma at the three corners | | | pending     |
 | ldo_line           | <= 40 mV    | 25.7    | 24.2    | 28.5    | met                      |
 | ldo_gap            | <= 1.26 V   | 1.243   | 1.2598  | 1.226   | met                      |
-| startup_bandgap    | <= 5 us     | 12.5    | 18.7    | 7.55    | pending                  |
-| startup_regulator  | <= 6 us     | 6.01    | 8.12    | 3.53    | pending                  |
+| startup_bandgap    | <= 5 us     | 12.6    | 18.7    | 7.89    | pending                  |
+| startup_regulator  | <= 6 us     | 6.009   | 8.13    | 3.52    | pending (tt, ss_cold)    |
+| limiter_clamp      | <= 3.5 V    | 3.08    | 3.33    | 2.76    | met                      |
+| limiter_step       | <= 3.5 V    | 4.09    | 4.32    | 3.75    | pending                  |
+| limiter_step_closed| <= 3.5 V    | 3.16    | 3.47    | 2.87    | met                      |
+| limiter_mod_edge   | <= 3.5 V    | 3.59    | 3.94    | 3.26    | pending (tt, ss_cold)    |
+| limiter_mod_vrect  | >= 1.6 V    | 2.24    | 2.57    | 1.76    | met                      |
+| antenna_dip        | >= 35 %     | 43.9    | 40.2    | 43.4    | met                      |
+| strong_gate        | <= 3.3 V    | 4.30    | 4.78    | 3.88    | pending                  |
+| strong_substrate   | <= 0.3 V    | 0.438   | 0.433   | 0.446   | pending                  |
 
-Every other row of the specification that is not on `signoff/pending` was
-met in that run. The field bench took 646, 1094 and 660 s of wall time at
-tt, ss_cold and ff_hot on one core each beside the rest of the sign-off, and
-all its runs together 39.7 CPU minutes.
+The limiter rows read instantaneous peaks, and the 10 mA field is the one in
+which the shunt draws 10 mA counted from each pin alone (5.34, 5.51 and
+5.17 V of EMF). Every other row of the specification that is not on
+`signoff/pending` was met in that run. The field bench, with its
+antenna-side decks beside the burst, took 840, 1258 and 793 s of wall time
+at tt, ss_cold and ff_hot, and all its runs together 58.1 CPU minutes.
 
 ## 3 Use
 
