@@ -23,7 +23,7 @@ XNMB   O1    DA    VSS   VSS   sg13_hv_nmos w=8u  l=40u ng=2 $ matched to XNMA
 XNO    ATB   O1    VSS   VSS   sg13_hv_nmos w=9u  l=1u  ng=1 $ W/L 9, systematic offset left to the loop gain
 XPO    ATB   VPB   VRECT VRECT sg13_hv_pmos w=26u l=4u  ng=13 $ thirteen units, 3.25 uA pull-up, sets the rising slew into 50 pF
 XNEO   O1    TESTB VSS   VSS   sg13_hv_nmos w=1u  l=0.6u ng=1 $ holds XNO off while disabled
-XNIN   IN    TESTB VSS   VSS   sg13_hv_nmos w=1u  l=0.6u ng=1 $ holds the input low while disabled, so it never rests at VRECT
+XNIN   IN    TESTB VSS   VSS   sg13_hv_nmos w=1u  l=0.6u ng=1 $ same unit as XNEO, holds the input low while disabled so it never rests at VRECT
 
 * compensation
 * The first stage must slew CC faster than XPO slews the 50 pF bus, or O1

@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* tf_testmux.spice    four transmission gates onto the test buffer
+* tf_testmux.spice    test node selection onto the test buffer
 * ----------------------------------------------------------------------------
 .subckt tf_testmux VREF VRAIL VPTAT VLIM SELH0 SELH1 SELH2 SELH3 SELB0 SELB1 SELB2 SELB3 OUT VRECT VSS
 
@@ -21,7 +21,7 @@ XN2 VPTAT SELH2 VPTA VSS   sg13_hv_nmos w=1u l=0.6u
 XP2 VPTAT SELB2 VPTA VRECT sg13_hv_pmos w=2u l=0.5u
 XRP2 VPTA VPTB VSS       rhigh w=0.5u l=3675u        ; 12 Mohm, feeds the bus charge into the emitter node at 0.1 uA at most
 XN2B VPTB SELH2 OUT VSS   sg13_hv_nmos w=1u l=0.6u   ; isolates XRP2 from the bus while deselected
-XP2B VPTB SELB2 OUT VRECT sg13_hv_pmos w=2u l=0.5u
+XP2B VPTB SELB2 OUT VRECT sg13_hv_pmos w=2u l=0.5u   ; same as XP2
 XN3 VLIM  SELH3 OUT VSS   sg13_hv_nmos w=1u l=0.6u
 XP3 VLIM  SELB3 OUT VRECT sg13_hv_pmos w=2u l=0.5u
 

@@ -407,7 +407,8 @@ are from the extracted layout unless a row says otherwise.
      - serious
      - ``tf_moddrv``, a NAND with RDYH and an inverter on VRECT, drives
        MODH behind the shifter: 19 ns rising and 2 ns falling at 1.6 V
-       ss_cold (failure 8.1). The antenna decks drive the MOD pin through
+       ss_cold (failure 8.1, a schematic hand deck; the antenna side holds
+       no drawn cell, so its rows are schematic figures). The antenna decks drive the MOD pin through
        ``tf_inputs``, the shifter and the driver, and run inside the field
        bench at the corner's own sensitivity EMF. ``bridge_ua`` is read
        from the MOD pin's edge, with its sign. The limiter's hold now

@@ -246,7 +246,10 @@ block and kept in the order in which they were met.
    0.81 V and the rail below 0.9 V, and the power-on reset cleared the
    controller, so test mode was lost (tt, 2.5 V). Going to VLIM and back
    pulled VREF down by 130 mV and recovered within 1 us, so the emitter
-   node is the sensitive one. The tries, each a ``testmode`` run:
+   node is the sensitive one. The tries, each a ``testmode`` run through
+   signoff sim with the drawn core extracted (folded) and the mux and
+   buffer as schematic, and the start-up figures from burst decks of the
+   same netlist:
 
    - A series rppd of 1 Mohm and of 4 Mohm on the VPTAT side of the gate
      (VPTAT to 0.37 and 0.18 V, the same reset at tt).
@@ -569,6 +572,19 @@ block and kept in the order in which they were met.
    device (the pin for the shunt, VBR against VRECT for the switch), and
    the stand-ins of the tests carry a reverse current that must not count.
 
+6.16 Step check voided by another row's miss
+   ``tools/step_check.py`` treated every non-zero exit of signoff sim as a
+   failed run. Once ``testmode`` carried ``test_rail``, which then missed,
+   every run exited 1 and the check compared nothing. It now reads the
+   figures of a run that exits 1 unless signoff says a run gave no value,
+   and its tests cover both cases.
+
+6.17 Comparison read as a redirection
+   In a ``.control`` block ``let ok = a > b`` writes the vector to a file
+   named after the rest of the line, so the preset check of ``powerup``
+   printed its figure with the preset gone. The deck uses ``gt``, and a
+   stand-in with a lost preset must print nothing.
+
 7 Drawn core
 ------------
 
@@ -713,6 +729,11 @@ block and kept in the order in which they were met.
 
 8 Modulator driver
 ------------------
+
+The antenna side holds no drawn cell, so every figure of this section comes
+from schematic netlists: the antenna-side decks through signoff sim, and the
+MODH edges from a hand deck of the input buffer, shifter and driver into the
+real modulator, limiter and blocking-switch loads at a fixed VRECT.
 
 8.1 MODH edge from the test-gate shifter
    MODH was driven by XLSMOD, whose 0.5/2 um output pull-up is sized for

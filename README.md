@@ -39,7 +39,9 @@ The figures below come from one `make bench-time` in a clean clone of commit
 c3aa6db, which ran `bash .ci/run` once with an empty HOME (1784 s of wall
 time and 179.1 CPU minutes on 8 cores, doc/bench_time.rst). In every bench
 the bandgap, the error amplifier and the pass device are the extracted
-layout (folded, section 4), and the other blocks are schematic. The run ended
+layout (folded, section 4), and the other blocks are schematic. The
+antenna-side decks hold none of the drawn cells, so the limiter, antenna_dip
+and bridge-stress rows are schematic figures. The run ended
 SIGNOFF OPEN for `signoff/tagfront.toml`, with everything that failed on
 `signoff/pending` and the three planted faults caught, and SIGNOFF PASS for
 the three drawn-cell configurations. The tests gave 292 passed and none
@@ -89,7 +91,9 @@ which the shunt draws 10 mA counted from each pin alone (5.34, 5.51 and
 5.17 V of EMF). Every other row of the specification that is not on
 `signoff/pending` was met in that run. The field bench, with its
 antenna-side decks beside the burst, took 840, 1258 and 793 s of wall time
-at tt, ss_cold and ff_hot, and all its runs together 58.1 CPU minutes.
+at tt, ss_cold and ff_hot, and all its runs together 58.1 CPU minutes. On
+a machine with 2 cores the 179.1 CPU minutes would take at least 90 minutes,
+under CI's limit of 120; this is an estimate, not a run.
 
 ## 3 Use
 
