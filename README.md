@@ -36,17 +36,26 @@ LA, LB, MOD, TCK, TDI, VBYP, VDD, ATB and VSS.
 ## 2 Results
 
 The figures below come from one `make bench-time` in a clean clone of commit
-c3aa6db, which ran `bash .ci/run` once with an empty HOME (1784 s of wall
-time and 179.1 CPU minutes on 8 cores, doc/bench_time.rst). In every bench
-the bandgap, the error amplifier and the pass device are the extracted
-layout (folded, section 4), and the other blocks are schematic. The
+7366eee, which ran `bash .ci/run` once with an empty HOME (doc/bench_time.rst).
+In every bench the bandgap, the error amplifier and the pass device are the
+extracted layout (folded, section 4), and the other blocks are schematic. The
 antenna-side decks hold none of the drawn cells, so the limiter, antenna_dip
-and bridge-stress rows are schematic figures. The run ended
-SIGNOFF OPEN for `signoff/tagfront.toml`, with everything that failed on
-`signoff/pending` and the three planted faults caught, and SIGNOFF PASS for
-the three drawn-cell configurations. The tests gave 292 passed and none
-failed. The commits after c3aa6db change only documents and the wording of
-pending reasons.
+and bridge-stress rows are schematic figures. The run ended SIGNOFF OPEN for
+`signoff/tagfront.toml`, with everything that failed on `signoff/pending` and
+the three planted faults caught, and SIGNOFF PASS for the three drawn-cell
+configurations. The tests gave 292 passed and none failed. An earlier
+clean-clone run of commit c3aa6db, whose netlists and decks differ from
+7366eee only in comments, gave exactly the same figures.
+
+The two runs differ in time. The run of c3aa6db took 179.1 CPU minutes and
+1784 s (29.7 min) of wall time on 8 cores; the run of 7366eee took 252.7 CPU
+minutes and 2628 s (43.8 min). The same `rail` run (tt, 1.6 V) took 13.9 s of
+CPU in the first, 17.8 s in the second, and 19.7 s alone on the otherwise idle
+machine after both, so the machine itself ran slower during the second run.
+The 200 core-minute budget is met by the first run and missed by the second.
+At 252.7 CPU minutes a machine with 2 cores would need at least 126 minutes,
+over CI's limit of 120; at 179.1 it would need at least 90. Both are
+estimates, not runs.
 
 The table gives the main rows at each corner, worst case where a corner has
 several supplies or loads.
@@ -91,9 +100,8 @@ which the shunt draws 10 mA counted from each pin alone (5.34, 5.51 and
 5.17 V of EMF). Every other row of the specification that is not on
 `signoff/pending` was met in that run. The field bench, with its
 antenna-side decks beside the burst, took 840, 1258 and 793 s of wall time
-at tt, ss_cold and ff_hot, and all its runs together 58.1 CPU minutes. On
-a machine with 2 cores the 179.1 CPU minutes would take at least 90 minutes,
-under CI's limit of 120; this is an estimate, not a run.
+at tt, ss_cold and ff_hot in the run of c3aa6db (1198, 1877 and 1127 s in
+the slower run of 7366eee), and all its runs together 58.1 CPU minutes (81.2).
 
 ## 3 Use
 
@@ -195,8 +203,9 @@ The crossings are corners of `benches/crossings.toml`, which includes the
 sign-off configuration, and every status in the table is the one that
 `signoff sim` printed. The table in doc/crossings.rst comes from one run of
 commit 10e8d31, on the schematic. It lists what failed to run: `bg_loop`
-printed no margin at six of the eight crossings, the antenna bench has no
-sensitivity EMF at a crossing, and `powerup` stopped on a time step at
+printed no margin at six of the eight crossings, the antenna bench (whose
+decks now run inside the field bench) had no sensitivity EMF at a crossing,
+and `powerup` stopped on a time step at
 sf_cold. The onset row is placed at ff_hot alone, so its misses at the
 crossings are not misses of the row.
 
