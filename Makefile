@@ -27,14 +27,14 @@ $(CORE_GDS) &: layout/draw_core.py $(CORE_CELLS:%=cells/%.spice)
 	$(PYTHON_KLAYOUT) layout/draw_core.py build/gds
 
 # Each drawn cell is simulated through its extraction with the resistor
-# bodies folded out (tools/fold.py).
+# bodies folded out and the schematic's selft restored (tools/fold.py).
 CORE_FOLDED := $(CORE_CELLS:%=build/folded/%.spice)
 
 fold: $(CORE_FOLDED)
 
-build/folded/%.spice: build/gds/%.gds tools/fold.py signoff/%.toml
+build/folded/%.spice: build/gds/%.gds tools/fold.py signoff/%.toml cells/%.spice
 	signoff extract signoff/$*.toml $*
-	$(PYTHON) tools/fold.py build/extracted/$*.spice $@
+	$(PYTHON) tools/fold.py build/extracted/$*.spice $@ --schematic cells/$*.spice
 
 rules: layout
 	@status=0; for gds in $(CORE_GDS); do \

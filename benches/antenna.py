@@ -117,8 +117,12 @@ def envelope_figures(folder, results, with_step):
         results["ring_ratio"] = max(results.get("ring_ratio", 0.0), ratio)
 
 
-def run(emf):
-    """Figures of the antenna side with the field at EMF, twice the sensitivity EMF."""
+def run(emf, on_strong=None):
+    """Figures of the antenna side with the field at EMF, twice the sensitivity EMF.
+
+    ON_STRONG, when given, is called with the 10 mA field as soon as the ramp
+    deck has found it, so that a whole-circuit deck can start in that field.
+    """
     results = {}
     modulated, _ = simulate("antenna_mod.sp", {"emf": emf}, "side_mod")
     for name in ["sep_v", "dip_pct", "hold_mv", "bridge_ua", "vrect_min_v", "vrect_fall_v"]:
@@ -129,6 +133,8 @@ def run(emf):
     strong = need(ramp, "emf_10ma_v", "ramp deck")
     onset = need(ramp, "emf_1ma_v", "ramp deck")
     results["emf_10ma_v"] = strong
+    if on_strong is not None:
+        on_strong(strong)
 
     # Supply and stress rows read instantaneous peaks, not carrier means.
     top, folder = simulate("antenna_step.sp", {"emf": strong}, "side_step_10ma")

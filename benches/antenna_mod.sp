@@ -15,7 +15,7 @@ LCOIL  emf coil 3.2u
 RCOIL  coil la 4.01
 
 * ---- antenna side ----------------------------------------------------------
-* The rail side is a 9.1 kohm load on VRECT (220 uA near 2 V) and the 0.5 uA
+* The rail side is a 9.1 kohm load on VREG (220 uA near 2 V) and the 0.5 uA
 * comparator bias.
 XTANK  la lb 0 tf_tank
 XRECT  la lb vbr 0 tf_rect
@@ -23,8 +23,8 @@ XMOD   la lb modh 0 tf_modulator
 XLIM   la lb vbr vlim modh 0 tf_limiter
 XRB    vbr vrect modh ibrb 0 tf_rblock
 IBRB   vrect ibrb 0.5u
-XSTORE vrect vdd 0 tf_storage
-RLOAD  vrect 0 9.1k
+XSTORE vrect vreg vdd 0 tf_storage
+RLOAD  vreg  0 9.1k
 
 * ---- MOD path --------------------------------------------------------------
 * The rail is a 1.2 V source and RDYH is tied to VRECT, so the shifter is
@@ -39,7 +39,7 @@ XMODDRV modls vrect vrect modh 0 tf_moddrv
 CWMOD   modh 0 5f
 
 .control
-save v(la) v(lb) v(vbr) v(vrect) v(vlim) v(mod) @n.xrb.xsw.nsg13_hv_pmos[ids]
+save v(la) v(lb) v(vbr) v(vrect) v(vlim) v(mod) @n.xrb.xsw.nsg13_hv_pmos[ids] @n.xrb.xsws.nsg13_hv_pmos[ids]
 tran 2n 34u 0 2n
 let vant = abs(v(la) - v(lb))
 
@@ -63,7 +63,8 @@ echo "hold_mv = $&hold_mv"
 * switch current from VBR into VRECT while MOD is high, fifth period
 * The model's ids is the magnitude of the channel current whichever way it
 * flows, so the sign is taken from the voltage across the switch.
-let bridge = @n.xrb.xsw.nsg13_hv_pmos[ids] * (2 * (lead gt 0) - 1)
+let channel = @n.xrb.xsw.nsg13_hv_pmos[ids] + @n.xrb.xsws.nsg13_hv_pmos[ids]
+let bridge = channel * (2 * (lead gt 0) - 1)
 meas tran mod_rise when v(mod)=0.6 rise=5
 meas tran mod_fall when v(mod)=0.6 fall=5
 meas tran switch_high avg bridge from=$&mod_rise to=$&mod_fall

@@ -22,9 +22,9 @@ XMOD   la lb 0 0 tf_modulator
 XLIM   la lb vbr vlim 0 0 tf_limiter
 XRB    vbr vrect 0 ibrb 0 tf_rblock
 IBRB   vrect ibrb 0.5u
-XSTORE vrect vdd 0 tf_storage
+XSTORE vrect vreg vdd 0 tf_storage
 RRAIL  vdd 0 1meg
-RLOAD  vrect 0 9.1k
+RLOAD  vreg  0 9.1k
 
 .control
 save v(env) v(la) v(lb) @n.xlim.xsa.nsg13_hv_nmos[ids] @n.xlim.xsb.nsg13_hv_nmos[ids]

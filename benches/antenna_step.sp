@@ -26,8 +26,8 @@ XMOD   la lb modh 0 tf_modulator
 XLIM   la lb vbr vlim modh 0 tf_limiter
 XRB    vbr vrect modh ibrb 0 tf_rblock
 IBRB   vrect ibrb 0.5u
-XSTORE vrect vdd 0 tf_storage
-RLOAD  vrect 0 9.1k
+XSTORE vrect vreg vdd 0 tf_storage
+RLOAD  vreg  0 9.1k
 
 * ---- MOD path --------------------------------------------------------------
 * The rail is a 1.2 V source and RDYH is tied to VRECT, so the shifter is

@@ -7,8 +7,9 @@
 Every deck runs one transient, because a second analysis in one ngspice
 session restarts the co-simulated controller. Once the ramp deck has given
 the sensitivity EMF, the burst and the antenna-side decks (antenna.py) run
-side by side at twice that EMF. Run by sign-off as a command bench, with
-SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set.
+side by side at twice that EMF, and the whole circuit is modulated in the
+10 mA field as soon as the antenna side has found it. Run by sign-off as a
+command bench, with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set.
 """
 import math
 import os
@@ -128,12 +129,22 @@ def main():
     start = time.monotonic()
     results = sensitivity()
     emf = 2 * results["emf_sens_v"]
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        burst_run = pool.submit(simulate, "field_burst.sp", {
-            "emf": emf, "vio": float(os.environ.get("SIGNOFF_VIO", "1.2"))}, "burst")
-        side_run = pool.submit(antenna.run, emf)
+    vio = float(os.environ.get("SIGNOFF_VIO", "1.2"))
+    strong_runs = []
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        # The modulated whole circuit in the 10 mA field starts once the
+        # antenna-side ramp deck has found that field.
+        def start_strong(strong_emf):
+            strong_runs.append(pool.submit(simulate, "field_modstrong.sp", {
+                "emf": strong_emf, "vio": vio}, "modstrong"))
+
+        burst_run = pool.submit(simulate, "field_burst.sp", {"emf": emf, "vio": vio}, "burst")
+        side_run = pool.submit(antenna.run, emf, start_strong)
         burst = burst_run.result()
         side = side_run.result()
+        if not strong_runs:
+            raise BenchError("the antenna side gave no 10 mA field, so the modulated strong-field deck never ran")
+        strong = strong_runs[0].result()
 
     # A figure that the burst could not measure stays missing, so its row fails.
     for name in ["t_settle_us", "store_us", "bandgap_us", "flag_us", "regulator_us",
@@ -141,8 +152,12 @@ def main():
                  "bridge_ua", "gap_ring_pct", "return_peak_v", "return_us"]:
         if name in burst:
             results[name] = burst[name]
+    for name in ["rail_err_mv", "late_err_mv", "vrect_max_v", "vrect_min_v"]:
+        if name in strong:
+            results[f"strong_{name}"] = strong[name]
     results["stress_v"] = max(results["stress_v"], need(burst, "stress_v", "burst"),
-                              need(side, "stress_v", "antenna side"))
+                              need(side, "stress_v", "antenna side"),
+                              need(strong, "stress_v", "modulated strong-field deck"))
     for name, value in side.items():
         if name != "stress_v":
             results[f"side_{name}"] = value

@@ -30,7 +30,8 @@ RLOAD  vdd 0 6k
 CATB   atb 0 50p
 
 .control
-save v(vdd) v(la) v(lb) v(vbyp) v(xdut.vbr) v(xdut.vref) v(xdut.bgokh) @n.xdut.xrb.xsw.nsg13_hv_pmos[ids]
+save v(vdd) v(la) v(lb) v(vbyp) v(xdut.vbr) v(xdut.vref) v(xdut.bgokh)
+save @n.xdut.xrb.xsw.nsg13_hv_pmos[ids] @n.xdut.xrb.xsws.nsg13_hv_pmos[ids]
 
 * ngspice lowers trtol to 1 for the XSPICE instances of the co-simulated
 * controller, which takes 2.5 times as many time points. The controller's
@@ -113,12 +114,13 @@ if t_in > 0
 end
 
 * bridge current into VRECT while MOD is high
-* The channel current of the blocking switch, from VBR to VRECT, from the
+* The channel current of both parts of the blocking switch, from VBR to VRECT, from the
 * ninth rising edge of MOD to its falling edge. The model's ids is the
 * magnitude of the channel current, so the sign comes from the voltage
 * across the switch.
 let lead = v(xdut.vbr) - v(vbyp)
-let bridge = @n.xdut.xrb.xsw.nsg13_hv_pmos[ids] * (2 * (lead gt 0) - 1)
+let channel = @n.xdut.xrb.xsw.nsg13_hv_pmos[ids] + @n.xdut.xrb.xsws.nsg13_hv_pmos[ids]
+let bridge = channel * (2 * (lead gt 0) - 1)
 meas tran bridge_high avg bridge from=48.88u to=50.055u
 let bridge_ua = bridge_high * 1e6
 echo "bridge_ua = $&bridge_ua"

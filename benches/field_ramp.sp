@@ -10,8 +10,9 @@ field_ramp: coarse and fine falling field ramps through the sensitivity point
 * gear damps the tank numerically at the 4 ns step and reads the EMF about
 * 2 % high, so the ramps use the trapezoidal method. A gmin of 1e-11 gets it
 * past a time step that stalled in a group A npn of the bandgap at 8.1 us at
-* ss_cold.
-.option method=trap reltol=1e-3 abstol=1e-10 gmin=1e-11
+* ss_cold, and 1 Tohm from every node to ground past another at 2.8 us at
+* ff_hot.
+.option method=trap reltol=1e-3 abstol=1e-10 gmin=1e-11 rshunt=1e12
 
 * ---- reader field ----------------------------------------------------------
 * The envelope rises to e_hi in 1 us and holds it until the rail has started,

@@ -18,7 +18,7 @@ field_strong: bridge stress with the limiter at 10 mA
 * ---- field -----------------------------------------------------------------
 * The EMF ramps from 1.2 V to 8 V, well past the point where the limiter
 * sinks 10 mA. The antenna side alone is simulated. The rail side is a
-* 9.1 kohm load on VRECT (220 uA near 2 V) and a 0.5 uA bias into the
+* 9.1 kohm load on VREG (220 uA near 2 V) and a 0.5 uA bias into the
 * blocking comparator.
 VENV   env 0 pwl(0 0.15 1u 0.15 25u 1)
 BEMF   emf lb v = 8 * v(env) * sin(2 * pi * 13.56e6 * time)
@@ -30,9 +30,9 @@ XMOD   la lb 0 0 tf_modulator
 XLIM   la lb vbr vlim 0 0 tf_limiter
 XRB    vbr vrect 0 ibrb 0 tf_rblock
 IBRB   vrect ibrb 0.5u
-XSTORE vrect vdd 0 tf_storage
+XSTORE vrect vreg vdd 0 tf_storage
 RRAIL  vdd 0 1meg
-RLOAD  vrect 0 9.1k
+RLOAD  vreg  0 9.1k
 
 .control
 save v(la) v(lb) v(vbr) v(vrect) @n.xlim.xsa.nsg13_hv_nmos[ids] @n.xlim.xsb.nsg13_hv_nmos[ids]

@@ -17,15 +17,15 @@
 VSUP   SUP   0      pwl(0 2.2 10u 2.2 50u 1.2 {treturn} 1.2 {treturn + 1.0/vrise} 2.2 90u 2.2)
 RSUP   SUP   VRECT  10
 VREF   VREF  0      1.2
-IBEA   VRECT IBEA   1u
+IBEA   VREG  IBEA   1u
 BRDY   BGOKH 0      v = 'v(vrect)'
 
 * ----------------------------------------------------------------------------
 * regulator and load
 * ----------------------------------------------------------------------------
-XEA    VRECT VREF VDD IBEA CMP GATE 0 tf_ldo_ea
-XPASS  VRECT GATE CMP VDD BGOKH 0 tf_ldo_pass
-XSTORE VRECT VDD 0 tf_storage
+XEA    VREG  VREF VDD IBEA CMP GATE 0 tf_ldo_ea
+XPASS  VREG  GATE CMP VDD BGOKH 0 tf_ldo_pass
+XSTORE VRECT VREG VDD 0 tf_storage
 ILOAD  VDD   0      0
 
 .option method=gear reltol=1e-4

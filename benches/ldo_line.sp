@@ -40,15 +40,15 @@ BTH2   TH2   0      v = 'v(ph2) * period < fall ? v(ph2) * period / fall : max(1
 BSAW   SUP   0      v = 'time < second - 5u ? top1 - depth1 * v(th1) : top2 - depth2 * v(th2)'
 RSUP   SUP   VRECT  10
 VREF   VREF  0      1.2
-IBEA   VRECT IBEA   1u
+IBEA   VREG  IBEA   1u
 BRDY   BGOKH 0      v = 'v(vrect)'
 
 * ----------------------------------------------------------------------------
 * regulator and load
 * ----------------------------------------------------------------------------
-XEA    VRECT VREF VDD IBEA CMP GATE 0 tf_ldo_ea
-XPASS  VRECT GATE CMP VDD BGOKH 0 tf_ldo_pass
-XSTORE VRECT VDD 0 tf_storage
+XEA    VREG  VREF VDD IBEA CMP GATE 0 tf_ldo_ea
+XPASS  VREG  GATE CMP VDD BGOKH 0 tf_ldo_pass
+XSTORE VRECT VREG VDD 0 tf_storage
 ILOAD  VDD   0      {iload}
 
 .option method=gear reltol=1e-4

@@ -16,15 +16,15 @@
 VSUP   SUP   0      {vdd}
 RSUP   SUP   VRECT  10
 VREF   VREF  0      1.2
-IBEA   VRECT IBEA   1u
+IBEA   VREG  IBEA   1u
 VRDY   BGOKH 0      {vdd}
 
 * ----------------------------------------------------------------------------
 * regulator and load
 * ----------------------------------------------------------------------------
-XEA    VRECT VREF FB IBEA CMP GATE 0 tf_ldo_ea
-XPASS  VRECT GATE CMP VDD BGOKH 0 tf_ldo_pass
-XSTORE VRECT VDD 0 tf_storage
+XEA    VREG  VREF FB IBEA CMP GATE 0 tf_ldo_ea
+XPASS  VREG  GATE CMP VDD BGOKH 0 tf_ldo_pass
+XSTORE VRECT VREG VDD 0 tf_storage
 ILOAD  VDD   0      {iload}
 
 * loop break, closed for the operating point and open above 1 mHz

@@ -23,16 +23,16 @@ VSUP   SUP   0      {vdd}
 RSUP   SUP   VRECT  10
 VREFS  REFS  0      pwl(0 0 4u 1.2)
 RREF   REFS  VREF   1k
-IBEA   VRECT IBEA   1u
+IBEA   VREG  IBEA   1u
 VRDY   RDY   0      pwl(0 0 5u 0 5.1u {vdd})
 RRDY   RDY   BGOKH  1k
 
 * ----------------------------------------------------------------------------
 * regulator and load
 * ----------------------------------------------------------------------------
-XEA    VRECT VREF VDD IBEA CMP GATE 0 tf_ldo_ea
-XPASS  VRECT GATE CMP VDD BGOKH 0 tf_ldo_pass
-XSTORE VRECT VDD 0 tf_storage
+XEA    VREG  VREF VDD IBEA CMP GATE 0 tf_ldo_ea
+XPASS  VREG  GATE CMP VDD BGOKH 0 tf_ldo_pass
+XSTORE VRECT VREG VDD 0 tf_storage
 RLOAD  VDD   0      6k
 
 .option method=gear reltol=1e-4

@@ -25,7 +25,7 @@ XLEAK  vleak vleak vleak vlim1 0 0 tf_limiter
 * ---- clamp -----------------------------------------------------------------
 * The antenna side alone, its EMF ramped from 1.2 V to 8 V, well past the
 * point where the shunt carries 10 mA. The rail side is a 9.1 kohm load on
-* VRECT (220 uA near 2 V) and the 0.5 uA comparator bias.
+* VREG (220 uA near 2 V) and the 0.5 uA comparator bias.
 VENV   env 0 pwl(0 0.15 1u 0.15 25u 1)
 BEMF   emf lb v = 8 * v(env) * sin(2 * pi * 13.56e6 * time)
 LCOIL  emf coil 3.2u
@@ -36,9 +36,9 @@ XMOD   la lb 0 0 tf_modulator
 XLIM   la lb vbr vlim2 0 0 tf_limiter
 XRB    vbr vrect 0 ibrb 0 tf_rblock
 IBRB   vrect ibrb 0.5u
-XSTORE vrect vdd 0 tf_storage
+XSTORE vrect vreg vdd 0 tf_storage
 RRAIL  vdd 0 1meg
-RLOAD  vrect 0 9.1k
+RLOAD  vreg  0 9.1k
 
 .control
 save i(vhold) v(vrect) v(vbr) v(la) v(lb) @n.xlim.xsa.nsg13_hv_nmos[ids] @n.xlim.xsb.nsg13_hv_nmos[ids]

@@ -5,7 +5,8 @@
 
 .subckt tagfront LA LB MOD TCK TDI VBYP VDD ATB VSS
 
-* VRECT is the bypass pad net, so it carries the name VBYP throughout.
+* VRECT is the bypass pad net, so it carries the name VBYP throughout. The
+* regulator runs from VREG, VBYP filtered in tf_storage.
 
 * antenna side
 XTANK  LA LB VSS                 tf_tank
@@ -13,12 +14,12 @@ XRECT  LA LB VBR VSS             tf_rect
 XMOD   LA LB MODH VSS            tf_modulator
 XLIM   LA LB VBR VLIM MODH VSS   tf_limiter
 XRB    VBR VBYP MODH IBRB VSS    tf_rblock
-XSTORE VBYP VDD VSS              tf_storage
+XSTORE VBYP VREG VDD VSS         tf_storage
 
 * reference and regulator
 XBG    VBYP VREF VPTAT IBEA IBPOR IBRB IBBUF VSS tf_bandgap
-XEA    VBYP VREF VDD IBEA CMP GATE VSS           tf_ldo_ea
-XPASS  VBYP GATE CMP VDD BGOKH VSS               tf_ldo_pass
+XEA    VREG VREF VDD IBEA CMP GATE VSS           tf_ldo_ea
+XPASS  VREG GATE CMP VDD BGOKH VSS               tf_ldo_pass
 XPOR   VBYP VDD VREF IBPOR RSTN RDYH BGOKH VSS   tf_por
 
 * rail logic

@@ -478,6 +478,12 @@ are from the extracted layout unless a row says otherwise.
      - ``tests/fold.py`` (a small netlist with a known answer, renamed
        bodies, and netlists that must fail), ``make fold-check``, and
        signoff's own match of the folded netlist against the schematic.
+   * - 53
+     - MOD in the 10 mA field at 200 uA: the rail strayed 120 to 138 mV.
+     - serious
+     - Blocking switch closes softly after MOD, regulator behind a 0.3 kohm,
+       300 pF filter, 150 pF rail (failure 3.16).
+     - row ``strong_mod_rail`` at three corners.
 
 The same review noted four lesser faults, each now answered. The antenna-side
 decks took the sensitivity EMF of each corner from constants of an older

@@ -274,6 +274,41 @@ block and kept in the order in which they were met.
    the core's slow response to a small charge on its emitter node, which
    decides it, is left as it is.
 
+3.16 Rail swing while modulating in the 10 mA field
+   With MOD at 423.75 kHz in the 10 mA field (5.34, 5.51 and 5.17 V of EMF)
+   and 200 uA on the rail, the rail left its 60 mV band in every subcarrier
+   period: 126, 120 and 138 mV at tt, ss_cold and ff_hot. These and the
+   figures below are hand runs of ``field_modstrong.sp`` with the drawn core
+   folded, unless they say otherwise. VRECT swung by about 1 V in each
+   period. When MODH fell the blocking switch closed at once, while the held
+   shunt still loaded the tank, and C_store drained back through the bridge
+   by 0.2 to 0.25 V within 0.1 us. The shunt then let go, VRECT rose by
+   about 0.7 V in 0.2 us, and GATE lagged it by 60 to 70 mV, since the
+   tracking capacitor sits behind 170 kohm. The recorded VRECT replayed on
+   the regulator alone with an ideal reference gave 124 mV at tt, and the
+   regulator's supply rejection peaked at -5 dB near 4.5 MHz. The tries:
+
+   - The regulator alone, on the replay: the tracking resistor down to
+     50 kohm, a second 100 pF on the rail and a 16 uA bleeder, singly and
+     together. The replay fell to 14 to 60 mV, but every version under
+     about 40 mV left 33 to 49 degrees of phase margin at no load at ff_hot.
+   - A 0.3 kohm filter in front of the regulator with 300 pF of new MIM
+     behind it: 63, 59 and 65 mV.
+   - The same filter fed by two or four of the eight C_store units instead:
+     48 to 57 mV, but VRECT then reached 3.57 and 3.60 V at ss_cold.
+   - The switch held open for 0.3 us after MODH fell (ideal switch on its
+     gate): VRECT then charged through the switch's drain diode.
+   - The switch split into 20 um that close with GATE and 280 um that close
+     about 0.2 us after MODH falls. With the filter, the rail strays by
+     30.1, 33.3 and 20.0 mV and VRECT peaks at 3.11, 3.36 and 2.78 V.
+
+   ``tf_rblock`` now closes in two steps after MOD, the regulator runs from
+   VREG behind the filter (``tf_storage``, 305 ohm and 300 pF), and the rail
+   capacitor is 150 pF. The filter's lag alone had moved the ``ldo_gap``
+   peak at ss_cold from 1.2598 to 1.2601 V, and with 150 pF it is 1.2511 V
+   (signoff sim), so the thin margin of 3.14 is gone. The field bench runs
+   the whole circuit modulated in the 10 mA field, row ``strong_mod_rail``.
+
 4 Bandgap and power-on reset
 ----------------------------
 
@@ -555,9 +590,9 @@ block and kept in the order in which they were met.
    npn of the extracted bandgap at 7.9 us, during start-up, and in ``rail``
    22 of the 180 mismatch samples stopped the same way. Two of those samples
    ran through with the lowered tolerance, with self-heating switched off in
-   the extracted npn or not, so both decks keep ngspice's own value. Note
-   that Magic's extraction does not carry the schematic's ``selft=0``, so
-   the extracted bandgap simulates its npn with self-heating.
+   the extracted npn or not, so both decks keep ngspice's own value. Magic's
+   extraction does not carry the schematic's ``selft=0``, which the fold
+   now restores (6.18).
 
 6.15 Device currents read as magnitudes
    The PSP model's ``ids`` is the magnitude of the channel current, whichever
@@ -584,6 +619,17 @@ block and kept in the order in which they were met.
    named after the rest of the line, so the preset check of ``powerup``
    printed its figure with the preset gone. The deck uses ``gt``, and a
    stand-in with a lost preset must print nothing.
+
+6.18 Extracted npn simulated with self-heating
+   With the changes of 3.16, the modulated strong-field deck stopped on
+   "timestep too small" in a group A npn13G2 of the extracted bandgap, at
+   4.66 us at tt and 2.43 us at ff_hot, during start-up. A gmin of 1e-10 or
+   1e-12 and a reltol of 5e-4 stopped at the same instant, after a NaN in
+   the model's temperature limiting. Magic's extraction drops the
+   schematic's ``selft=0`` (6.14), so every extracted npn ran with
+   self-heating at currents below 0.1 uA. ``tools/fold.py`` now sets the
+   option that every npn13G2 of the schematic carries on each extracted
+   npn13g2, and the deck then runs through at the three corners.
 
 7 Drawn core
 ------------

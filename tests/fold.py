@@ -81,6 +81,36 @@ rejected(SMALL.replace("Cw5", "L5"), "an element of unknown kind")
 rejected(SMALL, "a ground that is not a port", ground="GND")
 rejected("", "an empty netlist")
 
+# ---- dropped instance options ----------------------------------------------
+# Both schematic npn carry selft=0, so the extracted ones get it, the one that
+# already has an option keeps its own, and other devices are left alone.
+SCHEMATIC = """.subckt core Q R VSS
+XQ1 Q Q VSS VSS npn13G2 Nx=1 selft=0 ; diode
+XQ2 R R VSS VSS npn13G2
++ Nx=1 selft=0
+XM1 Q R VSS VSS sg13_hv_nmos w=1u l=1u
+.ends core"""
+EXTRACTED = """.subckt core Q R VSS
+X0 Q Q VSS VSS npn13g2 nx=1
+X1 R R VSS VSS npn13g2 nx=1 selft=1
+X2 Q R VSS VSS sg13_hv_nmos w=1u l=1u
+.ends core"""
+chosen = fold.options(SCHEMATIC)
+report(chosen == {"npn13g2": "0"}, f"the schematic's selft read past a comment and a continuation ({chosen})")
+header, ports, elements, tail = fold.read(EXTRACTED)
+restored, count = fold.restore(elements, chosen)
+lines = {e[1]: e[4] for e in restored}
+report(count == 1 and lines["X0"].endswith("nx=1 selft=0"), "selft=0 added to the bare npn")
+report(lines["X1"].endswith("selft=1") and "selft=0" not in lines["X1"], "an npn with its own selft keeps it")
+report("selft" not in lines["X2"], "a MOS device gets no selft")
+try:
+    fold.options(SCHEMATIC.replace("npn13G2 Nx=1 selft=0 ; diode", "npn13G2 Nx=1 ; diode"))
+    report(False, "npn that differ in selft fail (nothing raised)")
+except fold.FoldError:
+    report(True, "npn that differ in selft fail")
+plain = fold.options(SCHEMATIC.replace("selft=0", ""))
+report(plain == {}, f"a schematic without selft restores nothing ({plain})")
+
 # ---- command ---------------------------------------------------------------
 with tempfile.TemporaryDirectory() as folder:
     target = Path(folder) / "out.spice"
@@ -92,6 +122,18 @@ with tempfile.TemporaryDirectory() as folder:
     run = subprocess.run([sys.executable, str(ROOT / "tools/fold.py"), str(Path(folder) / "none.spice"),
                           str(target)], capture_output=True, text=True)
     report(run.returncode != 0, "a missing netlist fails the command")
+    schematic = Path(folder) / "core.spice"
+    schematic.write_text(SCHEMATIC)
+    source = Path(folder) / "extracted.spice"
+    source.write_text(EXTRACTED)
+    run = subprocess.run([sys.executable, str(ROOT / "tools/fold.py"), str(source), str(target),
+                          "--schematic", str(schematic)], capture_output=True, text=True)
+    text = target.read_text() if target.is_file() else ""
+    report(run.returncode == 0 and "X0 Q Q VSS VSS npn13g2 nx=1 selft=0" in text and "1 instance options restored" in text,
+           "the command restores selft from the schematic")
+    run = subprocess.run([sys.executable, str(ROOT / "tools/fold.py"), str(source), str(target),
+                          "--schematic", str(Path(folder) / "none.spice")], capture_output=True, text=True)
+    report(run.returncode != 0, "a missing schematic fails the command")
 
 # ---- comparison of the two netlists ----------------------------------------
 PRINTED = """rail tt vdd=1.6: rail_0=1.2082, err_mv=8.22, pad_drop_mv=0.182

@@ -7,7 +7,9 @@
 The decks are used as they are, so the measurement lines under test are the
 ones that sign-off runs. Only the include of the circuit is swapped.
 """
+import contextlib
 import importlib.util
+import io
 import math
 import os
 import re
@@ -132,7 +134,7 @@ absent(dead, "emf_sens_v", "field ramp, rail never up")
 # it peaks 50 mV high and is back within 24 mV after 2 us * ln(50 / 24) =
 # 1.47 us, 2.47 us after the field's edge at 65 us. VBR is 0.1 V over VRECT
 # before MOD, and 3.4 V at most while MOD is high, when 0.9 V across 10 kohm
-# and the switch's 94 ohm gives 89.2 uA.
+# and a switch part's 94 ohm gives 89.2 uA in each of the two parts.
 burst = run("field_burst.sp", ".include tagfront.inc", "field_burst_standin.spice")
 for name, expected, tolerance in [
     ("t_settle_us", 15.82, 0.15),
@@ -145,7 +147,7 @@ for name, expected, tolerance in [
     ("dip_pct", 42.0, 1.0),
     ("mod_rail_err_mv", 31.0, 0.5),
     ("rail_err_mv", 31.0, 0.5),
-    ("bridge_ua", 89.2, 0.5),
+    ("bridge_ua", 178.4, 1.0),
     ("gap_ring_pct", 0.0, 0.5),
     ("return_peak_v", 1.251, 0.002),
     ("return_us", 2.47, 0.1),
@@ -154,9 +156,10 @@ for name, expected, tolerance in [
     near(burst, name, expected, tolerance, "field burst")
 
 # VBR 0.8 V below VRECT while MOD is high drives about 0.8 V / 10.1 kohm
-# back through the switch, so the bridge current is about -79 uA.
+# back through each part of the switch, so the bridge current is about
+# -158 uA.
 reverse = run("field_burst.sp", ".include tagfront.inc", "field_burst_standin.spice", ".param standin_lead=-0.9\n")
-near(reverse, "bridge_ua", -79.0, 3.0, "field burst, current back into the bridge")
+near(reverse, "bridge_ua", -158.0, 6.0, "field burst, current back into the bridge")
 
 # A rail that is still 0.2 V low at 97 us is not back in the window, so
 # neither return figure is printed.
@@ -172,6 +175,29 @@ absent(dead, "return_us", "field burst, rail never up")
 absent(dead, "regulator_us", "field burst, rail never up")
 absent(dead, "vbr_over_v", "field burst, rail never up")
 absent(dead, "store_us", "field burst, VRECT held at 2.5 V from the start")
+
+# ---- field: modulated strong-field deck ------------------------------------
+# The rail is 45 mV high while MOD is high in the first periods and 30 mV low
+# in the last three, so the whole window gives 45 mV and the late one 30 mV;
+# the swapped case gives 35 mV for both. VRECT is 3.0 V and 0.55 V less while
+# MOD is high. Its 3.6 V spike at 20 us lies before MOD and counts only as
+# stress, on VBR 0.1 V above it.
+STRONG = ".param emf=1.0\n"
+for early, late, whole, last in [("45m", "-30m", 45.0, 30.0), ("-20m", "35m", 35.0, 35.0)]:
+    strong = run("field_modstrong.sp", ".include tagfront.inc", "field_modstrong_standin.spice",
+                 STRONG + f".param standin_early={early} standin_late={late}\n", drop=".param emf=")
+    near(strong, "rail_err_mv", whole, 0.3, f"field_modstrong, rail {early} then {late}")
+    near(strong, "late_err_mv", last, 0.3, f"field_modstrong, rail {early} then {late}")
+near(strong, "vrect_max_v", 3.0, 0.002, "field_modstrong")
+near(strong, "vrect_min_v", 2.45, 0.002, "field_modstrong")
+near(strong, "stress_v", 3.7, 0.002, "field_modstrong")
+
+# A rail that starts at 28 us is still moving before MOD, so nothing of the
+# modulation is printed.
+late = run("field_modstrong.sp", ".include tagfront.inc", "field_modstrong_standin.spice",
+           STRONG + ".param standin_up=28u\n", drop=".param emf=")
+for name in ["rail_err_mv", "late_err_mv", "vrect_max_v", "vrect_min_v"]:
+    absent(late, name, "field_modstrong, rail still rising at 30 us")
 
 # ---- field: sequence arithmetic --------------------------------------------
 # A lag of 1.5 us makes a ramp that decays with 25 us read 0.3 V as
@@ -232,6 +258,44 @@ for name in ["emf_coarse_v", "emf_sens_v", "t_sens_us", "vant_sens_v", "stress_v
     raised(lambda: sequence([missing]), f"sequence fails on a ramp deck with no {name}")
 raised(lambda: sequence([dict(GOOD, emf_coarse_v=0.30)]), "sequence fails when the coarse point is above the fine one")
 
+# The strong-field deck runs at the 10 mA field that the antenna side hands
+# over, its figures come out with the prefix strong_, and a bench whose
+# antenna side never finds that field fails.
+def whole_bench(hand_over):
+    decks = []
+
+    def fake_simulate(name, params, label):
+        decks.append((name, dict(params)))
+        if name == "field_burst.sp":
+            return {"stress_v": 2.5, "rail_err_mv": 8.0}
+        return {"rail_err_mv": 31.0, "late_err_mv": 29.0, "vrect_max_v": 3.1, "vrect_min_v": 2.5,
+                "stress_v": 4.9}
+
+    def fake_side(emf, on_strong=None):
+        if hand_over:
+            on_strong(5.25)
+        return {"dip_pct": 42.0, "stress_v": 4.0}
+
+    saved = field.sensitivity, field.simulate, field.antenna.run
+    field.sensitivity = lambda: dict(GOOD, emf_sens_v=0.3)
+    field.simulate, field.antenna.run = fake_simulate, fake_side
+    printed = io.StringIO()
+    try:
+        with contextlib.redirect_stdout(printed), contextlib.redirect_stderr(io.StringIO()):
+            field.main()
+    finally:
+        field.sensitivity, field.simulate, field.antenna.run = saved
+    return decks, field.figures(printed.getvalue())
+
+
+decks, printed = whole_bench(True)
+strong = [params for name, params in decks if name == "field_modstrong.sp"]
+report(strong == [{"emf": 5.25, "vio": 1.2}], f"the strong-field deck runs once at the handed-over field ({strong})")
+report(printed.get("strong_rail_err_mv") == 31.0 and printed.get("strong_vrect_max_v") == 3.1
+       and printed.get("side_dip_pct") == 42.0 and printed.get("stress_v") == 4.9,
+       f"the strong-field figures carry their prefix and its stress counts ({printed})")
+raised(lambda: whole_bench(False), "a bench whose antenna side gives no 10 mA field fails")
+
 # ---- limiter ---------------------------------------------------------------
 ANTENNA_CELLS = [".include ../cells/tf_tank", ".include ../cells/tf_rect", ".include ../cells/tf_modulator",
                  ".include ../cells/tf_rblock", ".include ../cells/tf_storage"]
@@ -268,7 +332,7 @@ for name, expected, tolerance in [
     ("sep_v", 0.1, 0.002),
     ("dip_pct", 42.0, 1.0),
     ("hold_mv", 30.0, 0.5),
-    ("bridge_ua", 34.5, 0.15),
+    ("bridge_ua", 69.0, 0.3),
     ("vrect_min_v", 1.75, 0.002),
     ("vrect_fall_v", 0.05, 0.002),
 ]:
@@ -277,11 +341,12 @@ for name, expected, tolerance in [
 # exactly, only that it reaches the steady amplitude.
 report(modulated.get("stress_v", 0) >= 0.999, f"antenna modulation: stress_v = {modulated.get('stress_v')} (at least 0.999)")
 
-# VBR at 1.5 V drives the switch backwards, 0.25 V through 10.085 kohm
-# (24.8 uA) while MODH is high and 0.45 V for the first few ns of the window.
+# VBR at 1.5 V drives each part of the switch backwards, 0.25 V through
+# 10.085 kohm (24.8 uA) while MODH is high and 0.45 V for the first few ns of
+# the window.
 backwards = run("antenna_mod.sp", ".include antenna.inc", "antenna_standin.spice", ".param emf=1.0 standin_vbr=1.5\n",
                 drop=".param emf=")
-near(backwards, "bridge_ua", -24.85, 0.15, "antenna modulation, VBR below VRECT")
+near(backwards, "bridge_ua", -49.7, 0.3, "antenna modulation, VBR below VRECT")
 
 # The limiter stand-in reaches a 0.5 us mean of 2.76 mA in the first window
 # at 4 us, where the envelope is 0.1107, and 10 mA in the window from 16 us,

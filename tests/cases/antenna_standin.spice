@@ -4,9 +4,10 @@
 * A 10 kohm antenna load and a 200 ohm modulator eased in over about 20 ns,
 * so the dip is 196.1 / |200.1 + j272.6| against 0.9992, 42.0 %. VBR sits at
 * 2.1 V and VRECT at 2.0 V, or 1.8 V while MODH is high, both 50 mV lower
-* from 25 us on. The switch then carries 0.35 V through 10 kohm and its own
-* 85 ohm while MODH is high, 34.7 uA, less a few ns at the MOD edge. Its
-* n-well sits on VRECT, as in tf_rblock, and VBR is set by standin_vbr. The
+* from 25 us on. Each part of the switch then carries 0.35 V through 10 kohm
+* and its own 85 ohm while MODH is high, 34.7 uA, less a few ns at the MOD
+* edge, 69 uA for both. Their n-well sits on VRECT, as in tf_rblock, and VBR
+* is set by standin_vbr. The
 * drive droops by 30 mV over the held half-period from 29.41 us to 30.58 us.
 .param standin_vbr=2.1
 
@@ -32,10 +33,13 @@ CMF  MF VSS 10p
 BREC VRECT VSS v = 2.0 - 0.2 * max(0, min(1, (v(MF) - 0.8) / 0.4)) - (time > 25u ? 0.05 : 0)
 RSW  VBR SWS 10k
 XSW  VRECT 0 SWS VRECT sg13_hv_pmos w=100u l=0.5u
+RSWS VBR SWSS 10k
+XSWS VRECT 0 SWSS VRECT sg13_hv_pmos w=100u l=0.5u
 RIB  IBRB VSS 1meg
 .ends tf_rblock
 
-.subckt tf_storage VRECT VDD VSS
+.subckt tf_storage VRECT VREG VDD VSS
+RREG VRECT VREG 1m
 RDD  VDD VSS 1meg
 .ends tf_storage
 

@@ -30,9 +30,12 @@ RATB  ATB VSS 1meg
 XRB   VBR VBYP tf_rblock_probe
 .ends tagfront
 
-* 0.9 V across 10 kohm and a 100 um switch of about 94 ohm, 89.2 uA. The
-* n-well sits on VBYP, as in tf_rblock, so no junction conducts either way.
+* 0.9 V across 10 kohm and a 100 um switch of about 94 ohm, 89.2 uA in each
+* of the two parts. The n-well sits on VBYP, as in tf_rblock, so no junction
+* conducts either way.
 .subckt tf_rblock_probe VBR VBYP
 RSW  VBR SWS 10k
 XSW  VBYP 0 SWS VBYP sg13_hv_pmos w=100u l=0.5u
+RSWS VBR SWSS 10k
+XSWS VBYP 0 SWSS VBYP sg13_hv_pmos w=100u l=0.5u
 .ends tf_rblock_probe

@@ -17,4 +17,6 @@ XRB   VBR VBYP tf_rblock_probe
 .subckt tf_rblock_probe VBR VBYP
 RSW  VBR SWS 10k
 XSW  VBYP 0 SWS VBR sg13_hv_pmos w=100u l=0.5u
+RSWS VBR SWSS 10k
+XSWS VBYP 0 SWSS VBR sg13_hv_pmos w=100u l=0.5u
 .ends tf_rblock_probe

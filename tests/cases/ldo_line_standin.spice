@@ -16,7 +16,8 @@ BRAIL VDD VSS v = '1.2 + (time > 20u && time < 21u ? burst1 : 0) + (time > 40u &
 RREADY BGOKH VSS 1meg
 .ends tf_ldo_pass
 
-.subckt tf_storage VRECT VDD VSS
+.subckt tf_storage VRECT VREG VDD VSS
+RREG VRECT VREG 1m
 CSTORE VRECT VSS 800p
 CRAIL  VDD   VSS 100p
 .ends tf_storage

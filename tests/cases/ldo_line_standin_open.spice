@@ -7,7 +7,8 @@ RCMP  CMP  VSS 1meg
 RGATE GATE VSS 1meg
 .ends tf_ldo_ea
 
-.subckt tf_storage VRECT VDD VSS
+.subckt tf_storage VRECT VREG VDD VSS
+RREG VRECT VREG 1m
 CSTORE VRECT VSS 800p
 CRAIL  VDD   VSS 100p
 .ends tf_storage

@@ -23,7 +23,8 @@ BPASS VDD VSS v = 1.2 + v(GATE)
 RBG   BGOKH VSS 1meg
 .ends tf_ldo_pass
 
-.subckt tf_storage VRECT VDD VSS
+.subckt tf_storage VRECT VREG VDD VSS
+RREG VRECT VREG 1m
 CST   VRECT VSS 800p
 CRAIL VDD   VSS 100p
 .ends tf_storage

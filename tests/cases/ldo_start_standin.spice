@@ -15,7 +15,8 @@ RBIAS IBEA VSS 1meg
 BRAIL VDD VSS v = 'time > 5u ? final * (1 - exp(-(time - 5u) / 1u)) : 0'
 .ends tf_ldo_pass
 
-.subckt tf_storage VRECT VDD VSS
+.subckt tf_storage VRECT VREG VDD VSS
+RREG VRECT VREG 1m
 CSTORE VRECT VSS 800p
 CRAIL  VDD   VSS 100p
 .ends tf_storage

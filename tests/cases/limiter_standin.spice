@@ -40,7 +40,8 @@ RSW  VBR VRECT 1
 RIB  IBRB VSS 1meg
 .ends tf_rblock
 
-.subckt tf_storage VRECT VDD VSS
+.subckt tf_storage VRECT VREG VDD VSS
+RREG VRECT VREG 1m
 CST  VRECT VSS 1p
 RDD  VDD VSS 1meg
 .ends tf_storage

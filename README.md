@@ -17,11 +17,12 @@ analog benches through ngspice's co-simulation with Icarus.
           tf_tank   tf_modulator  tf_rect    tf_limiter (shunt on the pins,
                         ▲ MODH       │ VBR ──► sense on VBR, held by MODH)
                         │            │
-                        │        tf_rblock (opened by MODH or on reverse current)
-                        │            │
+                        │        tf_rblock (opened by MODH or on reverse current,
+                        │            │     main part closed 0.2 us after MODH)
    VBYP pad ────────────┼────────── VRECT ── tf_storage (800 pF)
                         │            ├── tf_bandgap ── VREF, VPTAT, bias
-                        │            ├── tf_ldo_ea ── GATE ── tf_ldo_pass ── VDD (1.2 V, 100 pF)
+                        │            ├── 0.3 kohm ── VREG (300 pF)
+                        │            │                 └─ tf_ldo_ea ── GATE ── tf_ldo_pass ── VDD (1.2 V, 150 pF)
                         │            └── tf_por ── BGOKH (releases GATE)
                         │                       ├─ RSTN (rail) ── tf_ctrl
                         │                       └─ RDYH (VRECT) ── every tf_lvlshift
@@ -129,9 +130,16 @@ antenna-side decks of `benches/antenna.py` one after another: the antenna
 side alone (tank, bridge, limiter, blocking switch, storage, modulator, and
 MOD through the input buffer, level shifter and driver) modulated, a ramp to
 the fields of 1 mA and 10 mA of shunt current, and field and envelope steps
-at those fields. Their figures carry the prefix `side_`. Each deck runs one
-transient, because a second analysis in one ngspice session restarts the
-co-simulated controller. The whole-circuit decks use the trapezoidal method,
+at those fields. Their figures carry the prefix `side_`. As soon as that
+ramp has found the 10 mA field, a third thread runs the whole circuit in it
+(`benches/field_modstrong.sp`). Once the rail has settled, MOD runs at
+423.75 kHz from a 50 ohm source for ten subcarrier periods with 200 uA on
+the rail. Its figures carry the prefix `strong_`: the largest rail error over
+the modulation (row `strong_mod_rail`), the same over the last three periods,
+and the highest and lowest VRECT (row `strong_mod_vrect` holds the highest to
+3.5 V). None is printed unless the rail had settled before MOD. Each deck
+runs one transient, because a second analysis in one ngspice session
+restarts the co-simulated controller. The whole-circuit decks use the trapezoidal method,
 because gear damps the tank numerically (failure 6.11).
 
 The bench stops before any deck runs when the compiled controller
@@ -282,7 +290,10 @@ before every run. A body is found only by the netlist's structure (one
 high-value tie to ground and nothing but capacitors besides). Its
 capacitance to VSS and to other bodies is dropped, because the rppd model
 holds the body's own capacitance, and every other coupling is moved onto VSS.
-Every device stays. The fold fails on a body that touches anything else and
+Every device stays. The fold also sets `selft=0`, which every npn13G2 of the
+bandgap's schematic carries and Magic's extraction drops, on each extracted
+npn13g2, because with self-heating the extracted npn stopped the whole-circuit
+decks on time steps during start-up (failure 6.18). The fold fails on a body that touches anything else and
 on a netlist that keeps less than half of Magic's capacitance.
 `make fold-check` runs `rail`, `bg_line` and `ldo_line` at tt on Magic's
 netlist and on the folded one (`-D fold=extracted` selects Magic's) and
