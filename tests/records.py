@@ -38,6 +38,7 @@ ramp_fine_2: wall time 240 s
 burst: wall time 412 s
 side_mod: wall time 30 s
 side_step_10ma: wall time 61 s
+modstrong: wall time 380 s
 emf_sens_v = 0.284224
 field: wall time 1204 s
 """
@@ -45,7 +46,7 @@ with tempfile.TemporaryDirectory() as folder:
     log = Path(folder) / "command.log"
     log.write_text(LOG)
     times = bench_time.field_times(log)
-expected = {"ramps": 791, "burst": 412, "side": 91, "total": 1204}
+expected = {"ramps": 791, "burst": 412, "side": 91, "strong": 380, "total": 1204}
 report(times == expected, f"field times {times} (expected {expected})")
 
 # ---- missing and garbled field logs ----------------------------------------
@@ -56,6 +57,7 @@ rejected(LOG.replace("ramp_coarse: wall time 301 s\n", "").replace("ramp_fine_1:
          .replace("ramp_fine_2: wall time 240 s\n", ""), "a log without a ramp fails")
 rejected(LOG.replace("side_mod: wall time 30 s\n", "").replace("side_step_10ma: wall time 61 s\n", ""),
          "a log without an antenna-side deck fails")
+rejected(LOG.replace("modstrong: wall time 380 s\n", ""), "a log without the strong-field deck fails")
 
 # ---- CPU time of each bench ------------------------------------------------
 RUNS = """34.50 /tmp/clone/build/signoff/tagfront/spec/rail/tt_vdd_1.6
@@ -74,7 +76,7 @@ text = bench_time.table("abc1234", 2700, 9000.0, seconds, runs,
                         {corner: expected for corner in bench_time.CORNERS})
 report("tagfront     field             1         11.7" in text and "abc1234" in text
        and "took 150.0 CPU minutes and 2700 s (45.0 min)" in text
-       and "tt           791    412     91   1204" in text, "table holds the benches, the totals and the field")
+       and "tt           791    412     91     380   1204" in text, "table holds the benches, the totals and the field")
 report(text.index("field") < text.index("rail"), "the most expensive bench comes first")
 for label, bad in [("an empty run log fails", ""), ("a garbled run line fails", "3a.5 /x/build/signoff\n")]:
     try:

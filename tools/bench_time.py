@@ -63,9 +63,12 @@ def field_times(log):
         raise TimeError(f"{log} holds no ramp deck")
     if not any(name.startswith("side_") for name in decks):
         raise TimeError(f"{log} holds no antenna-side deck")
+    if "modstrong" not in decks:
+        raise TimeError(f"{log} holds no strong-field deck")
     ramps = sum(value for name, value in decks.items() if name.startswith("ramp"))
     side = sum(value for name, value in decks.items() if name.startswith("side_"))
-    return {"ramps": ramps, "burst": decks["burst"], "side": side, "total": total}
+    return {"ramps": ramps, "burst": decks["burst"], "side": side, "strong": decks["modstrong"],
+            "total": total}
 
 
 def bench_seconds(text):
@@ -110,14 +113,16 @@ def table(commit, wall, cpu, seconds, runs, fields):
               f"checks and tests included, took {cpu / 60:.1f} CPU minutes and {wall} s "
               f"({wall / 60:.1f} min) of wall time.", "",
               "The field bench took these wall times at each corner, in seconds. The antenna-side",
-              "decks run one after another beside the burst.", "",
-              "=========  =====  =====  =====  =====",
-              "Corner     Ramps  Burst  Side   Total",
-              "=========  =====  =====  =====  ====="]
+              "decks run one after another beside the burst, and the strong-field deck runs beside",
+              "them once the antenna-side ramp has found its field.", "",
+              "=========  =====  =====  =====  ======  =====",
+              "Corner     Ramps  Burst  Side   Strong  Total",
+              "=========  =====  =====  =====  ======  ====="]
     for corner in CORNERS:
         run = fields[corner]
-        lines.append(f"{corner:<9}  {run['ramps']:>5}  {run['burst']:>5}  {run['side']:>5}  {run['total']:>5}")
-    lines += ["=========  =====  =====  =====  =====", ""]
+        lines.append(f"{corner:<9}  {run['ramps']:>5}  {run['burst']:>5}  {run['side']:>5}  "
+                     f"{run['strong']:>6}  {run['total']:>5}")
+    lines += ["=========  =====  =====  =====  ======  =====", ""]
     return "\n".join(lines)
 
 
