@@ -10,9 +10,10 @@ field_ramp: coarse and fine falling field ramps through the sensitivity point
 * gear damps the tank numerically at the 4 ns step and reads the EMF about
 * 2 % high, so the ramps use the trapezoidal method. A gmin of 1e-11 gets it
 * past a time step that stalled in a group A npn of the bandgap at 8.1 us at
-* ss_cold, and 1 Tohm from every node to ground past another at 2.8 us at
-* ff_hot.
-.option method=trap reltol=1e-3 abstol=1e-10 gmin=1e-11 rshunt=1e12
+* ss_cold. With an abstol of 0.1 nA and a 4 ns step the deck stopped in the
+* same group during start-up at ff_hot, so it keeps ngspice's abstol and a
+* 3 ns step.
+.option method=trap reltol=1e-3 gmin=1e-11
 
 * ---- reader field ----------------------------------------------------------
 * The envelope rises to e_hi in 1 us and holds it until the rail has started,
@@ -66,7 +67,7 @@ set xtrtol=7
 
 * The run ends once the rail has left regulation on the fine ramp.
 stop when v(clk) > $&s_fine when v(vdd) < $&v_trip
-tran 4n $&t_end 0 4n
+tran 3n $&t_end 0 3n
 let vant = abs(v(la) - v(lb))
 
 * strong-field rail and its band

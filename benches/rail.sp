@@ -5,7 +5,9 @@ rail: regulated rail from the bypass pad
 .include tagfront.inc
 
 .param vdd=2.0 vio=1.2
-.option method=gear reltol=1e-4
+* The bandgap's diode groups run below 0.1 uA, and with ngspice's 1 pA of
+* abstol one mismatch sample stopped on a time step during start-up.
+.option method=gear reltol=1e-4 abstol=1e-13
 
 * ---- time steps and window ------------------------------------------------
 * tmax is the largest time step and tload the load step. tools/step_check.py

@@ -623,13 +623,24 @@ block and kept in the order in which they were met.
 6.18 Extracted npn simulated with self-heating
    With the changes of 3.16, the modulated strong-field deck stopped on
    "timestep too small" in a group A npn13G2 of the extracted bandgap, at
-   4.66 us at tt and 2.43 us at ff_hot, during start-up. A gmin of 1e-10 or
-   1e-12 and a reltol of 5e-4 stopped at the same instant, after a NaN in
+   4.66 us at tt and 2.43 us at ff_hot, during start-up, after a NaN in
    the model's temperature limiting. Magic's extraction drops the
    schematic's ``selft=0`` (6.14), so every extracted npn ran with
    self-heating at currents below 0.1 uA. ``tools/fold.py`` now sets the
    option that every npn13G2 of the schematic carries on each extracted
    npn13g2, and the deck then runs through at the three corners.
+   In the clean-clone CI of commit 8a3f107 one ``rail`` mismatch sample
+   (ss_cold, 3.5 V, sample 20) still stopped in the same group at 27.6 us,
+   and a signoff sim of the field bench had stopped the ramp deck at ff_hot
+   at 2.8 us. Such a stop moves
+   with small changes of the tolerances, so each fix was settled by runs at
+   every corner. ``rail`` now takes an abstol of 0.1 pA, which runs all 186
+   cases through with unchanged figures, where xtrtol 7 stopped 14 of them.
+   The ramp deck keeps ngspice's own abstol instead of 0.1 nA and steps at
+   most 3 ns instead of 4 ns (1.927, 1.861 and 1.989 V of sensitivity at tt,
+   ss_cold and ff_hot, against 1.926 and 1.862 V at 4 ns at tt and
+   ss_cold). An rshunt of 1 Tohm got the ramp deck through as well, but it
+   moved the rail of a pad-fed run by 3 mV.
 
 7 Drawn core
 ------------
