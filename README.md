@@ -31,8 +31,40 @@ analog benches through ngspice's co-simulation with Icarus.
                         └──────── tf_lvlshift (x5) ── tf_testmux ── tf_testbuf ── ATB
 ```
 
-The top level, `cells/tagfront.spice`, only joins the blocks. The pins are
-LA, LB, MOD, TCK, TDI, VBYP, VDD, ATB and VSS.
+The top level, `cells/tagfront.spice`, only joins the blocks. Its pins are
+listed in the table below.
+
+| Pin    | Direction | Function                                   |
+|--------|-----------|--------------------------------------------|
+| LA, LB | analog    | antenna coil                               |
+| MOD    | input     | reply data, high turns the modulator on    |
+| TCK    | input     | test clock                                 |
+| TDI    | input     | test data                                  |
+| VBYP   | supply    | rectified supply, bypass pad               |
+| VDD    | output    | 1.2 V rail                                 |
+| ATB    | output    | analog test bus, into 50 pF                |
+| VSS    | ground    | ground                                     |
+
+MOD, TCK and TDI each carry a weak pull-down that holds them low once the
+rail is up, so they can be left open on a tag.
+
+The test mode is entered and driven through TCK and TDI as the next table
+gives. TDI is sampled on the rising edge of TCK, and every field is shifted
+in most significant bit first.
+
+| Item     | Value                                                              |
+|----------|--------------------------------------------------------------------|
+| Key      | 0xB4 (1011 0100), compared only outside test mode                  |
+| Commands | 4 bits each, counted from entry                                    |
+| Bit 3    | FORCE, turns the modulator on                                      |
+| Bit 2    | select enable, puts the chosen node on the test bus                |
+| Bits 1:0 | node: 0 VREF, 1 VDD, 2 VPTAT, 3 VLIM (limiter shunt drive)         |
+| Exit     | command 0b0011, leaves test mode and clears every output           |
+| Test bus | VREF within 2 mV 50 us after selection, 2.5 to 3.5 V on VBYP       |
+
+A command takes effect on the rising edge of TCK that samples its last bit,
+and its outputs hold until the next command. Row test_reference of section 2
+gives the test-bus figures.
 
 ## 2 Results
 
