@@ -69,72 +69,69 @@ gives the test-bus figures.
 ## 2 Results
 
 The figures below come from one `make bench-time` in a clean clone of commit
-7366eee, which ran `bash .ci/run` once with an empty HOME (doc/bench_time.rst).
+e83c946, which ran `bash .ci/run` once with an empty HOME (doc/bench_time.rst).
 In every bench the bandgap, the error amplifier and the pass device are the
 extracted layout (folded, section 4), and the other blocks are schematic. The
 antenna-side decks hold none of the drawn cells, so the limiter, antenna_dip
 and bridge-stress rows are schematic figures. The run ended SIGNOFF OPEN for
 `signoff/tagfront.toml`, with everything that failed on `signoff/pending` and
 the three planted faults caught, and SIGNOFF PASS for the three drawn-cell
-configurations. The tests gave 292 passed and none failed. An earlier
-clean-clone run of commit c3aa6db, whose netlists and decks differ from
-7366eee only in comments, gave exactly the same figures.
+configurations. The tests gave 315 passed and none failed.
 
-The two runs differ in time. The run of c3aa6db took 179.1 CPU minutes and
-1784 s (29.7 min) of wall time on 8 cores; the run of 7366eee took 252.7 CPU
-minutes and 2628 s (43.8 min). The same `rail` run (tt, 1.6 V) took 13.9 s of
-CPU in the first, 17.8 s in the second, and 19.7 s alone on the otherwise idle
-machine after both, so the machine itself ran slower during the second run.
-The 200 core-minute budget is met by the first run and missed by the second.
-At 252.7 CPU minutes a machine with 2 cores would need at least 126 minutes,
-over CI's limit of 120; at 179.1 it would need at least 90. Both are
-estimates, not runs.
+The run took 432.4 CPU minutes and 4066 s (67.8 min) of wall time on 8 cores,
+over the 200 core-minute budget. At that CPU time a machine with 2 cores would
+need at least 216 minutes, over CI's limit of 120. That is an estimate, not a
+run. The strong-field deck adds three long field runs, and this machine is
+slower than the one of the earlier records: the `rail` run at tt and 1.6 V
+took 25.7 s of CPU alone on it, against 19.7 s alone on the machine that ran
+commit 7366eee, before the strong-field repair.
 
 The table gives the main rows at each corner, worst case where a corner has
 several supplies or loads.
 
 | Row                | Limit       | tt      | ss_cold | ff_hot  | State                    |
 |--------------------|-------------|---------|---------|---------|--------------------------|
-| sensitivity        | <= 2.4 V    | 1.850   | 1.780   | 1.915   | met                      |
-| startup            | <= 20 us    | 15.3    | 21.4    | 10.3    | pending (ss_cold)        |
-| modulation_depth   | >= 30 %     | 43.1    | 39.5    | 44.4    | met                      |
-| modulation_rail    | <= 60 mV    | 21.5    | 28.4    | 15.0    | met                      |
-| return_peak        | <= 1.26 V   | 1.213   | 1.221   | 1.223   | met                      |
-| gap_ring           | <= 5 %      | 35.7    | 46.4    | 24.1    | pending                  |
-| bridge_direction   | >= -0.5 uA  | 1.59    | -8.82   | 14.7    | pending (ss_cold)        |
-| rail_accuracy      | <= 60 mV    | 8.24    | 14.12   | 2.40    | met                      |
-| rail_mismatch      | <= 60 mV    | 23.09 worst of 180 samples |  |  | met                |
-| test_reference     | <= 2 mV     | 0.074   | 0.096   | 0.109   | met                      |
-| test_mismatch      | <= 2 mV     | 0.842 worst of 40 samples at tt | | | met             |
-| test_rail          | <= 60 mV    | 36.6    | 31.3    | 49.9    | met                      |
+| sensitivity        | <= 2.4 V    | 1.927   | 1.861   | 1.989   | met                      |
+| startup            | <= 20 us    | 15.5    | 21.6    | 10.5    | pending (ss_cold)        |
+| modulation_depth   | >= 30 %     | 42.5    | 38.2    | 43.4    | met                      |
+| modulation_rail    | <= 60 mV    | 17.1    | 22.8    | 8.9     | met                      |
+| strong_mod_rail    | <= 60 mV    | 30.1    | 33.3    | 20.0    | met                      |
+| return_peak        | <= 1.26 V   | 1.213   | 1.220   | 1.215   | met                      |
+| gap_ring           | <= 5 %      | 32.7    | 38.9    | 22.1    | pending                  |
+| bridge_direction   | >= -0.5 uA  | 0.185   | -8.18   | 14.9    | pending (ss_cold)        |
+| rail_accuracy      | <= 60 mV    | 8.26    | 14.10   | 3.85    | met                      |
+| rail_mismatch      | <= 60 mV    | 32.43 worst of 180 samples |  |  | met                |
+| test_reference     | <= 2 mV     | 0.074   | 0.097   | 0.109   | met                      |
+| test_mismatch      | <= 2 mV     | 0.898 worst of 40 samples at tt | | | met             |
+| test_rail          | <= 60 mV    | 37.7    | 31.2    | 52.1    | met                      |
 | quiescent          | <= 30 uA    | 18.3    |         |         | met                      |
-| ldo_stability      | >= 45 deg   | 65.7    | 70.1    | 60.9    | met                      |
-| ldo_hf_peak        | <= -6 dB    | -11.4   | -10.4   | -12.2   | met                      |
+| ldo_stability      | >= 45 deg   | 58.8    | 63.3    | 53.9    | met                      |
+| ldo_hf_peak        | <= -6 dB    | -10.7   | -10.0   | -11.5   | met                      |
 | bandgap_stability  | >= 45 deg   | 57.7    | 60.7    | 53.4    | pending (no operating point at tt 3.5 V and ff_hot 1.6 V) |
 | bandgap_startup    | <= 10 us    | 6.22    | 9.39    | 8.48    | met                      |
 | bandgap_peak       | <= 1.26 V   | 1.279   | 1.248   | 1.331   | pending                  |
 | bandgap_line       | <= 10 mV    | 24.9    | 22.8    | 26.8    | pending                  |
 | bandgap_mismatch   | <= 6.5 mV   | 7.81 to 8.95 sigma at the three corners | | | pending     |
-| ldo_line           | <= 40 mV    | 25.7    | 24.2    | 28.5    | met                      |
-| ldo_gap            | <= 1.26 V   | 1.243   | 1.2598  | 1.226   | met                      |
-| startup_bandgap    | <= 5 us     | 12.6    | 18.7    | 7.89    | pending                  |
-| startup_regulator  | <= 6 us     | 6.009   | 8.13    | 3.52    | pending (tt, ss_cold)    |
+| ldo_line           | <= 40 mV    | 13.6    | 11.5    | 17.6    | met                      |
+| ldo_gap            | <= 1.26 V   | 1.234   | 1.2511  | 1.217   | met                      |
+| startup_bandgap    | <= 5 us     | 12.6    | 18.6    | 7.85    | pending                  |
+| startup_regulator  | <= 6 us     | 5.93    | 8.02    | 3.51    | pending (ss_cold)        |
 | limiter_clamp      | <= 3.5 V    | 3.08    | 3.33    | 2.76    | met                      |
-| limiter_step       | <= 3.5 V    | 4.09    | 4.32    | 3.75    | pending                  |
-| limiter_step_closed| <= 3.5 V    | 3.16    | 3.47    | 2.87    | met                      |
-| limiter_mod_edge   | <= 3.5 V    | 3.59    | 3.94    | 3.26    | pending (tt, ss_cold)    |
-| limiter_mod_vrect  | >= 1.6 V    | 2.24    | 2.57    | 1.76    | met                      |
-| antenna_dip        | >= 35 %     | 43.9    | 40.2    | 43.4    | met                      |
-| strong_gate        | <= 3.3 V    | 4.30    | 4.78    | 3.88    | pending                  |
-| strong_substrate   | <= 0.3 V    | 0.438   | 0.433   | 0.446   | pending                  |
+| limiter_step       | <= 3.5 V    | 4.07    | 4.32    | 3.72    | pending                  |
+| limiter_step_closed| <= 3.5 V    | 3.17    | 3.45    | 2.86    | met                      |
+| limiter_mod_edge   | <= 3.5 V    | 3.76    | 4.07    | 3.26    | pending (tt, ss_cold)    |
+| limiter_mod_vrect  | >= 1.6 V    | 2.54    | 2.83    | 2.29    | met                      |
+| antenna_dip        | >= 35 %     | 43.1    | 39.1    | 42.7    | met                      |
+| strong_gate        | <= 3.3 V    | 4.30    | 4.77    | 3.88    | pending                  |
+| strong_substrate   | <= 0.3 V    | 0.438   | 0.430   | 0.446   | pending                  |
 
 The limiter rows read instantaneous peaks, and the 10 mA field is the one in
 which the shunt draws 10 mA counted from each pin alone (5.34, 5.51 and
 5.17 V of EMF). Every other row of the specification that is not on
 `signoff/pending` was met in that run. The field bench, with its
-antenna-side decks beside the burst, took 840, 1258 and 793 s of wall time
-at tt, ss_cold and ff_hot in the run of c3aa6db (1198, 1877 and 1127 s in
-the slower run of 7366eee), and all its runs together 58.1 CPU minutes (81.2).
+antenna-side and strong-field decks beside the burst, took 2139, 2934 and
+2191 s of wall time at tt, ss_cold and ff_hot, and all its runs together
+170.1 CPU minutes.
 
 ## 3 Use
 
